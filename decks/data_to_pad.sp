@@ -1,0 +1,32 @@
+* data to pad: OUT drives PAD through the output driver
+* OUT rises at {edge_start} and falls half a window later; the stimulus loop alters vout and cload
+.lib "{models}" {section}
+.include "{netlist}"
+.temp {temperature}
+.option num_threads=1
+
+* supplies
+vvccd vccd 0 {vccd}
+vvcchib vcchib 0 {vcchib}
+vvddio vddio 0 {vddio}
+vvddio_q vddio_q 0 {vddio}
+vvdda vdda 0 {vdda}
+vvswitch vswitch 0 {vswitch}
+vvssa vssa 0 0
+vvssd vssd 0 0
+vvssio vssio 0 0
+vvssio_q vssio_q 0 0
+
+* static pins of the mode
+{static_sources}
+
+* stimulus and load
+vout out 0 pulse(0 {vcchib} {edge_start} {ramp} {ramp} {pulse_width} {period})
+voe_n oe_n 0 0
+cload pad 0 {external_load}
+
+xpad amuxbus_a amuxbus_b analog_en analog_pol analog_sel dm_2 dm_1 dm_0 enable_h enable_inp_h
++ enable_vdda_h enable_vddio enable_vswitch_h hld_h_n hld_ovr ib_mode_sel in in_h inp_dis oe_n out pad
++ pad_a_esd_0_h pad_a_esd_1_h pad_a_noesd_h slow tie_hi_esd tie_lo_esd vccd vcchib
++ vdda vddio vddio_q vssa vssd vssio vssio_q vswitch vtrip_sel {cell}
+.end

@@ -1,0 +1,29 @@
+#!/usr/bin/env bash
+# Set-up shared by the README's commands: packages, configure and build
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+# install the Debian packages the build and tests use
+packages="cmake g++ make libgtest-dev"
+missing=""
+for package in $packages; do
+  dpkg -s "$package" > /dev/null 2>&1 || missing="$missing $package"
+done
+if [ -n "$missing" ]; then
+  echo "setup: installing$missing"
+  apt-get update -qq
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq $missing > /dev/null
+fi
+
+# check the machine's tools and kit
+for tool in ngspice sta yosys iverilog signoff; do
+  command -v "$tool" > /dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
+done
+[ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io" ] || {
+  echo "setup: PDK_ROOT does not hold sky130A's sky130_fd_io" >&2; exit 1; }
+
+# configure and build
+echo "setup: building"
+cmake -S . -B build -DCMAKE_BUILD_TYPE=Release > build.configure.log
+cmake --build build -j "$(nproc)" > build.make.log || { tail -40 build.make.log >&2; exit 1; }
+echo "setup: built build/vetrace"

@@ -1,0 +1,316 @@
+// Characterisation runs
+#include "characterise/characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+
+#include "characterise/deck.h"
+#include "spice/session.h"
+
+namespace vetrace::characterise {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+constexpr double nano = 1e-9;
+constexpr double pico = 1e-12;
+
+// Window for one output edge, long enough to settle past the upper slew level
+double edge_window(const Stimulus& stimulus, double ramp) {
+  return 6.0 + 0.3 * stimulus.total_load + 2 * ramp;
+}
+
+std::string static_sources(const Setup& setup) {
+  std::ostringstream out;
+  for (const auto& pin : setup.pad.enables) {
+    out << "v" << pin.node << " " << pin.node << " 0 " << format_number(level_volts(setup.corner, pin.level)) << "\n";
+  }
+  for (const auto& pin : setup.mode.pins) {
+    out << "v" << pin.node << " " << pin.node << " 0 " << format_number(level_volts(setup.corner, pin.level)) << "\n";
+  }
+  return out.str();
+}
+
+std::map<std::string, std::string> common_fields(const Setup& setup) {
+  return {
+      {"models", models_path()},
+      {"section", setup.corner.section},
+      {"netlist", setup.netlist_path},
+      {"temperature", format_number(setup.corner.temperature)},
+      {"vccd", format_number(setup.corner.vccd)},
+      {"vcchib", format_number(setup.corner.vcchib)},
+      {"vddio", format_number(setup.corner.vddio)},
+      {"vdda", format_number(setup.corner.vdda)},
+      {"vswitch", format_number(setup.corner.vswitch)},
+      {"static_sources", static_sources(setup)},
+      {"cell", setup.pad.cell},
+  };
+}
+
+struct DataTiming {
+  double ramp;
+  double window;
+  double edge_start;
+  double pulse_width;
+  double period;
+  double stop;
+  double max_step;
+};
+
+DataTiming data_timing(const Setup& setup, const Stimulus& stimulus) {
+  DataTiming timing;
+  timing.ramp = ramp_time(stimulus.transition, setup.rise);
+  timing.window = edge_window(stimulus, timing.ramp);
+  timing.edge_start = 1.0;
+  timing.pulse_width = timing.window - timing.ramp;
+  timing.period = 4 * timing.window;
+  timing.stop = timing.edge_start + 2 * timing.window;
+  timing.max_step = std::clamp(timing.window / 200, 0.05, 0.5);
+  return timing;
+}
+
+std::string pulse_vector(const Setup& setup, const DataTiming& timing) {
+  std::ostringstream out;
+  out << "[ 0 " << format_number(setup.corner.vcchib) << " " << format_number(timing.edge_start * nano) << " "
+      << format_number(timing.ramp * nano) << " " << format_number(timing.ramp * nano) << " "
+      << format_number(timing.pulse_width * nano) << " " << format_number(timing.period * nano) << " ]";
+  return out.str();
+}
+
+DataResult measure_data(const Setup& setup, const Stimulus& stimulus, const DataTiming& timing,
+                        const spice::Vectors& vectors) {
+  Waveform out{vectors.at("time"), vectors.at("v(out)")};
+  Waveform pad{vectors.at("time"), vectors.at("v(pad)")};
+  Rails core{0, setup.corner.vcchib};
+  Rails io{0, setup.corner.vddio};
+
+  DataResult result;
+  result.stimulus = stimulus;
+  result.rise = measure_edge(out, core, Edge::rise, pad, io, Edge::rise, setup.rise, 0);
+  result.fall = measure_edge(out, core, Edge::fall, pad, io, Edge::fall, setup.fall,
+                             (timing.edge_start + timing.window) * nano);
+
+  // scale to ns
+  result.rise.delay /= nano;
+  result.rise.transition /= nano;
+  result.fall.delay /= nano;
+  result.fall.transition /= nano;
+  result.ok = true;
+  return result;
+}
+
+}  // namespace
+
+double lightest_load(double pad_capacitance) {
+  return std::round((pad_capacitance + 0.01) * 1e5) / 1e5;
+}
+
+std::vector<Stimulus> stimulus_list(const Grid& grid, double pad_capacitance) {
+  std::vector<double> loads{lightest_load(pad_capacitance)};
+  for (double load : grid.total_loads) {
+    if (load <= loads.back()) throw std::runtime_error("grid loads must rise above the PAD capacitance");
+    loads.push_back(load);
+  }
+
+  std::vector<Stimulus> list;
+  auto add = [&](StimulusKind kind, double transition, double load) {
+    Stimulus stimulus;
+    stimulus.index = static_cast<int>(list.size());
+    stimulus.kind = kind;
+    stimulus.transition = transition;
+    stimulus.total_load = load;
+    stimulus.external_load = load - pad_capacitance;
+    list.push_back(stimulus);
+  };
+
+  // every grid point
+  for (double transition : grid.transitions) {
+    for (double load : loads) add(StimulusKind::grid, transition, load);
+  }
+
+  // a point between each pair of loads, and one between points in both axes in the last interval
+  for (size_t j = 0; j + 1 < loads.size(); j++) {
+    add(StimulusKind::between, grid.transitions.front(), 0.5 * (loads[j] + loads[j + 1]));
+  }
+  size_t last = grid.transitions.size() - 1;
+  add(StimulusKind::between, 0.5 * (grid.transitions[last - 1] + grid.transitions[last]),
+      0.5 * (loads[loads.size() - 2] + loads.back()));
+  return list;
+}
+
+std::vector<std::string> data_deck(const Setup& setup, const Stimulus& first) {
+  DataTiming timing = data_timing(setup, first);
+  auto fields = common_fields(setup);
+  fields["edge_start"] = format_number(timing.edge_start) + "n";
+  fields["ramp"] = format_number(timing.ramp) + "n";
+  fields["pulse_width"] = format_number(timing.pulse_width) + "n";
+  fields["period"] = format_number(timing.period) + "n";
+  fields["external_load"] = format_number(first.external_load) + "p";
+  std::string path = setup.project_root + "/decks/data_to_pad.sp";
+  return split_lines(fill_template(read_text(path), fields, "decks/data_to_pad.sp"));
+}
+
+std::vector<std::string> capacitance_deck(const Setup& setup) {
+  auto fields = common_fields(setup);
+  Rails io{0, setup.corner.vddio};
+  fields["pad_low"] = format_number(io.at_pct(setup.rise.slew_lower_pct));
+  fields["pad_high"] = format_number(io.at_pct(setup.rise.slew_upper_pct));
+  fields["ramp_start"] = "2n";
+  fields["ramp_stop"] = "12n";
+  std::string path = setup.project_root + "/decks/pin_cap.sp";
+  return split_lines(fill_template(read_text(path), fields, "decks/pin_cap.sp"));
+}
+
+CapacitanceResult run_capacitance(const Setup& setup, const std::string& folder) {
+  fs::create_directories(folder);
+  spice::Session session(folder + "/session.log", false);
+  session.load(capacitance_deck(setup));
+
+  // charge over swing from the ramp, with 4 ns to settle after it
+  Rails io{0, setup.corner.vddio};
+  double low = io.at_pct(setup.rise.slew_lower_pct);
+  double high = io.at_pct(setup.rise.slew_upper_pct);
+  auto tran = session.run("tran 10p 16n 0 20p", {"time", "i(vpad)"});
+  Waveform current{tran.at("time"), tran.at("i(vpad)")};
+  double delivered = -charge(current, 2 * nano, 16 * nano);
+
+  CapacitanceResult result;
+  result.charge_over_swing = delivered / (high - low) / pico;
+
+  // AC at seven bias points across the same swing
+  const double frequency = 1e6;
+  for (int k = 0; k < 7; k++) {
+    double bias = low + (high - low) * k / 6.0;
+    session.command("alter vpad dc = " + format_number(bias));
+    auto ac = session.run("ac lin 1 " + format_number(frequency) + " " + format_number(frequency), {"i(vpad)"});
+    double imaginary = ac.imaginary.at("i(vpad)").at(0);
+    double capacitance = std::fabs(imaginary) / (2 * M_PI * frequency) / pico;
+    result.ac_bias.push_back(bias);
+    result.ac_values.push_back(capacitance);
+  }
+
+  // trapezoid mean over the swing
+  double sum = 0;
+  for (size_t k = 1; k < result.ac_values.size(); k++) sum += 0.5 * (result.ac_values[k - 1] + result.ac_values[k]);
+  result.ac_average = sum / (result.ac_values.size() - 1);
+  return result;
+}
+
+void run_worker(const Setup& setup, int worker, int workers) {
+  std::string folder = setup.run_root + "/w" + std::to_string(worker);
+  fs::create_directories(folder);
+  std::ofstream results(folder + "/results.tsv");
+  if (!results) throw std::runtime_error("cannot write " + folder + "/results.tsv");
+
+  // take every stimulus whose index modulo the worker count is this worker
+  std::vector<Stimulus> mine;
+  for (const auto& stimulus : stimulus_list(setup.grid, setup.pad_capacitance)) {
+    if (stimulus.index % workers == worker) mine.push_back(stimulus);
+  }
+  if (mine.empty()) return;
+
+  spice::Session session(folder + "/session.log", false);
+  session.load(data_deck(setup, mine.front()));
+
+  for (const auto& stimulus : mine) {
+    DataTiming timing = data_timing(setup, stimulus);
+    DataResult result;
+    result.stimulus = stimulus;
+    std::cerr << "\rworker " << worker << ": stimulus " << stimulus.index << ", " << stimulus.transition << " ns, "
+              << stimulus.total_load << " pF\n";
+    try {
+      session.command("alter @vout[pulse] = " + pulse_vector(setup, timing));
+      session.command("alter cload = " + format_number(stimulus.external_load * pico));
+      std::ostringstream tran;
+      tran << "tran 10p " << format_number(timing.stop) << "n 0 " << format_number(timing.max_step) << "n";
+      auto vectors = session.run(tran.str(), {"time", "v(out)", "v(pad)"});
+      result = measure_data(setup, stimulus, timing, vectors);
+    } catch (const std::exception& error) {
+      result.ok = false;
+      result.message = error.what();
+      std::cerr << "worker " << worker << ": stimulus " << stimulus.index << " failed: " << error.what() << "\n";
+    }
+    results << result_line(result) << std::flush;
+  }
+}
+
+std::string result_line(const DataResult& result) {
+  std::ostringstream out;
+  out.precision(9);
+  out << result.stimulus.index << "\t" << (result.stimulus.kind == StimulusKind::grid ? "grid" : "between") << "\t"
+      << result.stimulus.transition << "\t" << result.stimulus.total_load << "\t" << result.stimulus.external_load
+      << "\t" << (result.ok ? "ok" : "failed") << "\t" << result.rise.delay << "\t" << result.rise.transition << "\t"
+      << result.fall.delay << "\t" << result.fall.transition << "\t" << result.message << "\n";
+  return out.str();
+}
+
+DataResult parse_result_line(const std::string& line) {
+  std::vector<std::string> fields;
+  std::stringstream stream(line);
+  std::string field;
+  while (std::getline(stream, field, '\t')) fields.push_back(field);
+  if (fields.size() < 10) throw std::runtime_error("garbled result line: " + line);
+
+  DataResult result;
+  try {
+    result.stimulus.index = std::stoi(fields[0]);
+    if (fields[1] != "grid" && fields[1] != "between") throw std::runtime_error("kind");
+    result.stimulus.kind = fields[1] == "grid" ? StimulusKind::grid : StimulusKind::between;
+    result.stimulus.transition = std::stod(fields[2]);
+    result.stimulus.total_load = std::stod(fields[3]);
+    result.stimulus.external_load = std::stod(fields[4]);
+    if (fields[5] != "ok" && fields[5] != "failed") throw std::runtime_error("status");
+    result.ok = fields[5] == "ok";
+    result.rise.delay = std::stod(fields[6]);
+    result.rise.transition = std::stod(fields[7]);
+    result.fall.delay = std::stod(fields[8]);
+    result.fall.transition = std::stod(fields[9]);
+    if (fields.size() > 10) result.message = fields[10];
+  } catch (const std::exception&) {
+    throw std::runtime_error("garbled result line: " + line);
+  }
+  return result;
+}
+
+std::vector<DataResult> merge_results(const Setup& setup, int workers) {
+  auto list = stimulus_list(setup.grid, setup.pad_capacitance);
+  std::vector<DataResult> merged(list.size());
+  std::vector<bool> seen(list.size(), false);
+
+  // read every worker's file
+  for (int worker = 0; worker < workers; worker++) {
+    std::string path = setup.run_root + "/w" + std::to_string(worker) + "/results.tsv";
+    std::ifstream in(path);
+    if (!in) throw std::runtime_error("missing worker results " + path);
+    std::string line;
+    while (std::getline(in, line)) {
+      if (line.empty()) continue;
+      DataResult result = parse_result_line(line);
+      int index = result.stimulus.index;
+      if (index < 0 || index >= static_cast<int>(list.size()) || index % workers != worker) {
+        throw std::runtime_error("result for stimulus " + std::to_string(index) + " in the wrong worker file " + path);
+      }
+      if (seen[index]) throw std::runtime_error("stimulus " + std::to_string(index) + " reported twice");
+      seen[index] = true;
+      merged[index] = result;
+    }
+  }
+
+  // mark stimuli that no worker reported
+  for (size_t index = 0; index < list.size(); index++) {
+    if (!seen[index]) {
+      merged[index].stimulus = list[index];
+      merged[index].ok = false;
+      merged[index].message = "no result from its worker";
+    }
+  }
+  return merged;
+}
+
+}  // namespace vetrace::characterise

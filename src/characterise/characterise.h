@@ -1,0 +1,66 @@
+// Characterisation runs
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "characterise/measure.h"
+#include "characterise/pad.h"
+
+namespace vetrace::characterise {
+
+// Everything a run needs that is fixed before the stimuli start
+struct Setup {
+  Pad pad;
+  Corner corner;
+  Mode mode;
+  Grid grid;
+  EdgeThresholds rise;
+  EdgeThresholds fall;
+  std::string project_root;
+  std::string netlist_path;
+  std::string run_root;     // build/runs/PAD/CORNER
+  double pad_capacitance = 0;  // pF
+};
+
+enum class StimulusKind { grid, between };
+
+struct Stimulus {
+  int index = 0;
+  StimulusKind kind = StimulusKind::grid;
+  double transition = 0;   // ns, index_1
+  double total_load = 0;   // pF, index_2
+  double external_load = 0;
+};
+
+struct DataResult {
+  Stimulus stimulus;
+  bool ok = false;
+  EdgeResult rise;
+  EdgeResult fall;
+  std::string message;
+};
+
+struct CapacitanceResult {
+  double charge_over_swing = 0;   // pF
+  double ac_average = 0;          // pF, mean of AC runs across the same swing
+  std::vector<double> ac_bias;
+  std::vector<double> ac_values;
+};
+
+// Grid and probe points in a fixed order
+std::vector<Stimulus> stimulus_list(const Grid& grid, double pad_capacitance);
+double lightest_load(double pad_capacitance);
+
+std::vector<std::string> data_deck(const Setup& setup, const Stimulus& first);
+std::vector<std::string> capacitance_deck(const Setup& setup);
+
+CapacitanceResult run_capacitance(const Setup& setup, const std::string& folder);
+void run_worker(const Setup& setup, int worker, int workers);
+std::vector<DataResult> merge_results(const Setup& setup, int workers);
+
+// Result files
+std::string result_line(const DataResult& result);
+DataResult parse_result_line(const std::string& line);
+
+}  // namespace vetrace::characterise

@@ -1,0 +1,99 @@
+// Delay, slew and charge measurements
+#include "characterise/measure.h"
+
+#include <cmath>
+#include <sstream>
+
+namespace vetrace::characterise {
+
+void check_waveform(const Waveform& wave, const std::string& name) {
+  if (wave.time.size() < 2 || wave.time.size() != wave.value.size()) {
+    throw MeasureError(name + ": waveform has " + std::to_string(wave.time.size()) + " times and " +
+                       std::to_string(wave.value.size()) + " values");
+  }
+  for (size_t i = 0; i < wave.time.size(); i++) {
+    if (!std::isfinite(wave.time[i]) || !std::isfinite(wave.value[i])) {
+      throw MeasureError(name + ": sample " + std::to_string(i) + " is not a number");
+    }
+    if (i > 0 && wave.time[i] < wave.time[i - 1]) {
+      throw MeasureError(name + ": time runs backwards at sample " + std::to_string(i));
+    }
+  }
+}
+
+double crossing(const Waveform& wave, double level, Edge edge, double start, const std::string& name) {
+  check_waveform(wave, name);
+  for (size_t i = 1; i < wave.time.size(); i++) {
+    if (wave.time[i] < start) continue;
+    double before = wave.value[i - 1];
+    double after = wave.value[i];
+    bool crosses = edge == Edge::rise ? (before < level && after >= level) : (before > level && after <= level);
+    if (!crosses) continue;
+
+    // interpolate inside the step
+    double fraction = (level - before) / (after - before);
+    double time = wave.time[i - 1] + fraction * (wave.time[i] - wave.time[i - 1]);
+    if (time >= start) return time;
+  }
+  std::ostringstream message;
+  message << name << ": no " << (edge == Edge::rise ? "rising" : "falling") << " crossing of " << level
+          << " V after " << start * 1e9 << " ns";
+  throw MeasureError(message.str());
+}
+
+EdgeResult measure_edge(const Waveform& input, const Rails& input_rails, Edge input_edge, const Waveform& output,
+                        const Rails& output_rails, Edge output_edge, const EdgeThresholds& thresholds, double start) {
+  double input_time = crossing(input, input_rails.at_pct(thresholds.input_pct), input_edge, start, "input");
+  double output_time = crossing(output, output_rails.at_pct(thresholds.output_pct), output_edge, input_time, "output");
+
+  // take the slew points around the output threshold crossing
+  double lower = output_rails.at_pct(thresholds.slew_lower_pct);
+  double upper = output_rails.at_pct(thresholds.slew_upper_pct);
+  double first_level = output_edge == Edge::rise ? lower : upper;
+  double second_level = output_edge == Edge::rise ? upper : lower;
+  double first = crossing(output, first_level, output_edge, input_time, "output slew start");
+  double second = crossing(output, second_level, output_edge, first, "output slew end");
+
+  EdgeResult result;
+  result.delay = output_time - input_time;
+  result.transition = (second - first) / thresholds.slew_derate;
+  return result;
+}
+
+double charge(const Waveform& current, double start, double stop) {
+  check_waveform(current, "current");
+  if (!(stop > start)) throw MeasureError("charge window is empty");
+  if (start < current.time.front() || stop > current.time.back()) {
+    throw MeasureError("charge window lies outside the simulated time");
+  }
+  double total = 0;
+  for (size_t i = 1; i < current.time.size(); i++) {
+    double t0 = std::max(current.time[i - 1], start);
+    double t1 = std::min(current.time[i], stop);
+    if (t1 <= t0) continue;
+    total += 0.5 * (value_at(current, t0) + value_at(current, t1)) * (t1 - t0);
+  }
+  return total;
+}
+
+double value_at(const Waveform& wave, double time) {
+  check_waveform(wave, "waveform");
+  if (time < wave.time.front() || time > wave.time.back()) throw MeasureError("time outside the waveform");
+  for (size_t i = 1; i < wave.time.size(); i++) {
+    if (wave.time[i] >= time) {
+      double span = wave.time[i] - wave.time[i - 1];
+      if (span <= 0) return wave.value[i];
+      double fraction = (time - wave.time[i - 1]) / span;
+      return wave.value[i - 1] + fraction * (wave.value[i] - wave.value[i - 1]);
+    }
+  }
+  return wave.value.back();
+}
+
+double ramp_time(double index_transition, const EdgeThresholds& thresholds) {
+  double share = (thresholds.slew_upper_pct - thresholds.slew_lower_pct) / 100.0;
+  if (!(share > 0) || !(index_transition > 0)) throw MeasureError("ramp needs a positive transition and slew range");
+  return index_transition * thresholds.slew_derate / share;
+}
+
+}  // namespace vetrace::characterise

@@ -1,0 +1,56 @@
+// Liberty reader
+#pragma once
+
+#include <set>
+#include <stdexcept>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace vetrace::liberty {
+
+struct ParseError : std::runtime_error {
+  using std::runtime_error::runtime_error;
+};
+
+struct Group {
+  std::string type;
+  std::vector<std::string> args;
+  std::vector<std::pair<std::string, std::string>> simple;
+  std::vector<std::pair<std::string, std::vector<std::string>>> complex;
+  std::vector<Group> children;
+  int line = 0;
+
+  // File or text name the group was read from, for error messages
+  std::string source;
+
+  const std::string* find_simple(const std::string& name) const;
+  const std::vector<std::string>* find_complex(const std::string& name) const;
+  std::vector<const Group*> children_of(const std::string& type) const;
+
+  // First child of the type whose first argument is `name`; nullptr if absent
+  const Group* find_child(const std::string& type, const std::string& name) const;
+
+  // "source:line: " prefix for messages about this group
+  std::string where() const;
+};
+
+Group parse_text(const std::string& text, const std::string& source_name);
+Group parse_file(const std::string& path);
+
+struct Thresholds {
+  double input_rise_pct, input_fall_pct, output_rise_pct, output_fall_pct;
+  double slew_lower_rise_pct, slew_upper_rise_pct, slew_lower_fall_pct, slew_upper_fall_pct;
+  double slew_derate;
+  double pullup_res_ohm, pulldn_res_ohm;
+};
+
+Thresholds read_thresholds(const Group& library);
+
+// Reads the whole text as a finite number, else throws ParseError naming `what`
+double parse_number(const std::string& text, const std::string& what);
+
+std::string normalise_when(const std::string& when);
+std::set<std::string> when_literals(const std::string& when);
+
+}  // namespace vetrace::liberty

@@ -1,0 +1,50 @@
+// Liberty writer
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include "liberty/reader.h"
+
+namespace vetrace::liberty {
+
+struct TimingTables {
+  std::string related_pin;
+  std::string timing_type;
+  std::string timing_sense;
+  std::string when;
+  std::string sdf_cond;
+  std::vector<double> index_1;
+  std::vector<double> index_2;
+  // values[i][j]; a table left empty is not written
+  std::vector<std::vector<double>> cell_rise, rise_transition, cell_fall, fall_transition;
+};
+
+struct PinDescription {
+  std::string name;       // DM[2] for a bus bit
+  std::string direction;  // input, output, inout
+  std::string power;
+  std::string ground;
+};
+
+struct CellDescription {
+  std::string library_name;
+  std::string cell;
+  std::string corner;
+  std::string process;
+  double temperature = 0;
+  double nominal_voltage = 0;
+  std::vector<std::pair<std::string, double>> supplies;  // voltage_map, pg_pin in this order
+  std::vector<PinDescription> pins;
+  Thresholds thresholds;
+  double pad_capacitance = 0;
+  double max_capacitance = 0;
+  double max_input_transition = 0;
+  std::vector<TimingTables> pad_timing;
+  std::string comment;
+};
+
+std::string write_liberty(const CellDescription& cell);
+std::string normalise_sdf_cond(const std::string& condition);
+
+}  // namespace vetrace::liberty

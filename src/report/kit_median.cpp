@@ -1,0 +1,251 @@
+// Kit-median gate
+#include "report/kit_median.h"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <map>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+#include <tuple>
+
+#include "liberty/table.h"
+
+namespace vetrace::report {
+
+namespace {
+
+using liberty::Group;
+using liberty::Table;
+
+struct Arc {
+  std::string pin;
+  const Group* timing = nullptr;
+};
+
+struct KitCandidate {
+  const Group* timing = nullptr;
+  std::string when;
+  std::set<std::string> literals;
+};
+
+using ArcKey = std::tuple<std::string, std::string, std::string>;
+
+std::string trimmed(const std::string& text) {
+  size_t begin = text.find_first_not_of(" \t");
+  if (begin == std::string::npos) return "";
+  size_t end = text.find_last_not_of(" \t");
+  return text.substr(begin, end - begin + 1);
+}
+
+std::string simple_or(const Group& group, const std::string& name, const std::string& fallback) {
+  const std::string* value = group.find_simple(name);
+  return value ? trimmed(*value) : fallback;
+}
+
+// Collect timing groups of pins, of pins inside buses, and of buses themselves
+void collect_arcs(const Group& group, std::vector<Arc>& arcs) {
+  for (const auto& child : group.children) {
+    if (child.type == "pin") {
+      for (const auto& name : child.args)
+        for (const Group* timing : child.children_of("timing")) arcs.push_back({trimmed(name), timing});
+    } else if (child.type == "bus" || child.type == "bundle") {
+      for (const auto& name : child.args)
+        for (const Group* timing : child.children_of("timing")) arcs.push_back({trimmed(name), timing});
+      collect_arcs(child, arcs);
+    }
+  }
+}
+
+const Group& find_cell(const Group& library, const std::string& cell, const char* which) {
+  const Group* found = library.find_child("cell", cell);
+  if (!found) throw std::runtime_error(std::string(which) + " library has no cell '" + cell + "'");
+  return *found;
+}
+
+ArcKey key_of(const Arc& arc) {
+  return {arc.pin, simple_or(*arc.timing, "related_pin", ""),
+          simple_or(*arc.timing, "timing_type", "combinational")};
+}
+
+std::string arc_name(const ArcKey& key, const std::string& when) {
+  std::string name = std::get<0>(key) + "<-" + std::get<1>(key) + " " + std::get<2>(key);
+  return when.empty() ? name : name + " " + when;
+}
+
+// Percentages against a zero kit value: equal zeros agree, anything else is off by infinity
+double error_pct(double written, double kit) {
+  if (kit != 0) return (written - kit) / kit * 100;
+  if (written == 0) return 0;
+  return written > 0 ? std::numeric_limits<double>::infinity() : -std::numeric_limits<double>::infinity();
+}
+
+std::string point_text(double x1, double x2) {
+  std::ostringstream text;
+  text << "(" << x1 << ", " << x2 << ")";
+  return text.str();
+}
+
+const KitCandidate& pick_kit_arc(const std::vector<KitCandidate>& candidates, const std::set<std::string>& literals,
+                                 const std::string& arc) {
+  const KitCandidate* best = nullptr;
+  bool tied = false;
+  for (const auto& candidate : candidates) {
+    bool contained = std::includes(literals.begin(), literals.end(), candidate.literals.begin(),
+                                   candidate.literals.end());
+    if (!contained) continue;
+    if (!best || candidate.literals.size() > best->literals.size()) {
+      best = &candidate;
+      tied = false;
+    } else if (candidate.literals.size() == best->literals.size()) {
+      tied = true;
+    }
+  }
+  if (!best) throw std::runtime_error("arc " + arc + ": no kit timing group has a when contained in it");
+  if (tied)
+    throw std::runtime_error("arc " + arc + ": two kit when conditions with " +
+                             std::to_string(best->literals.size()) + " literals match it equally");
+  return *best;
+}
+
+void compare_table(const Table& written, const Table& kit, const std::string& arc, const std::string& name,
+                   std::vector<PointError>& points, std::vector<PointError>& outside) {
+  const std::string context = "arc " + arc + " " + name;
+
+  // Require the same index meaning on both sides
+  if (!kit.is_scalar()) {
+    if (written.is_scalar()) throw std::runtime_error(context + ": written table is scalar, the kit's is not");
+    if (written.is_one_dimensional() != kit.is_one_dimensional())
+      throw std::runtime_error(context + ": written and kit tables differ in dimensions");
+    if (written.variable_1 != kit.variable_1 || written.variable_2 != kit.variable_2)
+      throw std::runtime_error(context + ": written indexes (" + written.variable_1 + ", " + written.variable_2 +
+                               ") differ from the kit's (" + kit.variable_1 + ", " + kit.variable_2 + ")");
+  }
+
+  // Compare every written point
+  size_t columns = written.index_2.empty() ? 1 : written.index_2.size();
+  for (size_t i = 0; i < written.values.size(); ++i) {
+    for (size_t j = 0; j < columns; ++j) {
+      double x1 = written.index_1.empty() ? 0 : written.index_1[i];
+      double x2 = written.index_2.empty() ? 0 : written.index_2[j];
+      double written_value = written.values[i][j];
+      double kit_value = 0;
+      try {
+        kit_value = kit.lookup(x1, x2);
+      } catch (const std::out_of_range&) {
+        outside.push_back({arc, name, x1, x2, written_value, NAN, NAN});
+        continue;
+      }
+      points.push_back({arc, name, x1, x2, written_value, kit_value, error_pct(written_value, kit_value)});
+    }
+  }
+}
+
+}  // namespace
+
+const std::vector<std::string>& judged_tables() {
+  static const std::vector<std::string> names = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+  return names;
+}
+
+MedianResult kit_median(const liberty::Group& written_library, const liberty::Group& kit_library,
+                        const std::string& cell) {
+  const Group& written_cell = find_cell(written_library, cell, "written");
+  const Group& kit_cell = find_cell(kit_library, cell, "kit");
+
+  // Index the kit arcs by pin, related pin and timing type
+  std::vector<Arc> kit_arcs;
+  collect_arcs(kit_cell, kit_arcs);
+  std::map<ArcKey, std::vector<KitCandidate>> kit_index;
+  for (const auto& arc : kit_arcs) {
+    KitCandidate candidate;
+    candidate.timing = arc.timing;
+
+    // A kit condition that is not a plain conjunction can never be contained in one; leave it out
+    try {
+      candidate.when = liberty::normalise_when(simple_or(*arc.timing, "when", ""));
+      candidate.literals = liberty::when_literals(candidate.when);
+    } catch (const liberty::ParseError&) {
+      continue;
+    }
+    kit_index[key_of(arc)].push_back(std::move(candidate));
+  }
+
+  std::vector<Arc> written_arcs;
+  collect_arcs(written_cell, written_arcs);
+  MedianResult result{};
+  size_t tables = 0;
+
+  for (const auto& arc : written_arcs) {
+    ArcKey key = key_of(arc);
+    std::string when = liberty::normalise_when(simple_or(*arc.timing, "when", ""));
+    std::string name = arc_name(key, when);
+
+    // Match the kit arc with the most literals
+    std::set<std::string> literals;
+    try {
+      literals = liberty::when_literals(when);
+    } catch (const liberty::ParseError& error) {
+      throw std::runtime_error("arc " + name + ": " + error.what());
+    }
+    auto candidates = kit_index.find(key);
+    if (candidates == kit_index.end()) throw std::runtime_error("arc " + name + ": the kit has no such arc");
+    const KitCandidate& kit_arc = pick_kit_arc(candidates->second, literals, name);
+    result.matched_kit_when.push_back(kit_arc.when);
+
+    // Compare each delay and slew table
+    for (const auto& child : arc.timing->children) {
+      if (std::find(judged_tables().begin(), judged_tables().end(), child.type) == judged_tables().end()) continue;
+      std::vector<const Group*> kit_tables = kit_arc.timing->children_of(child.type);
+      if (kit_tables.empty())
+        throw std::runtime_error("arc " + name + ": the kit arc (when \"" + kit_arc.when + "\") has no " +
+                                 child.type + " table");
+      Table written = liberty::table_from_group(child, written_library);
+      Table kit = liberty::table_from_group(*kit_tables.front(), kit_library);
+      compare_table(written, kit, name, child.type, result.points, result.outside);
+      ++tables;
+    }
+  }
+
+  if (tables == 0) throw std::runtime_error("cell " + cell + ": the written library has no delay or slew table to judge");
+
+  if (result.points.empty()) {
+    throw std::runtime_error("cell " + cell + ": no written point lies inside the kit's index range");
+  }
+
+  std::vector<double> magnitudes;
+  for (const auto& point : result.points) magnitudes.push_back(std::fabs(point.error_pct));
+  result.median_abs_pct = median(magnitudes);
+  return result;
+}
+
+GateVerdict median_gate(const MedianResult& r, double limit_pct) {
+  bool pass = r.median_abs_pct <= limit_pct;
+
+  std::ostringstream message;
+  message << "kit median |error| " << r.median_abs_pct << "% over " << r.points.size() << " points, limit "
+          << limit_pct << "%: " << (pass ? "pass" : "fail");
+
+  // Name the worst point for whoever chases a failure
+  auto worst = std::max_element(r.points.begin(), r.points.end(), [](const PointError& a, const PointError& b) {
+    return std::fabs(a.error_pct) < std::fabs(b.error_pct);
+  });
+  if (worst != r.points.end())
+    message << "; worst " << worst->arc << " " << worst->table << " at " << point_text(worst->index_1, worst->index_2)
+            << ": written " << worst->written << ", kit " << worst->kit << " (" << worst->error_pct << "%)";
+  return {pass, message.str()};
+}
+
+double median(std::vector<double> values) {
+  if (values.empty()) throw std::invalid_argument("median of no values");
+  for (double value : values)
+    if (std::isnan(value)) throw std::invalid_argument("median of a set holding NaN");
+
+  std::sort(values.begin(), values.end());
+  size_t middle = values.size() / 2;
+  if (values.size() % 2 == 1) return values[middle];
+  return (values[middle - 1] + values[middle]) / 2;
+}
+
+}  // namespace vetrace::report

@@ -1,0 +1,46 @@
+# Vetrace
+
+Vetrace characterises the sky130_fd_io pads in ngspice and writes its own Liberty for them. It drives ngspice
+through libngspice, so the device models and the pad netlist are loaded once per corner and every stimulus of
+that corner runs in the same session. This release covers sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30 in
+push-pull mode (DM = 110, SLOW = 0): the OUT to PAD delay and slew, and the PAD capacitance with the driver off.
+
+## Commands
+
+You need the machine's ngspice with libngspice, OpenSTA (`sta`), Yosys, Icarus Verilog, `signoff`, and the sky130A
+kit under `$PDK_ROOT`. Both commands install the Debian packages they miss and build the tool first.
+
+| what | command |
+| --- | --- |
+| main job: gpiov2 at tt on the CI grid, then the kit-median gate | `bash scripts/characterise.sh` |
+| unit tests | `bash scripts/test.sh` |
+
+The main job writes these files.
+
+| file | contents |
+| --- | --- |
+| build/netlist/sky130_fd_io__top_gpiov2.sp | the pad's kit subcircuit and all below it, with the substitution of doc/netlist.rst |
+| build/lib/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.lib | Vetrace's Liberty |
+| build/verilog/sky130_fd_io__top_gpiov2.v | a functional model of the characterised mode, for signoff's logic check |
+| build/runs/PAD/CORNER/MODE/ | one folder a worker (wK/) with its session log and results, the merged results, the PAD capacitance and the between-point runs |
+| build/report/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.md, .csv | every written delay and slew against the kit's table of the same arc and `when` |
+
+`build/vetrace characterise --workers N --grid ci|full` sets the number of worker processes and the grid.
+`build/vetrace report` runs the kit-median gate alone on the written library, and `build/vetrace bench` times one
+session against a fresh ngspice process per stimulus.
+
+## Sign-off
+
+`signoff` is a tool that this project needs: it is the project's sign-off, and CI runs
+`signoff run signoff/vetrace.toml` whole on what it has just built. Its last line is the verdict, and only a last
+line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is a row of signoff/pending,
+which CI prints. The limits in signoff/vetrace.limits.toml and the rows of signoff/pending are locked.
+
+## Documents
+
+| document | subject |
+| --- | --- |
+| doc/netlist.rst | netlist preparation and its substitution |
+| doc/measurement.rst | how each arc is measured |
+| doc/design_review.rst | the design review with the test or run that covers each finding |
+| reports/ci_sample.rst | figures of the CI sample and where they come from |
