@@ -374,7 +374,9 @@ int command_characterise(const Options& options) {
   // functional model for signoff's logic check
   std::vector<std::string> supplies;
   for (const auto& supply : cell.supplies) supplies.push_back(supply.first);
-  write_file("build/verilog/" + setup.pad.cell + ".v", characterise::functional_model(setup.pad.cell, cell.pins, supplies));
+  write_file("build/verilog/" + setup.pad.cell + ".v", 
+             characterise::functional_model(setup.pad.cell, cell.pins, supplies,
+                                            {liberty::normalise_sdf_cond(setup.mode.sdf_cond), rise[0][0], fall[0][0]}));
   std::cout << "== Liberty " << library_path << " (" << format_number(elapsed()) << " s)\n";
   return 0;
 }

@@ -112,6 +112,9 @@ double lightest_load(double pad_capacitance) {
 }
 
 std::vector<Stimulus> stimulus_list(const Grid& grid, double pad_capacitance) {
+  if (grid.transitions.size() < 2 || grid.total_loads.empty()) {
+    throw std::runtime_error("a grid needs two transitions and one load above the lightest");
+  }
   std::vector<double> loads{lightest_load(pad_capacitance)};
   for (double load : grid.total_loads) {
     if (load <= loads.back()) throw std::runtime_error("grid loads must rise above the PAD capacitance");
@@ -241,37 +244,60 @@ void run_worker(const Setup& setup, int worker, int workers) {
 }
 
 std::string result_line(const DataResult& result) {
+  // keep a message on one field
+  std::string message = result.message;
+  for (char& c : message) {
+    if (c == '\t' || c == '\n' || c == '\r') c = ' ';
+  }
+
   std::ostringstream out;
   out.precision(9);
   out << result.stimulus.index << "\t" << (result.stimulus.kind == StimulusKind::grid ? "grid" : "between") << "\t"
       << result.stimulus.transition << "\t" << result.stimulus.total_load << "\t" << result.stimulus.external_load
       << "\t" << (result.ok ? "ok" : "failed") << "\t" << result.rise.delay << "\t" << result.rise.transition << "\t"
-      << result.fall.delay << "\t" << result.fall.transition << "\t" << result.message << "\n";
+      << result.fall.delay << "\t" << result.fall.transition << "\t" << message << "\n";
   return out.str();
 }
+
+namespace {
+
+// Whole field as a number, nothing left over
+double strict_number(const std::string& field) {
+  size_t used = 0;
+  double value = std::stod(field, &used);
+  if (used != field.size()) throw std::runtime_error("number");
+  return value;
+}
+
+}  // namespace
 
 DataResult parse_result_line(const std::string& line) {
   std::vector<std::string> fields;
   std::stringstream stream(line);
   std::string field;
   while (std::getline(stream, field, '\t')) fields.push_back(field);
-  if (fields.size() < 10) throw std::runtime_error("garbled result line: " + line);
+  if (fields.size() < 10 || fields.size() > 11) throw std::runtime_error("garbled result line: " + line);
 
   DataResult result;
   try {
-    result.stimulus.index = std::stoi(fields[0]);
+    double index = strict_number(fields[0]);
+    if (index != static_cast<int>(index)) throw std::runtime_error("index");
+    result.stimulus.index = static_cast<int>(index);
     if (fields[1] != "grid" && fields[1] != "between") throw std::runtime_error("kind");
     result.stimulus.kind = fields[1] == "grid" ? StimulusKind::grid : StimulusKind::between;
-    result.stimulus.transition = std::stod(fields[2]);
-    result.stimulus.total_load = std::stod(fields[3]);
-    result.stimulus.external_load = std::stod(fields[4]);
+    result.stimulus.transition = strict_number(fields[2]);
+    result.stimulus.total_load = strict_number(fields[3]);
+    result.stimulus.external_load = strict_number(fields[4]);
     if (fields[5] != "ok" && fields[5] != "failed") throw std::runtime_error("status");
     result.ok = fields[5] == "ok";
-    result.rise.delay = std::stod(fields[6]);
-    result.rise.transition = std::stod(fields[7]);
-    result.fall.delay = std::stod(fields[8]);
-    result.fall.transition = std::stod(fields[9]);
+    result.rise.delay = strict_number(fields[6]);
+    result.rise.transition = strict_number(fields[7]);
+    result.fall.delay = strict_number(fields[8]);
+    result.fall.transition = strict_number(fields[9]);
     if (fields.size() > 10) result.message = fields[10];
+    bool finite = std::isfinite(result.rise.delay) && std::isfinite(result.rise.transition) &&
+                  std::isfinite(result.fall.delay) && std::isfinite(result.fall.transition);
+    if (result.ok && !finite) throw std::runtime_error("value");
   } catch (const std::exception&) {
     throw std::runtime_error("garbled result line: " + line);
   }
@@ -297,6 +323,13 @@ std::vector<DataResult> merge_results(const Setup& setup, int workers) {
         throw std::runtime_error("result for stimulus " + std::to_string(index) + " in the wrong worker file " + path);
       }
       if (seen[index]) throw std::runtime_error("stimulus " + std::to_string(index) + " reported twice");
+      const Stimulus& expected = list[index];
+      if (result.stimulus.kind != expected.kind ||
+          std::fabs(result.stimulus.transition - expected.transition) > 1e-9 * (1 + expected.transition) ||
+          std::fabs(result.stimulus.total_load - expected.total_load) > 1e-9 * (1 + expected.total_load)) {
+        throw std::runtime_error("result for stimulus " + std::to_string(index) + " in " + path +
+                                 " is not the point of this grid");
+      }
       seen[index] = true;
       merged[index] = result;
     }

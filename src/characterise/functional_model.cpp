@@ -7,7 +7,7 @@
 namespace vetrace::characterise {
 
 std::string functional_model(const std::string& cell, const std::vector<liberty::PinDescription>& pins,
-                             const std::vector<std::string>& supplies) {
+                             const std::vector<std::string>& supplies, const PathDelay& delay) {
   std::vector<std::string> ports;
   std::map<std::string, int> bus_width;
   std::map<std::string, std::string> bus_direction;
@@ -36,11 +36,15 @@ std::string functional_model(const std::string& cell, const std::vector<liberty:
   }
 
   std::ostringstream out;
+  out << "`timescale 1ns/1ps\n";
   out << "// Functional model of " << cell << " in its characterised modes, written by vetrace characterise\n";
   out << "module " << cell << " (";
   for (size_t i = 0; i < ports.size(); i++) out << (i ? ", " : "") << ports[i];
   out << ");\n" << declarations.str();
   out << "  assign PAD = OE_N ? 1'bz : OUT;\n";
+  out << "  specify\n";
+  out << "    if (" << delay.condition << ") (OUT => PAD) = (" << delay.rise_ns << ", " << delay.fall_ns << ");\n";
+  out << "  endspecify\n";
   out << "endmodule\n";
   return out.str();
 }

@@ -51,8 +51,20 @@ EdgeResult measure_edge(const Waveform& input, const Rails& input_rails, Edge in
   double upper = output_rails.at_pct(thresholds.slew_upper_pct);
   double first_level = output_edge == Edge::rise ? lower : upper;
   double second_level = output_edge == Edge::rise ? upper : lower;
-  double first = crossing(output, first_level, output_edge, input_time, "output slew start");
-  double second = crossing(output, second_level, output_edge, first, "output slew end");
+  // the slew may start before the input threshold, so take the last start crossing before the output threshold
+  double first = crossing(output, first_level, output_edge, start, "output slew start");
+  while (true) {
+    double next = 0;
+    try {
+      next = crossing(output, first_level, output_edge, first + 1e-18, "output slew start");
+    } catch (const MeasureError&) {
+      break;
+    }
+    if (next > output_time) break;
+    first = next;
+  }
+  if (first > output_time) throw MeasureError("output slew start lies after the output threshold");
+  double second = crossing(output, second_level, output_edge, output_time, "output slew end");
 
   EdgeResult result;
   result.delay = output_time - input_time;

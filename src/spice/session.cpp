@@ -47,7 +47,8 @@ bool is_error_line(const std::string& line) {
   if (text.rfind("stdout ", 0) == 0) text = text.substr(7);
   static const char* markers[] = {"Error", "error:", "ERROR", "Fatal", "could not find a valid modelname",
                                   "Timestep too small", "singular matrix", "no such vector", "doAnalyses:",
-                                  "simulation(s) aborted", "Unknown parameter", "unknown subckt"};
+                                  "simulation(s) aborted", "Unknown parameter", "unknown subckt",
+                                  "no such command"};
   for (const char* marker : markers) {
     if (text.find(marker) != std::string::npos) return true;
   }

@@ -1,0 +1,111 @@
+Design review
+=============
+
+This table keeps the findings of the design review of the plan and of the second review of the plan. Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row
+whose part is not built yet names its row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - R1
+     - Enable slew measured with the pull held through the OE_N edge is 10 to 11 percent slower than with the pull released.
+     - high
+     - The enable deck releases its pull before OE_N moves.
+     - not yet covered, enable arcs are not built (review:R1)
+   * - R2
+     - A disable arc without a transition makes OpenSTA print Warning 1210.
+     - high
+     - The disable transition is measured and written as a table.
+     - not yet covered (review:R2)
+   * - R3
+     - signoff does not simulate three_state_disable tables.
+     - high
+     - An own disable-table gate against direct runs.
+     - not yet covered (spec:gate:disable_tables)
+   * - R4
+     - PAD_A_NOESD_H and the PAD_A_ESD pins are tied to PAD, so a source on them would hold PAD.
+     - high
+     - These pins and AMUXBUS_A, AMUXBUS_B are ``bias = "open"`` in signoff/vetrace.toml.
+     - signoff run of CI, whose logic note lists the bias
+   * - R5
+     - Without bias or ``legal`` signoff's logic walk leaves the characterised mode.
+     - high
+     - Static enables held by ``bias``, DM and SLOW limited by ``legal``, every ``when`` carries all mode terms.
+     - signoff run of CI; the logic walk drives only OUT and OE_N with DM = 110, SLOW = 0
+   * - R6
+     - signoff's weak pull on a floating output is sized for a small load and moves PAD slowly.
+     - high
+     - ``step_ns = 120`` gives PAD time to follow the pull; while the logic item still fails it is a 'tool:' row.
+     - signoff run of CI, time in reports/ci_sample.rst
+   * - R7
+     - An external-load index counts the PAD capacitance twice in OpenSTA.
+     - medium
+     - index_2 is total PAD-net capacitance, simulated with index_2 less the PAD capacitance. signoff attaches index_2 as an external capacitor, so its arcs items are a 'tool:' row.
+     - vetrace characterise (stimulus list); a 'tool:' row for signoff's arcs
+   * - R8
+     - signoff's reference check does not judge sky130_fd_io cells.
+     - high
+     - The kit-median gate is ``vetrace report``, which fails CI above 25 percent.
+     - KitMedian tests; ``vetrace report`` in CI
+   * - R9
+     - The kit median is at risk on the plain netlist.
+     - high
+     - Measured on the CI sample and reported.
+     - reports/ci_sample.rst
+   * - R10
+     - Too few load points cannot hold 5 percent between points.
+     - high
+     - Load points placed from the measured curves, dense below 2.5 pF; the between-point runs gate the library.
+     - vetrace characterise between-point runs, reports/ci_sample.rst
+   * - R11
+     - The session's gain was overstated, and ``alterparam`` with ``reset`` reloads the circuit.
+     - medium
+     - Stimuli change with ``alter``.
+     - SessionTest (alter in one session); the benchmark is not built yet (review:R11)
+   * - R12
+     - signoff's arcs check and a fault that reruns it do not fit the budget.
+     - high
+     - Exact ``when`` and bias leave one side state; faults use own direct runs.
+     - signoff time in reports/ci_sample.rst; faults not built yet (review:R12)
+   * - R13
+     - Turn-off and order rules fire on correct kit code.
+     - medium
+     - Turn-off required only where a path can reach Z; order judged against the Liberty's constraint arcs.
+     - not yet covered, rules not built (review:R13)
+   * - R14
+     - OpenSTA does not pair an sdf_cond that ends in a blank.
+     - medium
+     - sdf_cond is written with blanks normalised.
+     - LibertyWriter tests; SDF pairing not built yet (review:R14)
+   * - R15
+     - Icarus drops COND and rejects a COND with a bit select; sio_macro does not elaborate.
+     - medium
+     - Playback slice without COND; a listed miss for a pad that does not elaborate.
+     - not yet covered (review:R15)
+   * - R16
+     - ``#slow_delay`` cannot be evaluated; gpio_ovtv2 ships no Liberty.
+     - low
+     - Non-constant delays reported as such; gpiov2's header serves gpio_ovtv2.
+     - not yet covered (review:R16)
+   * - S1
+     - Disable delays checked only against the deck that made them cannot catch a swapped 0Z and 1Z or a wrong OE_N threshold.
+     - high
+     - At one point per disable edge, the written Liberty and SDF slots are compared with a separate hand-written deck that shares no template or measurement code, with explicit initial PAD level, pull and crossings.
+     - not built yet (miss:review2:disable_second_deck)
+   * - S2
+     - The turn-off rule would report ``(OE_N => PAD) = (2, 3, 5)`` as missing its turn-off, though three values give 0Z and 1Z the third value.
+     - medium
+     - Each delay list is expanded to its six transitions by the Verilog rules first; turn-off is missing only for one or two values. A correct three-value tri-state path is a test case on which the rule stays silent.
+     - not built yet (miss:review2:three_value_turn_off)
+   * - S3
+     - A swapped rise and fall in a model uniformly slower than the simulation matches neither measured edge, so no swap is reported.
+     - medium
+     - One common scale factor is fitted between the Verilog pairs and the measured pairs, and a swap is reported when the exchanged assignment fits clearly better. A swapped pair uniformly slower than the measurement is a test case.
+     - not built yet (miss:review2:scaled_rise_fall_swap)

@@ -1,0 +1,301 @@
+// Delay, slew and charge measurement tests
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <iostream>
+#include <limits>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "characterise/measure.h"
+
+using vetrace::characterise::Edge;
+using vetrace::characterise::EdgeResult;
+using vetrace::characterise::EdgeThresholds;
+using vetrace::characterise::MeasureError;
+using vetrace::characterise::Rails;
+using vetrace::characterise::Waveform;
+using vetrace::characterise::charge;
+using vetrace::characterise::check_waveform;
+using vetrace::characterise::crossing;
+using vetrace::characterise::measure_edge;
+using vetrace::characterise::ramp_time;
+using vetrace::characterise::value_at;
+
+namespace {
+
+constexpr double nano = 1e-9;
+
+void report(const std::string& message) { std::cout << "[measure] " << message << std::endl; }
+
+std::string in_ns(double seconds) {
+  std::ostringstream out;
+  out.precision(4);
+  out << seconds / nano << " ns";
+  return out.str();
+}
+
+// A sampled waveform that owns its vectors
+struct Sampled {
+  std::vector<double> time;
+  std::vector<double> value;
+  Waveform wave() const { return {time, value}; }
+};
+
+// Input edge on the core rails: flat, then a 1 ps ramp at 1 ns, then flat to 6 ns
+Sampled input_step(Edge edge) {
+  double from = edge == Edge::rise ? 0 : 1.8;
+  double to = edge == Edge::rise ? 1.8 : 0;
+  return {{0, 1.0 * nano, 1.001 * nano, 6 * nano}, {from, from, to, to}};
+}
+
+// Output RC edge on the IO rails starting at t0, sampled every 0.1 ps to 6 ns
+Sampled output_rc(Edge edge, double t0, double tau) {
+  Sampled out;
+  const double step = 0.1e-12;
+  for (int i = 0; i <= 60000; i++) {
+    double t = i * step;
+    double decay = t < t0 ? 1.0 : std::exp(-(t - t0) / tau);
+    out.time.push_back(t);
+    out.value.push_back(edge == Edge::rise ? 3.3 * (1 - decay) : 3.3 * decay);
+  }
+  return out;
+}
+
+// A linear ramp from 0 to 3.3 V between 1 ns and 2 ns, flat either side
+Sampled rising_ramp() { return {{0, 1 * nano, 2 * nano, 3 * nano}, {0, 0, 3.3, 3.3}}; }
+
+const Rails core{0, 1.8};
+const Rails io{0, 3.3};
+
+}  // namespace
+
+// Edges
+
+TEST(MeasureEdge, RcRiseMatchesHandCalculation) {
+  const double t0 = 1.2 * nano;
+  const double tau = 0.5 * nano;
+  Sampled input = input_step(Edge::rise);
+  Sampled output = output_rc(Edge::rise, t0, tau);
+  EdgeResult result = measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise, EdgeThresholds{}, 0);
+
+  // 50% of the input falls halfway up the 1 ps ramp
+  double input_half = 1.0005 * nano;
+  double delay = t0 - input_half + tau * std::log(2.0);
+  double transition = tau * std::log(4.0);
+  report("RC rise delay " + in_ns(result.delay) + " (expected " + in_ns(delay) + "), transition " +
+         in_ns(result.transition) + " (expected " + in_ns(transition) + ")");
+  EXPECT_NEAR(result.delay, delay, 0.005 * delay);
+  EXPECT_NEAR(result.transition, transition, 0.005 * transition);
+}
+
+TEST(MeasureEdge, RcFallMatchesHandCalculation) {
+  // Use another tau than the rise so a swapped edge shows
+  const double t0 = 1.3 * nano;
+  const double tau = 0.3 * nano;
+  Sampled input = input_step(Edge::fall);
+  Sampled output = output_rc(Edge::fall, t0, tau);
+  EdgeResult result = measure_edge(input.wave(), core, Edge::fall, output.wave(), io, Edge::fall, EdgeThresholds{}, 0);
+
+  double delay = t0 - 1.0005 * nano + tau * std::log(2.0);
+  double transition = tau * std::log(4.0);
+  report("RC fall delay " + in_ns(result.delay) + " (expected " + in_ns(delay) + "), transition " +
+         in_ns(result.transition) + " (expected " + in_ns(transition) + ")");
+  EXPECT_NEAR(result.delay, delay, 0.005 * delay);
+  EXPECT_NEAR(result.transition, transition, 0.005 * transition);
+}
+
+TEST(MeasureEdge, WrongSenseThrows) {
+  Sampled rising_input = input_step(Edge::rise);
+  Sampled rising_output = output_rc(Edge::rise, 1.2 * nano, 0.5 * nano);
+
+  // Ask for a falling output on a rising one, then a falling input on a rising one
+  EXPECT_THROW(measure_edge(rising_input.wave(), core, Edge::rise, rising_output.wave(), io, Edge::fall,
+                            EdgeThresholds{}, 0),
+               MeasureError);
+  EXPECT_THROW(measure_edge(rising_input.wave(), core, Edge::fall, rising_output.wave(), io, Edge::rise,
+                            EdgeThresholds{}, 0),
+               MeasureError);
+  report("falling edge asked of rising waveforms refused");
+}
+
+TEST(MeasureEdge, DerateDividesTransition) {
+  const double tau = 0.5 * nano;
+  Sampled input = input_step(Edge::rise);
+  Sampled output = output_rc(Edge::rise, 1.2 * nano, tau);
+  EdgeThresholds full;
+  EdgeThresholds derated;
+  derated.slew_derate = 0.5;
+
+  EdgeResult plain = measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise, full, 0);
+  EdgeResult halved = measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise, derated, 0);
+
+  // transition = (t80 - t20) / slew_derate, so a derate of 0.5 doubles it; the delay stays
+  double transition = tau * std::log(4.0) / 0.5;
+  report("derate 0.5: transition " + in_ns(halved.transition) + " (expected " + in_ns(transition) + ")");
+  EXPECT_NEAR(halved.transition, transition, 0.005 * transition);
+  EXPECT_NEAR(halved.transition, 2 * plain.transition, 1e-15);
+  EXPECT_DOUBLE_EQ(halved.delay, plain.delay);
+}
+
+TEST(MeasureEdge, SlewStartingBeforeInputThreshold) {
+  // A slow input whose 50% point (2 ns) lies after the output's 20% point (1.9 ns)
+  Sampled input{{0, 1 * nano, 3 * nano, 6 * nano}, {0, 0, 1.8, 1.8}};
+  Sampled output{{0, 1.5 * nano, 3.5 * nano, 6 * nano}, {0, 0, 3.3, 3.3}};
+
+  // Output 50% at 2.5 ns; 20% at 1.9 ns and 80% at 3.1 ns
+  EdgeResult result;
+  ASSERT_NO_THROW(result = measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise,
+                                        EdgeThresholds{}, 0));
+  report("early slew: delay " + in_ns(result.delay) + ", transition " + in_ns(result.transition));
+  EXPECT_NEAR(result.delay, 0.5 * nano, 1e-15);
+  EXPECT_NEAR(result.transition, 1.2 * nano, 1e-15);
+}
+
+// Crossings
+
+TEST(MeasureCrossing, LevelAboveMaximumThrows) {
+  Sampled ramp = rising_ramp();
+  EXPECT_THROW(crossing(ramp.wave(), 3.3001, Edge::rise, 0, "ramp"), MeasureError);
+
+  // Find a level just under the top near the end of the ramp
+  double time = crossing(ramp.wave(), 3.2999, Edge::rise, 0, "ramp");
+  double expected = (1 + 3.2999 / 3.3) * nano;
+  report("crossing of 3.2999 V at " + in_ns(time) + ", 3.3001 V refused");
+  EXPECT_NEAR(time, expected, 1e-18);
+}
+
+TEST(MeasureCrossing, NoFallingCrossingOnRisingWaveform) {
+  Sampled ramp = rising_ramp();
+  EXPECT_THROW(crossing(ramp.wave(), 1.65, Edge::fall, 0, "ramp"), MeasureError);
+  EXPECT_NEAR(crossing(ramp.wave(), 1.65, Edge::rise, 0, "ramp"), 1.5 * nano, 1e-18);
+  report("no falling crossing found on a rising ramp");
+}
+
+TEST(MeasureCrossing, StartAfterOnlyCrossingThrows) {
+  Sampled ramp = rising_ramp();
+
+  // Start inside the step that holds the crossing, then after it
+  EXPECT_NEAR(crossing(ramp.wave(), 1.65, Edge::rise, 1.4 * nano, "ramp"), 1.5 * nano, 1e-18);
+  EXPECT_THROW(crossing(ramp.wave(), 1.65, Edge::rise, 1.6 * nano, "ramp"), MeasureError);
+  EXPECT_THROW(crossing(ramp.wave(), 1.65, Edge::rise, 2.5 * nano, "ramp"), MeasureError);
+  report("crossing before the start refused");
+}
+
+TEST(MeasureCrossing, MessageNamesWaveform) {
+  Sampled ramp = rising_ramp();
+  try {
+    crossing(ramp.wave(), 4, Edge::rise, 0, "pad");
+    FAIL() << "a crossing of 4 V was found on a 3.3 V ramp";
+  } catch (const MeasureError& error) {
+    report(std::string("message: ") + error.what());
+    EXPECT_EQ(std::string(error.what()).rfind("pad:", 0), 0u) << error.what();
+    EXPECT_NE(std::string(error.what()).find("rising"), std::string::npos) << error.what();
+  }
+}
+
+// Garbled vectors
+
+TEST(MeasureWaveform, GarbledVectorsThrow) {
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+  const double inf = std::numeric_limits<double>::infinity();
+  const std::vector<std::pair<std::string, Sampled>> cases = {
+      {"unequal lengths", {{0, 1, 2}, {0, 1}}},
+      {"NaN value", {{0, 1, 2}, {0, nan, 2}}},
+      {"NaN time", {{0, nan, 2}, {0, 1, 2}}},
+      {"infinite value", {{0, 1, 2}, {0, 1, inf}}},
+      {"time running backwards", {{0, 2, 1}, {0, 1, 2}}},
+      {"one sample", {{0}, {0}}},
+      {"no samples", {{}, {}}},
+  };
+  for (const auto& [name, sampled] : cases) {
+    EXPECT_THROW(check_waveform(sampled.wave(), name), MeasureError) << name;
+    EXPECT_THROW(crossing(sampled.wave(), 0.5, Edge::rise, 0, name), MeasureError) << name;
+    EXPECT_THROW(value_at(sampled.wave(), 0.5), MeasureError) << name;
+    EXPECT_THROW(charge(sampled.wave(), 0.2, 0.8), MeasureError) << name;
+  }
+  report("garbled vectors refused: " + std::to_string(cases.size()) + " cases");
+}
+
+TEST(MeasureWaveform, GarbledOutputFailsEdge) {
+  Sampled input = input_step(Edge::rise);
+  Sampled output = output_rc(Edge::rise, 1.2 * nano, 0.5 * nano);
+  output.value[30000] = std::numeric_limits<double>::quiet_NaN();
+  EXPECT_THROW(measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise, EdgeThresholds{}, 0),
+               MeasureError);
+  report("NaN in the output refused by measure_edge");
+}
+
+// Charge
+
+TEST(MeasureCharge, ConstantCurrent) {
+  Sampled current{{0, 1 * nano, 2 * nano, 3 * nano, 4 * nano, 5 * nano}, {1e-3, 1e-3, 1e-3, 1e-3, 1e-3, 1e-3}};
+
+  // 1 mA for 2 ns, once on samples and once between them
+  double on_samples = charge(current.wave(), 1 * nano, 3 * nano);
+  double between = charge(current.wave(), 1.5 * nano, 3.5 * nano);
+  report("1 mA over 2 ns: " + std::to_string(on_samples * 1e12) + " pC");
+  EXPECT_NEAR(on_samples, 2e-12, 1e-24);
+  EXPECT_NEAR(between, 2e-12, 1e-24);
+}
+
+TEST(MeasureCharge, RampingCurrent) {
+  // 0 to 1 mA over 2 ns; 0.5 to 1.5 ns averages 0.5 mA
+  Sampled current{{0, 2 * nano}, {0, 1e-3}};
+  double total = charge(current.wave(), 0.5 * nano, 1.5 * nano);
+  report("ramping current over 1 ns: " + std::to_string(total * 1e12) + " pC");
+  EXPECT_NEAR(total, 0.5e-12, 1e-24);
+}
+
+TEST(MeasureCharge, WindowOutsideOrEmptyThrows) {
+  Sampled current{{0, 1 * nano, 2 * nano}, {1e-3, 1e-3, 1e-3}};
+  EXPECT_THROW(charge(current.wave(), 1 * nano, 3 * nano), MeasureError);
+  EXPECT_THROW(charge(current.wave(), -1 * nano, 1 * nano), MeasureError);
+  EXPECT_THROW(charge(current.wave(), 1 * nano, 1 * nano), MeasureError);
+  EXPECT_THROW(charge(current.wave(), 1.5 * nano, 0.5 * nano), MeasureError);
+  report("charge windows outside the run or empty refused");
+}
+
+// Ramp time
+
+TEST(MeasureRamp, FullRampFromIndexTransition) {
+  EdgeThresholds plain;
+  EdgeThresholds derated;
+  derated.slew_derate = 0.5;
+  double full = ramp_time(1.0, plain);
+  double half = ramp_time(1.0, derated);
+  report("ramp for 1 ns at 20/80: " + std::to_string(full) + " ns, derate 0.5: " + std::to_string(half) + " ns");
+  EXPECT_NEAR(full, 1.0 / 0.6, 1e-12);
+  EXPECT_NEAR(half, 0.5 / 0.6, 1e-12);
+
+  // Check the ramp measures back to the index transition
+  Sampled ramp{{0, 1, 1 + full, 4}, {0, 0, 3.3, 3.3}};
+  double t20 = crossing(ramp.wave(), io.at_pct(20), Edge::rise, 0, "ramp");
+  double t80 = crossing(ramp.wave(), io.at_pct(80), Edge::rise, 0, "ramp");
+  EXPECT_NEAR(t80 - t20, 1.0, 1e-12);
+}
+
+TEST(MeasureRamp, ZeroTransitionThrows) {
+  EXPECT_THROW(ramp_time(0, EdgeThresholds{}), MeasureError);
+  EXPECT_THROW(ramp_time(-0.1, EdgeThresholds{}), MeasureError);
+  EdgeThresholds inverted;
+  inverted.slew_lower_pct = 80;
+  inverted.slew_upper_pct = 20;
+  EXPECT_THROW(ramp_time(1.0, inverted), MeasureError);
+  report("zero transition and inverted slew range refused");
+}
+
+// Interpolation
+
+TEST(MeasureValue, InsideAtSampleAndOutside) {
+  Sampled wave{{0, 1 * nano, 3 * nano}, {0, 2, 1}};
+  EXPECT_NEAR(value_at(wave.wave(), 0.5 * nano), 1.0, 1e-12);
+  EXPECT_NEAR(value_at(wave.wave(), 2 * nano), 1.5, 1e-12);
+  EXPECT_EQ(value_at(wave.wave(), 1 * nano), 2.0);
+  EXPECT_EQ(value_at(wave.wave(), 0), 0.0);
+  EXPECT_EQ(value_at(wave.wave(), 3 * nano), 1.0);
+  EXPECT_THROW(value_at(wave.wave(), -0.1 * nano), MeasureError);
+  EXPECT_THROW(value_at(wave.wave(), 3.1 * nano), MeasureError);
+  report("value_at inside, on samples and outside");
+}
