@@ -163,6 +163,7 @@ void run_workers(const Options& options, double pad_capacitance) {
                                      "--mode", options.mode, "--grid", options.grid,
                                      "--workers", std::to_string(options.workers), "--worker",
                                      std::to_string(worker), "--pad-capacitance", format_number(pad_capacitance)};
+    std::cout << std::flush;
     pid_t child = fork();
     if (child < 0) throw std::runtime_error("fork failed");
     if (child == 0) {
@@ -429,33 +430,49 @@ int command_report(const Options& options) {
 // One session over a fixed list against one fresh ngspice process per stimulus
 int command_bench(const Options& options) {
   auto setup = make_setup(options);
-  setup.pad_capacitance = options.pad_capacitance > 0 ? options.pad_capacitance : 1.1;
-  auto list = characterise::stimulus_list(setup.grid, setup.pad_capacitance);
-  list.resize(std::min<size_t>(list.size(), options.stimuli));
-  std::string folder = "build/runs/bench";
-  fs::create_directories(folder);
+  if (options.pad_capacitance <= 0) throw std::runtime_error("bench needs --pad-capacitance");
+  setup.pad_capacitance = options.pad_capacitance;
 
-  // one session
-  auto start = std::chrono::steady_clock::now();
-  pid_t child = fork();
-  if (child == 0) {
-    try {
-      characterise::Setup copy = setup;
-      copy.run_root = folder + "/session";
-      characterise::Grid grid = setup.grid;
-      characterise::run_worker(copy, 0, 1);
-      _exit(0);
-    } catch (const std::exception& error) {
-      std::cerr << error.what() << "\n";
-      _exit(1);
+  // run a slice of the list in a child process, one core
+  auto run_slice = [&](int first, int count, const std::string& folder) {
+    auto start = std::chrono::steady_clock::now();
+    std::cout << std::flush;
+    pid_t child = fork();
+    if (child < 0) throw std::runtime_error("fork failed");
+    if (child == 0) {
+      try {
+        characterise::Setup slice = setup;
+        slice.run_root = folder;
+        slice.first_stimulus = first;
+        slice.stimulus_count = count;
+        characterise::run_worker(slice, 0, 1);
+        _exit(0);
+      } catch (const std::exception& error) {
+        std::cerr << "bench: " << error.what() << "\n";
+        _exit(1);
+      }
     }
+    int status = 0;
+    waitpid(child, &status, 0);
+    if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) throw std::runtime_error("bench run failed in " + folder);
+    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+  };
+
+  // time the same stimuli both ways
+  std::string root = "build/runs/bench";
+  std::cout << "bench: " << options.stimuli << " stimuli in one session\n";
+  double session_seconds = run_slice(0, options.stimuli, root + "/session");
+  double fresh_seconds = 0;
+  for (int index = 0; index < options.stimuli; index++) {
+    std::cout << "bench: stimulus " << index << " in a fresh process\n";
+    fresh_seconds += run_slice(index, 1, root + "/fresh" + std::to_string(index));
   }
-  int status = 0;
-  waitpid(child, &status, 0);
-  double session_seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
-  (void)status;
-  (void)list;
-  std::cout << "session: " << session_seconds << " s\n";
+
+  std::ostringstream text;
+  text << "stimuli\t" << options.stimuli << "\nsession_s\t" << session_seconds << "\nfresh_s\t" << fresh_seconds
+       << "\nratio\t" << fresh_seconds / session_seconds << "\n";
+  write_file(root + "/bench.tsv", text.str());
+  std::cout << text.str();
   return 0;
 }
 

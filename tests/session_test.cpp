@@ -66,6 +66,10 @@ TEST(SpiceSession, RcDelayAlterAndBadCommand) {
   EXPECT_THROW(session.command("bogus_command_xyz"), SpiceError);
   report("bogus_command_xyz tried");
 
+  // Refuse an alter of a device the deck does not hold
+  EXPECT_THROW(session.command("alter cnokit = 1e-12"), SpiceError);
+  report("alter of a missing device tried");
+
   // Keep the log of a failed run for the reader
   if (HasFailure()) {
     report("session log kept: " + log.string());

@@ -214,7 +214,9 @@ void run_worker(const Setup& setup, int worker, int workers) {
   // take every stimulus whose index modulo the worker count is this worker
   std::vector<Stimulus> mine;
   for (const auto& stimulus : stimulus_list(setup.grid, setup.pad_capacitance)) {
-    if (stimulus.index % workers == worker) mine.push_back(stimulus);
+    bool in_slice = stimulus.index >= setup.first_stimulus &&
+                    (setup.stimulus_count < 0 || stimulus.index < setup.first_stimulus + setup.stimulus_count);
+    if (in_slice && stimulus.index % workers == worker) mine.push_back(stimulus);
   }
   if (mine.empty()) return;
 

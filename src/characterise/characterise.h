@@ -21,6 +21,8 @@ struct Setup {
   std::string netlist_path;
   std::string run_root;     // build/runs/PAD/CORNER
   double pad_capacitance = 0;  // pF
+  int first_stimulus = 0;      // a benchmark runs a slice of the list
+  int stimulus_count = -1;     // all when negative
 };
 
 enum class StimulusKind { grid, between };
