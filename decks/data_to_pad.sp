@@ -1,5 +1,4 @@
 * data to pad: OUT drives PAD through the output driver
-* OUT rises at {edge_start} and falls half a window later; the stimulus loop alters vout and cload
 .lib "{models}" {section}
 .include "{netlist}"
 .temp {temperature}
@@ -21,7 +20,7 @@ vvssio_q vssio_q 0 0
 {static_sources}
 
 * stimulus and load
-vout out 0 pulse(0 {vcchib} {edge_start} {ramp} {ramp} {pulse_width} {period})
+vout out 0 pulse(0 {vcchib} {edge_start} {rise_ramp} {fall_ramp} {pulse_width} {period})
 voe_n oe_n 0 0
 cload pad 0 {external_load}
 

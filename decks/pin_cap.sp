@@ -1,5 +1,4 @@
-* PAD capacitance with the driver off: a ramp source moves PAD through the slew range
-* vpad ramps from the lower to the upper slew level; the charge it delivers over the swing gives C
+* Pin capacitance and PAD release
 .lib "{models}" {section}
 .include "{netlist}"
 .temp {temperature}
@@ -20,12 +19,13 @@ vvssio_q vssio_q 0 0
 * static pins of the mode
 {static_sources}
 
-* driver off, OUT held low
-vout out 0 0
-voe_n oe_n 0 {vcchib}
+* OUT and OE_N, driver off and OUT low to start
+vout out 0 pwl(0 0)
+voe_n oe_n 0 pwl(0 {vcchib})
 
-* ramp on PAD, with a small-signal part for the AC cross-check
-vpad pad 0 pwl(0 {pad_low} {ramp_start} {pad_low} {ramp_stop} {pad_high}) ac 1
+* PAD source behind a resistor, 1 mOhm for the PAD ramp and altered for the later runs
+vpad pad_source 0 pwl(0 {pad_low} {ramp_start} {pad_low} {ramp_stop} {pad_high}) ac 1
+rpad pad_source pad {source_resistance}
 
 xpad amuxbus_a amuxbus_b analog_en analog_pol analog_sel dm_2 dm_1 dm_0 enable_h enable_inp_h
 + enable_vdda_h enable_vddio enable_vswitch_h hld_h_n hld_ovr ib_mode_sel in in_h inp_dis oe_n out pad

@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table keeps the findings of the design review of the plan and of the second review of the plan. Each row
-gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A row
-whose part is not built yet names its row in signoff/pending.
+This table keeps the findings of the design review of the plan (R1 to R16) and of the second reading of the plan
+(R17 to R19). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that
+covers it. A row whose part is not built yet names its row in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -40,10 +40,10 @@ whose part is not built yet names its row in signoff/pending.
      - Static enables held by ``bias``, DM and SLOW limited by ``legal``, every ``when`` carries all mode terms.
      - signoff run of CI; the logic walk drives only OUT and OE_N with DM = 110, SLOW = 0
    * - R6
-     - signoff's weak pull on a floating output is sized for a small load and moves PAD slowly.
+     - signoff's logic walk over all 19 signal inputs of gpiov2 cannot finish, and its weak pull for a floating output moves PAD only partly toward a rail.
      - high
-     - ``step_ns = 120`` gives PAD time to follow the pull; while the logic item still fails it is a 'tool:' row.
-     - signoff run of CI, time in reports/ci_sample.rst
+     - R5 leaves OUT and OE_N as the only signal inputs, so the walk has 10 steps. signoff's pull still leaves PAD short of a rail with the driver off, so its two PAD items are 'tool:' rows, and the float check of ``vetrace characterise`` stands in. That check pulls PAD to each rail through the kit header's 1 kOhm with OE_N high and bounds the settling time by the measured PAD capacitance.
+     - signoff run of CI (logic time in reports/ci_sample.rst); float check in ``vetrace characterise``; PinsRelease tests
    * - R7
      - An external-load index counts the PAD capacitance twice in OpenSTA.
      - medium
@@ -67,8 +67,8 @@ whose part is not built yet names its row in signoff/pending.
    * - R11
      - The session's gain was overstated, and ``alterparam`` with ``reset`` reloads the circuit.
      - medium
-     - Stimuli change with ``alter``.
-     - SessionTest (alter in one session); the benchmark is not built yet (review:R11)
+     - Stimuli change with ``alter``. ``vetrace bench`` times the same stimuli in one session and in a fresh process each, and refuses a slice in which any stimulus failed.
+     - SpiceSession test (alter in one session); BenchSlice tests; the benchmark figure in reports/ci_sample.rst
    * - R12
      - signoff's arcs check and a fault that reruns it do not fit the budget.
      - high
@@ -94,18 +94,59 @@ whose part is not built yet names its row in signoff/pending.
      - low
      - Non-constant delays reported as such; gpiov2's header serves gpio_ovtv2.
      - not yet covered (review:R16)
-   * - S1
+   * - R17
      - Disable delays checked only against the deck that made them cannot catch a swapped 0Z and 1Z or a wrong OE_N threshold.
      - high
      - At one point per disable edge, the written Liberty and SDF slots are compared with a separate hand-written deck that shares no template or measurement code, with explicit initial PAD level, pull and crossings.
      - not built yet (miss:review2:disable_second_deck)
-   * - S2
+   * - R18
      - The turn-off rule would report ``(OE_N => PAD) = (2, 3, 5)`` as missing its turn-off, though three values give 0Z and 1Z the third value.
      - medium
      - Each delay list is expanded to its six transitions by the Verilog rules first; turn-off is missing only for one or two values. A correct three-value tri-state path is a test case on which the rule stays silent.
      - not built yet (miss:review2:three_value_turn_off)
-   * - S3
+   * - R19
      - A swapped rise and fall in a model uniformly slower than the simulation matches neither measured edge, so no swap is reported.
      - medium
      - One common scale factor is fitted between the Verilog pairs and the measured pairs, and a swap is reported when the exchanged assignment fits clearly better. A swapped pair uniformly slower than the measurement is a test case.
      - not built yet (miss:review2:scaled_rise_fall_swap)
+
+Changes after the review
+------------------------
+
+Later changes to the method get the same review. Each row gives the case the change guards against.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - C1
+     - The stand-in for signoff's logic items showed PAD following OUT with OE_N low, the opposite state of the items that fail, so a driver left on with OE_N high would pass.
+     - high
+     - The float check pulls PAD to each rail through 1 kOhm with OE_N high and OUT low and high, and bounds the settling time within 1.5 times ln(10) R C either way. A run that fails it writes no library.
+     - PinsRelease tests; float check in ``vetrace characterise``
+   * - C2
+     - OUT and OE_N had no capacitance, so OpenSTA timed a core driver on OUT with no load from the pad.
+     - medium
+     - Both are measured by charge over swing in the characterised mode and written.
+     - PinsRamp tests; LibertyWriter test read back in OpenSTA; signoff's arcs items capacitance/OUT and capacitance/OE_N
+   * - C3
+     - A glitch through the delay level ahead of the real edge gave a delay of 0.49 ns that was accepted.
+     - high
+     - A point fails when PAD crosses back over the delay level or the slew end level inside the edge's window, or when the edge ends after it.
+     - MeasureGlitch and MeasureWindow tests
+   * - C4
+     - The kit median at equal index hides the PAD capacitance difference that OpenSTA sees for one ``set_load``.
+     - medium
+     - The report states the alignment and gives the equal-board-load median and both PAD capacitances beside the gated median.
+     - KitMedian board-load tests; ``vetrace report`` in CI
+   * - C5
+     - ``vetrace bench`` timed slices whose stimuli may have failed.
+     - low
+     - A slice with any failed, missing or garbled result is refused.
+     - BenchSlice tests
+

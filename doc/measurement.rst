@@ -3,32 +3,54 @@ Measurement
 
 Vetrace measures every arc in its own ngspice runs of the prepared netlist (see the netlist guide), with the
 device models of ``libs.tech/combined/sky130.lib.spice`` at the corner's section. This release measures the OUT
-to PAD data arc of sky130_fd_io__top_gpiov2 in push-pull mode and the PAD capacitance with the driver off.
+to PAD data arc of sky130_fd_io__top_gpiov2 in push-pull mode, the capacitance of PAD, OUT and OE_N, and the
+release of PAD with the driver off.
 
 Decks
 -----
 
 Each deck in ``decks/`` is a SPICE template with ``{name}`` fields. It sets the supplies and the static pins of the
-mode, drives one pin and loads the PAD.
+mode, drives one pin and loads the PAD. A session loads a deck once and changes its sources with ``alter``.
 
 .. list-table::
    :header-rows: 1
 
    * - deck
+     - run
      - driven pin
-     - PAD load
-     - measured on PAD
-     - Liberty group
+     - PAD load or pull
+     - measured
+     - Liberty
    * - decks/data_to_pad.sp
+     - one per grid point
      - OUT rises, then falls one edge window later
      - capacitor of index_2 less the PAD capacitance
-     - delay and slew of both edges
-     - combinational, cell_rise, rise_transition, cell_fall, fall_transition
+     - delay and slew of both PAD edges
+     - combinational cell_rise, rise_transition, cell_fall, fall_transition
    * - decks/pin_cap.sp
+     - PAD ramp and seven AC points
      - PAD ramps from the lower to the upper slew level in 10 ns, OE_N high
-     - the ramp source itself
-     - charge over swing, and AC at seven bias points across the swing
+     - the ramp source through 1 mOhm
+     - charge over swing, and AC capacitance at seven bias points across the swing
      - capacitance on PAD
+   * - decks/pin_cap.sp
+     - PAD release
+     - the far end of the pull steps between the VDDIO rails, OE_N high, OUT low then high
+     - the kit header's three_state_pullup_res (1 kOhm)
+     - time for PAD to come within 10 percent of the rail
+     - none, this is the float check
+   * - decks/pin_cap.sp
+     - OUT ramps
+     - OUT ramps up and down between the slew levels of VCCHIB in 10 ns, OE_N low
+     - none, the PAD source is cut off by 1 GOhm
+     - charge over swing of each ramp
+     - capacitance on OUT, the mean of both ramps
+   * - decks/pin_cap.sp
+     - OE_N ramps
+     - OE_N ramps up and down between the slew levels of VCCHIB in 10 ns, with OUT low and then high
+     - none, as for OUT
+     - charge over swing of each ramp
+     - capacitance on OE_N, the mean of the four ramps
 
 The static pins of the push-pull mode are held as follows.
 
@@ -53,9 +75,21 @@ Thresholds
 
 You never set a threshold by hand. Vetrace reads input_threshold_pct_*, output_threshold_pct_*,
 slew_lower_threshold_pct_*, slew_upper_threshold_pct_* and slew_derate_from_library from the kit's Liberty header of
-the same pad and corner, and no table of that file. The percentages apply to the rails of each pin's own domain,
-OUT on VCCHIB and PAD on VDDIO. The input is a straight ramp whose lower-to-upper slew time, divided by
-slew_derate_from_library, equals the index_1 value.
+the same pad and corner, and no table of that file. It also reads three_state_pullup_res and three_state_pulldn_res
+for the pull of the float check. The percentages apply to the rails of each pin's own domain, OUT and OE_N on VCCHIB
+and PAD on VDDIO. Each input edge is a straight ramp whose lower-to-upper slew time under that edge's own thresholds,
+divided by slew_derate_from_library, equals the index_1 value. The rise ramp takes the rise thresholds and the fall
+ramp the fall thresholds.
+
+Delay and slew
+--------------
+
+The delay runs from the input's threshold crossing to the first crossing of PAD's output threshold in the edge's
+direction. The slew runs from the last crossing of the lower level before that point to the crossing of the upper
+level after it (upper to lower for a fall). Within the edge's window, which for the rise ends where the fall input
+starts, both crossings must fall, and PAD must then stay on its side of the delay level and of the slew end level.
+A glitch through the delay level ahead of the real edge, a droop back across the slew end level, or an edge that ends
+after its window fails the point.
 
 Grid
 ----
@@ -83,11 +117,57 @@ both axes in the last interval. The library is written only when every one of th
 2 ps of the table's linear interpolation. Otherwise the arc is left out and named in
 ``build/lib/CORNER/PAD.missing``.
 
+Pin capacitance
+---------------
+
+The capacitance of a pin is the charge its source delivers over a ramp between the slew levels, divided by the
+swing. The window of each ramp keeps 4 ns after it to settle. PAD's figure is checked in the same session against
+the mean of seven AC runs across the same swing, and the run fails when the two differ by more than 10 percent.
+OUT and OE_N are written as the mean of their ramps, and every ramp's own figure is kept in ``pins.tsv`` of the run
+folder.
+
+Float check
+-----------
+
+signoff's logic check cannot take PAD to a rail with the driver off (see ``signoff/pending``), so Vetrace shows
+the floating PAD itself. With OE_N high in the characterised mode, the pull's far end steps from one VDDIO rail to
+the other four times, twice with OUT low and twice with OUT high. For each step, PAD must come within 10 percent of
+the rail it is pulled to and stay there to the end of the step's 10 ns window.
+
+A linear capacitance C pulled through R comes within 10 percent of the rail in ln(10) R C. The settling time must
+lie within a factor of 1.5 of that figure either way, with C the PAD capacitance by charge over swing of the same
+run. The factor admits PAD's capacitance, which varies over the swing, and rejects a settling time off by a factor
+of 2, as a driver still on or a pull of the wrong size would give. A run that fails the float check writes no
+library.
+
+Kit comparison
+--------------
+
+``vetrace report`` compares every written delay and slew with the kit's table of the same pad, corner, arc and
+``when``. Two alignments of the load index are computed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - alignment
+     - kit read at
+     - use
+   * - equal index
+     - the written index_2, total capacitance as the kit's tables are indexed
+     - the gate, which fails the run above 25 percent median absolute error
+   * - equal board load
+     - index_2 less the written PAD capacitance plus the kit's
+     - reported beside the gate, since OpenSTA reads the kit's table this way for one ``set_load`` on PAD
+
+The report in ``build/report/PAD_CORNER.md`` gives both medians, per table too, and both PAD capacitances. Written
+points outside the kit's index range are listed and not compared, since the kit has no value there.
+
 Failures
 --------
 
 A run that ngspice stops, a controlled exit or a measurement that finds no crossing fails its table point with the
-message, and the arc is left out of the library and listed. No value is filled in.
+message, and the arc is left out of the library and listed. No value is filled in. ``vetrace characterise``
+removes the library of an earlier run before it starts, so a failed run leaves none in ``build/lib``.
 
 Workers
 -------
@@ -96,3 +176,6 @@ The stimulus list is built in a fixed order. Worker k of N takes every stimulus 
 own process, its own libngspice session (num_threads = 1) and its own folder ``build/runs/PAD/CORNER/MODE/wK``.
 Each session loads the models and netlist once and changes the OUT source and the load with ``alter`` before each
 ``tran``. Results are merged in stimulus order, so the written library does not depend on N.
+
+``vetrace bench`` times the first stimuli of the list once in one session and once in a fresh process each. It
+refuses the figure when any stimulus of either way failed.

@@ -5,7 +5,7 @@ Design
 ------
 
 Vetrace never simulates the kit's sky130_fd_io SPICE netlist as it stands.
-``vetrace netlist PAD`` reads that netlist from the kit named by ``PDK_ROOT``,
+``vetrace netlist --pad PAD`` reads that netlist from the kit named by ``PDK_ROOT``,
 keeps the pad's top cell and every subcircuit it instantiates, all the way
 down, and writes the result to ``build/netlist/PAD.sp``. Vetrace and signoff
 simulate that file and no other. If you point a deck at the kit netlist
@@ -17,7 +17,8 @@ library, which each deck includes at the corner it runs.
 Normal operation
 ----------------
 
-Run ``vetrace netlist PAD`` once per kit. It replaces the previous file only
+Run ``build/vetrace netlist --pad sky130_fd_io__top_gpiov2`` from the project's root once per kit
+(``--pad`` defaults to gpiov2, and ``vetrace characterise`` runs this step first). It replaces the previous file only
 when it succeeds: the new netlist goes into a temporary file beside the
 target, which is then renamed. If a run fails, you keep the previous
 netlist, or get no file at all, and never a partial one. The command creates

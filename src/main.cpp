@@ -12,6 +12,7 @@
 #include <string>
 #include <vector>
 
+#include "characterise/bench.h"
 #include "characterise/characterise.h"
 #include "characterise/deck.h"
 #include "characterise/functional_model.h"
@@ -30,7 +31,7 @@ namespace {
 
 const char* usage = R"(usage: vetrace COMMAND [options]
 
-  characterise   netlist, PAD capacitance, data arcs, Liberty and kit report (default job)
+  characterise   netlist, pin capacitance and float check, data arcs, Liberty (default job)
   netlist        write build/netlist/PAD.sp from the kit's SPICE
   report         kit-median gate of a written Liberty against the kit's
   bench          one session against a fresh ngspice process per stimulus
@@ -143,6 +144,8 @@ characterise::Setup make_setup(const Options& options) {
                 thresholds.slew_upper_rise_pct, thresholds.slew_derate};
   setup.fall = {thresholds.input_fall_pct, thresholds.output_fall_pct, thresholds.slew_lower_fall_pct,
                 thresholds.slew_upper_fall_pct, thresholds.slew_derate};
+  setup.pull_up_ohm = thresholds.pullup_res_ohm;
+  setup.pull_down_ohm = thresholds.pulldn_res_ohm;
   setup.pad_capacitance = options.pad_capacitance;
   return setup;
 }
@@ -211,31 +214,62 @@ int command_characterise(const Options& options) {
     return std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
   };
 
+  // remove the library of an earlier run, so a failure leaves none behind
+  std::string library_path = "build/lib/" + options.corner + "/" + options.pad + ".lib";
+  std::string missing_path = "build/lib/" + options.corner + "/" + options.pad + ".missing";
+  std::string model_path = "build/verilog/" + options.pad + ".v";
+  for (const auto& stale : {library_path, missing_path, model_path}) fs::remove(stale);
+
   // prepare the netlist
   std::cout << "== netlist\n";
   command_netlist(options);
   auto setup = make_setup(options);
   fs::create_directories(setup.run_root);
 
-  // PAD capacitance with the driver off
-  std::cout << "== PAD capacitance (" << format_number(elapsed()) << " s)\n";
-  auto capacitance = characterise::run_capacitance(setup, setup.run_root + "/capacitance");
+  // PAD capacitance, PAD release, OUT and OE_N capacitance
+  std::cout << "== pins (" << format_number(elapsed()) << " s)\n";
+  auto capacitance = characterise::run_pins(setup, setup.run_root + "/pins");
   double pad_capacitance = std::round(capacitance.charge_over_swing * 1e6) / 1e6;
   double ac_error = (capacitance.ac_average - capacitance.charge_over_swing) / capacitance.charge_over_swing * 100;
-  std::cout << "  charge over swing " << format_number(capacitance.charge_over_swing) << " pF, AC mean "
+  std::cout << "  PAD charge over swing " << format_number(capacitance.charge_over_swing) << " pF, AC mean "
             << format_number(capacitance.ac_average) << " pF (" << format_number(ac_error) << " %)\n";
+  std::cout << "  OUT " << format_number(capacitance.out_capacitance) << " pF, OE_N "
+            << format_number(capacitance.oe_n_capacitance) << " pF, charge over swing\n";
   {
     std::ostringstream text;
-    text << "method\tpF\n" << "charge_over_swing\t" << capacitance.charge_over_swing << "\n";
+    text << "figure\tvalue\n" << "pad_charge_over_swing_pF\t" << capacitance.charge_over_swing << "\n";
     for (size_t k = 0; k < capacitance.ac_bias.size(); k++) {
-      text << "ac_at_" << format_number(capacitance.ac_bias[k]) << "V\t" << capacitance.ac_values[k] << "\n";
+      text << "pad_ac_at_" << format_number(capacitance.ac_bias[k]) << "V_pF\t" << capacitance.ac_values[k] << "\n";
     }
-    text << "ac_mean\t" << capacitance.ac_average << "\n";
-    write_file(setup.run_root + "/capacitance.tsv", text.str());
+    text << "pad_ac_mean_pF\t" << capacitance.ac_average << "\n";
+    for (const auto& ramp : capacitance.ramps) {
+      text << ramp.pin << "_" << (ramp.edge == characterise::Edge::rise ? "rise" : "fall") << "_"
+           << ramp.state << "_pF\t" << ramp.capacitance << "\n";
+    }
+    text << "OUT_mean_pF\t" << capacitance.out_capacitance << "\n";
+    text << "OE_N_mean_pF\t" << capacitance.oe_n_capacitance << "\n";
+    for (const auto& release : capacitance.releases) {
+      text << "release_" << (release.toward == characterise::Edge::rise ? "up" : "down") << "_" << release.state
+           << "_ns\t" << release.settle << "\n";
+    }
+    if (!capacitance.releases.empty()) {
+      text << "release_hand_ns\t" << capacitance.releases.front().hand << "\n";
+      text << "release_floor_ns\t" << capacitance.releases.front().floor << "\n";
+      text << "release_limit_ns\t" << capacitance.releases.front().limit << "\n";
+    }
+    write_file(setup.run_root + "/pins.tsv", text.str());
   }
   if (std::fabs(ac_error) > 10) {
     throw std::runtime_error("PAD capacitance by charge and by AC differ by " + format_number(ac_error) + " %");
   }
+
+  // the float check: PAD follows the pull to each rail with the driver off
+  bool floats = true;
+  for (const auto& release : capacitance.releases) {
+    std::cout << "  float check: " << release.message << (release.pass ? "" : ", FAILED") << "\n";
+    floats = floats && release.pass;
+  }
+  if (!floats) throw std::runtime_error("float check failed: PAD does not follow the pull with OE_N high");
 
   // data arcs on all workers
   std::cout << "== data arcs on " << options.workers << " workers (" << format_number(elapsed()) << " s)\n";
@@ -277,7 +311,6 @@ int command_characterise(const Options& options) {
   }
 
   // a table with a failed point is left out and listed
-  std::string missing_path = "build/lib/" + setup.corner.name + "/" + setup.pad.cell + ".missing";
   if (!missing.empty()) {
     std::string text;
     for (const auto& line : missing) text += setup.pad.cell + " OUT->PAD " + setup.mode.name + ": " + line + "\n";
@@ -285,7 +318,6 @@ int command_characterise(const Options& options) {
     std::cerr << text;
     throw std::runtime_error("the OUT to PAD arc has failed points and is left out of the library");
   }
-  fs::remove(missing_path);
   timing.cell_rise = rise;
   timing.rise_transition = rise_slew;
   timing.cell_fall = fall;
@@ -324,9 +356,7 @@ int command_characterise(const Options& options) {
   std::cout << "  worst between-point error " << format_number(worst) << " % (" << worst_where << ")\n";
 
   // the unseen-point gate, 5 percent or 2 ps as signoff's arc bound
-  std::string library_path = "build/lib/" + setup.corner.name + "/" + setup.pad.cell + ".lib";
   if (!between_within_bound(results, tables)) {
-    fs::remove(library_path);
     write_file(missing_path, setup.pad.cell + " OUT->PAD " + setup.mode.name + ": between-point error " +
                                  format_number(worst) + " % at " + worst_where + "\n");
     throw std::runtime_error("between-point error " + format_number(worst) + " % at " + worst_where +
@@ -362,6 +392,10 @@ int command_characterise(const Options& options) {
       {"TIE_HI_ESD", "output", "VDDIO", "VSSIO"},  {"TIE_LO_ESD", "output", "VDDIO", "VSSIO"},
       {"VTRIP_SEL", "input", "VCCD", "VSSD"},
   };
+  for (auto& pin : cell.pins) {
+    if (pin.name == "OUT") pin.capacitance = capacitance.out_capacitance;
+    if (pin.name == "OE_N") pin.capacitance = capacitance.oe_n_capacitance;
+  }
   auto kit = liberty::parse_file(characterise::kit_liberty_path(setup.pad.cell, setup.corner.name));
   cell.thresholds = liberty::read_thresholds(kit);
   cell.pad_capacitance = pad_capacitance;
@@ -384,41 +418,88 @@ int command_characterise(const Options& options) {
 
 int command_report(const Options& options) {
   std::string library_path = "build/lib/" + options.corner + "/" + options.pad + ".lib";
+  std::string kit_path = characterise::kit_liberty_path(options.pad, options.corner);
   auto written = liberty::parse_file(library_path);
-  auto kit = liberty::parse_file(characterise::kit_liberty_path(options.pad, options.corner));
+  auto kit = liberty::parse_file(kit_path);
   auto result = report::kit_median(written, kit, options.pad);
   auto verdict = report::median_gate(result, options.limit);
+  auto board = report::board_load_median(written, kit, options.pad);
 
-  // per point table
+  // Take the first /* ... */ line, which names the run that wrote the library
+  std::string header;
+  std::ifstream header_in(library_path);
+  for (std::string line; header.empty() && std::getline(header_in, line);) {
+    size_t open = line.find("/*");
+    size_t close = open == std::string::npos ? open : line.find("*/", open + 2);
+    if (close == std::string::npos) continue;
+    header = line.substr(open + 2, close - open - 2);
+    header.erase(0, header.find_first_not_of(' '));
+    header.erase(header.find_last_not_of(' ') + 1);
+  }
+  if (header.empty()) throw std::runtime_error(library_path + ": no /* ... */ header line naming the run");
+
+  // per point table, both alignments
+  const std::vector<std::pair<std::string, const report::MedianResult*>> alignments = {
+      {"equal_index", &result}, {"equal_board_load", &board.median}};
   std::ostringstream csv;
-  csv << "arc,table,index_1,index_2,written,kit,error_pct\n";
-  for (const auto& point : result.points) {
-    csv << "\"" << point.arc << "\"," << point.table << "," << point.index_1 << "," << point.index_2 << ","
-        << point.written << "," << point.kit << "," << point.error_pct << "\n";
+  csv << "alignment,arc,table,index_1,index_2,kit_index_2,written,kit,error_pct\n";
+  for (const auto& [alignment, figures] : alignments) {
+    for (const auto& point : figures->points) {
+      csv << alignment << ",\"" << point.arc << "\"," << point.table << "," << point.index_1 << ","
+          << point.index_2 << "," << point.kit_index_2 << "," << point.written << "," << point.kit << ","
+          << point.error_pct << "\n";
+    }
   }
   std::string base = "build/report/" + options.pad + "_" + options.corner;
   write_file(base + ".csv", csv.str());
 
-  // summary per table
-  std::map<std::string, std::vector<double>> by_table;
-  for (const auto& point : result.points) by_table[point.table].push_back(std::fabs(point.error_pct));
+  // summary of both alignments
   std::ostringstream md;
   md << "# Kit comparison of " << options.pad << " at " << options.corner << "\n\n";
-  md << "Written Liberty against the kit's tables of the same arc and `when`, at every written point.\n\n";
-  md << "| table | points | median of absolute error (%) |\n| --- | --- | --- |\n";
-  for (auto& [table, errors] : by_table) {
-    md << "| " << table << " | " << errors.size() << " | " << format_number(report::median(errors)) << " |\n";
+  md << "The written library is `" << library_path << "`, headed \"" << header << "\". Each of its points is "
+     << "compared with the kit's `" << fs::path(kit_path).filename().string() << "`, in the table of the same "
+     << "arc and `when`.\n\n";
+  md << "The gate compares at equal total index_2, PAD capacitance included, as the kit's tables are indexed. "
+     << "The equal-board-load median shifts index_2 by the difference of the PAD capacitances, reading the kit "
+     << "at index_2 - C_written + C_kit as OpenSTA does for one `set_load` on PAD, and is reported, not gated."
+     << "\n\n";
+  md << "| figure | points | value | limit | verdict |\n| --- | --- | --- | --- | --- |\n";
+  md << "| PAD capacitance, written (pF) | | " << format_number(board.pad.written) << " | | |\n";
+  md << "| PAD capacitance, kit (pF) | | " << format_number(board.pad.kit) << " | | |\n";
+  md << "| median of absolute error at equal index (%) | " << result.points.size() << " | "
+     << format_number(result.median_abs_pct) << " | " << format_number(options.limit) << " | "
+     << (verdict.pass ? "pass" : "FAIL") << " |\n";
+  md << "| median of absolute error at equal board load (%) | " << board.median.points.size() << " | "
+     << format_number(board.median.median_abs_pct) << " | | reported |\n\n";
+
+  // median per table for each alignment
+  std::map<std::string, std::vector<double>> by_table[2];
+  for (size_t k = 0; k < alignments.size(); k++)
+    for (const auto& point : alignments[k].second->points)
+      by_table[k][point.table].push_back(std::fabs(point.error_pct));
+  md << "| table | points at equal index | median at equal index (%) | points at equal board load "
+     << "| median at equal board load (%) |\n| --- | --- | --- | --- | --- |\n";
+  for (const auto& table : report::judged_tables()) {
+    md << "| " << table;
+    for (auto& errors : by_table) {
+      if (errors.count(table))
+        md << " | " << errors[table].size() << " | " << format_number(report::median(errors[table]));
+      else
+        md << " | 0 | ";
+    }
+    md << " |\n";
   }
-  md << "\nMedian of absolute error over all " << result.points.size() << " points: "
-     << format_number(result.median_abs_pct) << " %, limit " << format_number(options.limit) << " %: "
-     << (verdict.pass ? "pass" : "FAIL") << "\n";
-  if (!result.outside.empty()) {
-    md << "\n" << result.outside.size() << " written points lie below or above the kit's index range and are not "
-       << "compared, since the kit has no value there:\n\n";
-    md << "| table | index_1 (ns) | index_2 (pF) | written |\n| --- | --- | --- | --- |\n";
-    for (const auto& point : result.outside) {
+
+  // points outside the kit's range, per alignment
+  for (const auto& [alignment, figures] : alignments) {
+    if (figures->outside.empty()) continue;
+    md << "\n" << figures->outside.size() << " written points lie below or above the kit's index range at "
+       << (alignment == "equal_index" ? "equal index" : "equal board load")
+       << " and are not compared, since the kit has no value there:\n\n";
+    md << "| table | index_1 (ns) | index_2 (pF) | kit index_2 (pF) | written |\n| --- | --- | --- | --- | --- |\n";
+    for (const auto& point : figures->outside) {
       md << "| " << point.table << " | " << format_number(point.index_1) << " | " << format_number(point.index_2)
-         << " | " << format_number(point.written) << " |\n";
+         << " | " << format_number(point.kit_index_2) << " | " << format_number(point.written) << " |\n";
     }
   }
   write_file(base + ".md", md.str());
@@ -455,7 +536,11 @@ int command_bench(const Options& options) {
     int status = 0;
     waitpid(child, &status, 0);
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0) throw std::runtime_error("bench run failed in " + folder);
-    return std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - start).count();
+
+    // refuse a slice whose stimuli did not all measure
+    characterise::require_slice_ok(folder + "/w0/results.tsv", count);
+    return seconds;
   };
 
   // time the same stimuli both ways

@@ -17,14 +17,16 @@
 #include "characterise/pad.h"
 
 using RunSetup = vetrace::characterise::Setup;
+using vetrace::characterise::MeasureError;
 using vetrace::characterise::Stimulus;
-using vetrace::characterise::capacitance_deck;
 using vetrace::characterise::data_deck;
+using vetrace::characterise::pins_deck;
 using vetrace::characterise::fill_template;
 using vetrace::characterise::find_corner;
 using vetrace::characterise::find_grid;
 using vetrace::characterise::find_pad;
 using vetrace::characterise::format_number;
+using vetrace::characterise::ramp_time;
 using vetrace::characterise::read_text;
 using vetrace::characterise::split_lines;
 using vetrace::characterise::stimulus_list;
@@ -181,7 +183,8 @@ TEST(DeckTemplate, SplitsLines) {
 TEST(DeckFiles, DataToPadTakesEveryField) {
   auto fields = common_fields();
   fields["edge_start"] = "1n";
-  fields["ramp"] = "0.0166667n";
+  fields["rise_ramp"] = "0.0166667n";
+  fields["fall_ramp"] = "0.025n";
   fields["pulse_width"] = "6.14667n";
   fields["period"] = "24.7467n";
   fields["external_load"] = "0.01p";
@@ -197,6 +200,7 @@ TEST(DeckFiles, PinCapTakesEveryField) {
   fields["pad_high"] = "2.64";
   fields["ramp_start"] = "2n";
   fields["ramp_stop"] = "12n";
+  fields["source_resistance"] = "1m";
 
   auto lines = split_lines(fill_template(read_text(deck_path("pin_cap.sp")), fields, "decks/pin_cap.sp"));
   report("decks/pin_cap.sp filled: " + std::to_string(lines.size()) + " lines");
@@ -227,22 +231,94 @@ TEST(DeckFiles, DataDeckFromSetupDrivesEveryInput) {
   report("data deck from the tt setup: " + std::to_string(inputs.size()) + " pad inputs driven once");
 }
 
-TEST(DeckFiles, CapacitanceDeckFromSetup) {
+TEST(DeckFiles, DataDeckRampFromEachEdgeThresholds) {
+  // Measure the rise slew at 20/80 and the fall slew at 30/70
+  RunSetup setup = tt_setup();
+  setup.fall.slew_lower_pct = 30;
+  setup.fall.slew_upper_pct = 70;
+  Stimulus first = stimulus_list(setup.grid, setup.pad_capacitance).back();
+  std::vector<std::string> lines;
+  ASSERT_NO_THROW(lines = data_deck(setup, first)) << "PDK_ROOT is needed for the models path";
+
+  // Read the pulse arguments of the OUT source
+  std::vector<double> pulse;
+  for (const auto& line : lines) {
+    if (line.rfind("vout ", 0) != 0) continue;
+    size_t open = line.find("pulse(");
+    size_t close = line.find(')', open);
+    ASSERT_NE(open, std::string::npos) << line;
+    ASSERT_NE(close, std::string::npos) << line;
+    for (auto word : words(line.substr(open + 6, close - open - 6))) {
+      if (!word.empty() && word.back() == 'n') word.pop_back();
+      pulse.push_back(std::stod(word));
+    }
+  }
+  ASSERT_EQ(pulse.size(), 7u) << "pulse(v1 v2 delay rise fall width period)";
+  double rise = pulse[3];
+  double fall = pulse[4];
+  double width = pulse[5];
+  double period = pulse[6];
+
+  // Check each ramp's slew part, divided by the derate, is index_1 under its own edge's thresholds
+  double expected_rise = ramp_time(first.transition, setup.rise);
+  double expected_fall = ramp_time(first.transition, setup.fall);
+  report("ramps for " + format_number(first.transition) + " ns: rise " + format_number(rise) + " ns (expected " +
+         format_number(expected_rise) + "), fall " + format_number(fall) + " ns (expected " +
+         format_number(expected_fall) + ")");
+  EXPECT_NEAR(rise, expected_rise, 1e-5 * expected_rise);
+  EXPECT_NEAR(fall, expected_fall, 1e-5 * expected_fall);
+  EXPECT_NEAR(rise * 0.6 / setup.rise.slew_derate, first.transition, 1e-5 * first.transition);
+  EXPECT_NEAR(fall * 0.4 / setup.fall.slew_derate, first.transition, 1e-5 * first.transition);
+  EXPECT_GT(fall, 1.4 * rise);
+
+  // Check the fall input edge starts one window, a quarter period, after the rise starts
+  double window = period / 4;
+  EXPECT_NEAR(rise + width, window, 1e-5 * window);
+  EXPECT_GT(window, 2 * std::max(rise, fall));
+}
+
+TEST(DeckFiles, DataDeckRefusesBadFallThresholds) {
+  RunSetup setup = tt_setup();
+  Stimulus first = stimulus_list(setup.grid, setup.pad_capacitance).front();
+
+  // Refuse a fall slew range that is empty or inverted; a range just open is taken
+  setup.fall.slew_lower_pct = 50;
+  setup.fall.slew_upper_pct = 50;
+  EXPECT_THROW(data_deck(setup, first), MeasureError);
+  setup.fall.slew_upper_pct = 40;
+  EXPECT_THROW(data_deck(setup, first), MeasureError);
+  setup.fall.slew_upper_pct = 50.1;
+  EXPECT_NO_THROW(data_deck(setup, first)) << "PDK_ROOT is needed for the models path";
+  report("empty and inverted fall slew ranges refused, 50/50.1 taken");
+}
+
+TEST(DeckFiles, PinCapDeckFromSetup) {
   RunSetup setup = tt_setup();
   std::vector<std::string> lines;
-  ASSERT_NO_THROW(lines = capacitance_deck(setup)) << "PDK_ROOT is needed for the models path";
-  check_filled(lines, "capacitance_deck");
+  ASSERT_NO_THROW(lines = pins_deck(setup)) << "PDK_ROOT is needed for the models path";
+  check_filled(lines, "pins_deck");
 
-  // Check the PAD ramp spans the 20% to 80% levels of VDDIO
+  // Check the PAD ramp spans the 20% to 80% levels of VDDIO, behind 1 mOhm
   bool ramp_found = false;
+  bool resistor_found = false;
   for (const auto& line : lines) {
-    if (line.rfind("vpad ", 0) != 0) continue;
-    ramp_found = true;
-    EXPECT_NE(line.find("pwl(0 0.66 2n 0.66 12n 2.64)"), std::string::npos) << line;
+    if (line.rfind("vpad ", 0) == 0) {
+      ramp_found = true;
+      EXPECT_NE(line.find("pwl(0 0.66 2n 0.66 12n 2.64)"), std::string::npos) << line;
+    }
+    if (line.rfind("rpad ", 0) == 0) {
+      resistor_found = true;
+      EXPECT_EQ(line, "rpad pad_source pad 1m");
+    }
   }
   EXPECT_TRUE(ramp_found);
+  EXPECT_TRUE(resistor_found);
+
+  // Check OUT, OE_N and the PAD source are each driven once, and PAD by none
   auto driven = driven_nodes(lines);
-  EXPECT_EQ(driven["pad"], 1);
+  EXPECT_EQ(driven["pad_source"], 1);
+  EXPECT_EQ(driven["pad"], 0);
+  EXPECT_EQ(driven["out"], 1);
   EXPECT_EQ(driven["oe_n"], 1);
-  report("capacitance deck from the tt setup filled");
+  report("pins deck from the tt setup filled");
 }

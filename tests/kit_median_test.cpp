@@ -4,6 +4,7 @@
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -14,8 +15,11 @@
 using vetrace::liberty::Group;
 using vetrace::liberty::parse_file;
 using vetrace::liberty::parse_text;
+using vetrace::report::BoardLoadResult;
 using vetrace::report::GateVerdict;
 using vetrace::report::MedianResult;
+using vetrace::report::PointError;
+using vetrace::report::board_load_median;
 using vetrace::report::kit_median;
 using vetrace::report::median;
 using vetrace::report::median_gate;
@@ -44,8 +48,30 @@ std::string error_of(Call call) {
   return "";
 }
 
-// A library of one cell "small_pad" whose PAD pin holds the given timing groups
-Group pad_library(const std::string& name, const std::string& timings) {
+std::string file_text(const std::string& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path);
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+// Text with every `from` replaced by `to`
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  for (size_t at = text.find(from); at != std::string::npos; at = text.find(from, at + to.size()))
+    text.replace(at, from.size(), to);
+  return text;
+}
+
+// The one point of a result at the given table and indexes
+const PointError& point_at(const std::vector<PointError>& points, const std::string& table, double x1, double x2) {
+  for (const auto& point : points)
+    if (point.table == table && point.index_1 == x1 && point.index_2 == x2) return point;
+  throw std::runtime_error("no " + table + " point at the given indexes");
+}
+
+// A library of one cell "small_pad" whose PAD pin holds the given timing groups and capacitance, if any
+Group pad_library(const std::string& name, const std::string& timings, const std::string& capacitance = "") {
   std::string text = "library (\"" + name + R"(") {
   lu_table_template ("del_1_2_2") {
     variable_1 : "input_net_transition";
@@ -56,20 +82,28 @@ Group pad_library(const std::string& name, const std::string& timings) {
   cell ("small_pad") {
     pin (PAD) {
       direction : "inout";
-)" + timings + R"(
+)" + (capacitance.empty() ? "" : "      capacitance : " + capacitance + ";\n") + timings + R"(
     }
   }
 })";
   return parse_text(text, name);
 }
 
-// A data-to-pad timing group with a 2x2 table of the given type, every value `value`
-std::string timing(const std::string& when, const std::string& table, double value) {
+// A 2x2 table of the given type, every value `value`
+std::string table(const std::string& type, double value) {
   std::string v = std::to_string(value);
-  return "      timing () {\n        related_pin : \"OUT\";\n        timing_type : combinational;\n"
-         "        when : \"" + when + "\";\n        " + table + " (\"del_1_2_2\") {\n"
+  return "        " + type + " (\"del_1_2_2\") {\n"
          "          index_1(\"0.01, 1.5\");\n          index_2(\"1.1, 15.6\");\n"
-         "          values(\"" + v + ", " + v + "\", \"" + v + ", " + v + "\");\n        }\n      }\n";
+         "          values(\"" + v + ", " + v + "\", \"" + v + ", " + v + "\");\n        }\n";
+}
+
+// A data-to-pad timing group with all four tables but `left_out`, every value `value`
+std::string timing(const std::string& when, double value, const std::string& left_out = "") {
+  std::string tables;
+  for (const char* type : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+    if (type != left_out) tables += table(type, value);
+  return "      timing () {\n        related_pin : \"OUT\";\n        timing_type : combinational;\n"
+         "        when : \"" + when + "\";\n" + tables + "      }\n";
 }
 
 const std::string data_mode = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW";
@@ -96,14 +130,14 @@ TEST(KitMedian, UnequalErrorsInBothOrdersGiveSameMedian) {
   EXPECT_EQ(median({5, 30, 12}), median({30, 12, 5}));
 
   // Two arcs off by 10 and 40 percent, declared in either order
-  Group kit = pad_library("kit", timing(data_mode, "cell_rise", 2.0) +
-                                     timing("!OE_N & DM[2] & DM[1] & !DM[0] & SLOW", "cell_rise", 4.0));
-  std::string fast = timing(written_mode, "cell_rise", 2.2);
-  std::string slow = timing("!OE_N & DM[2] & DM[1] & !DM[0] & SLOW & ENABLE_H", "cell_rise", 5.6);
+  Group kit = pad_library("kit", timing(data_mode, 2.0) +
+                                     timing("!OE_N & DM[2] & DM[1] & !DM[0] & SLOW", 4.0));
+  std::string fast = timing(written_mode, 2.2);
+  std::string slow = timing("!OE_N & DM[2] & DM[1] & !DM[0] & SLOW & ENABLE_H", 5.6);
   MedianResult fast_first = kit_median(pad_library("written", fast + slow), kit, "small_pad");
   MedianResult slow_first = kit_median(pad_library("written", slow + fast), kit, "small_pad");
 
-  // Eight points, four at 10 and four at 40 percent: median (10 + 40) / 2
+  // Thirty-two points, sixteen at 10 and sixteen at 40 percent, so the median is (10 + 40) / 2
   EXPECT_NEAR(fast_first.median_abs_pct, 25, 1e-9);
   EXPECT_EQ(fast_first.median_abs_pct, slow_first.median_abs_pct);
   report("both declaration orders give median " + std::to_string(fast_first.median_abs_pct));
@@ -112,9 +146,9 @@ TEST(KitMedian, UnequalErrorsInBothOrdersGiveSameMedian) {
 // Gate
 
 TEST(KitMedian, JustPastLimitFails) {
-  Group kit = parse_file(case_path("median_kit.lib"));
-  MedianResult result = kit_median(parse_file(case_path("median_over.lib")), kit, "small_pad");
-  ASSERT_EQ(result.points.size(), 4u);
+  Group kit = parse_file(case_path("median_gate_kit.lib"));
+  MedianResult result = kit_median(parse_file(case_path("median_gate_over.lib")), kit, "small_pad");
+  ASSERT_EQ(result.points.size(), 16u);
   EXPECT_NEAR(result.median_abs_pct, 25.1, 1e-9);
   ASSERT_EQ(result.matched_kit_when.size(), 1u);
   EXPECT_EQ(result.matched_kit_when[0], data_mode);
@@ -125,8 +159,9 @@ TEST(KitMedian, JustPastLimitFails) {
 }
 
 TEST(KitMedian, JustUnderLimitPasses) {
-  Group kit = parse_file(case_path("median_kit.lib"));
-  MedianResult result = kit_median(parse_file(case_path("median_under.lib")), kit, "small_pad");
+  Group kit = parse_file(case_path("median_gate_kit.lib"));
+  MedianResult result = kit_median(parse_file(case_path("median_gate_under.lib")), kit, "small_pad");
+  ASSERT_EQ(result.points.size(), 16u);
   EXPECT_NEAR(result.median_abs_pct, 24.9, 1e-9);
 
   GateVerdict verdict = median_gate(result, 25);
@@ -135,9 +170,9 @@ TEST(KitMedian, JustUnderLimitPasses) {
 }
 
 TEST(KitMedian, ErrorIsSignedAgainstKit) {
-  Group kit = parse_file(case_path("median_kit.lib"));
-  MedianResult result = kit_median(parse_file(case_path("median_under.lib")), kit, "small_pad");
-  ASSERT_EQ(result.points.size(), 4u);
+  Group kit = parse_file(case_path("median_gate_kit.lib"));
+  MedianResult result = kit_median(parse_file(case_path("median_gate_under.lib")), kit, "small_pad");
+  ASSERT_EQ(result.points.size(), 16u);
 
   // Point (0.01, 1.1): written 2.2 against kit 2.0
   const auto& first = result.points[0];
@@ -152,8 +187,8 @@ TEST(KitMedian, ErrorIsSignedAgainstKit) {
 // Matching
 
 TEST(KitMedian, MissingKitTableThrows) {
-  Group kit = pad_library("kit", timing(data_mode, "cell_rise", 2.0));
-  Group written = pad_library("written", timing(written_mode, "cell_fall", 2.0));
+  Group kit = pad_library("kit", timing(data_mode, 2.0, "cell_fall"));
+  Group written = pad_library("written", timing(written_mode, 2.0));
   std::string message = error_of([&] { kit_median(written, kit, "small_pad"); });
   report("missing kit table: " + message);
   EXPECT_NE(message.find("cell_fall"), std::string::npos);
@@ -161,18 +196,19 @@ TEST(KitMedian, MissingKitTableThrows) {
 }
 
 TEST(KitMedian, WrittenWhenWithoutKitMatchThrows) {
-  Group kit = pad_library("kit", timing(data_mode, "cell_rise", 2.0));
-  Group written = pad_library("written", timing("!OE_N & !DM[2] & DM[1] & !DM[0] & !SLOW", "cell_rise", 2.0));
+  Group kit = pad_library("kit", timing(data_mode, 2.0));
+  Group written = pad_library("written", timing("!OE_N & !DM[2] & DM[1] & !DM[0] & !SLOW", 2.0));
   std::string message = error_of([&] { kit_median(written, kit, "small_pad"); });
   report("no kit when: " + message);
   EXPECT_NE(message.find("!OE_N & !DM[2] & DM[1] & !DM[0] & !SLOW"), std::string::npos);
+  EXPECT_NE(message.find("no kit timing group"), std::string::npos);
 }
 
 TEST(KitMedian, KitWhenWithMostLiteralsIsPicked) {
   // The broad kit arc would show a 100 percent error, the narrow one 10 percent
-  std::string broad = timing("!OE_N", "cell_rise", 1.1);
-  std::string narrow = timing(data_mode, "cell_rise", 2.0);
-  Group written = pad_library("written", timing(written_mode, "cell_rise", 2.2));
+  std::string broad = timing("!OE_N", 1.1);
+  std::string narrow = timing(data_mode, 2.0);
+  Group written = pad_library("written", timing(written_mode, 2.2));
 
   for (const auto& kit : {pad_library("broad_first", broad + narrow), pad_library("narrow_first", narrow + broad)}) {
     MedianResult result = kit_median(written, kit, "small_pad");
@@ -184,7 +220,7 @@ TEST(KitMedian, KitWhenWithMostLiteralsIsPicked) {
 }
 
 TEST(KitMedian, NoWrittenTablesThrows) {
-  Group kit = pad_library("kit", timing(data_mode, "cell_rise", 2.0));
+  Group kit = pad_library("kit", timing(data_mode, 2.0));
   Group written = pad_library("written", "");
   std::string message = error_of([&] { kit_median(written, kit, "small_pad"); });
   report("nothing to judge: " + message);
@@ -192,9 +228,9 @@ TEST(KitMedian, NoWrittenTablesThrows) {
 }
 
 TEST(KitMedian, WrittenPointOutsideKitRangeIsListed) {
-  Group kit = pad_library("kit", timing(data_mode, "cell_rise", 2.0));
-  std::string wide = timing(written_mode, "cell_rise", 2.0);
-  wide.replace(wide.find("1.1, 15.6"), 9, "1.1, 16.0");
+  Group kit = pad_library("kit", timing(data_mode, 2.0));
+  std::string wide = timing(written_mode, 2.0);
+  wide = replaced(wide, "1.1, 15.6", "1.1, 16.0");
   MedianResult result = kit_median(pad_library("written", wide), kit, "small_pad");
   report("outside kit range: " + std::to_string(result.outside.size()) + " listed, " +
          std::to_string(result.points.size()) + " compared");
@@ -204,28 +240,37 @@ TEST(KitMedian, WrittenPointOutsideKitRangeIsListed) {
 }
 
 TEST(KitMedian, NoPointInsideKitRangeThrows) {
-  Group kit = pad_library("kit", timing(data_mode, "cell_rise", 2.0));
-  std::string wide = timing(written_mode, "cell_rise", 2.0);
-  wide.replace(wide.find("1.1, 15.6"), 9, "16.0, 17.0");
+  Group kit = pad_library("kit", timing(data_mode, 2.0));
+  std::string wide = timing(written_mode, 2.0);
+  wide = replaced(wide, "1.1, 15.6", "16.0, 17.0");
   std::string message = error_of([&] { kit_median(pad_library("written", wide), kit, "small_pad"); });
   report("all outside: " + message);
   EXPECT_NE(message.find("inside the kit's index range"), std::string::npos);
 }
 
 TEST(KitMedian, ScalarTablesCompareAsOnePoint) {
-  auto scalar_timing = [](const std::string& when, const std::string& value) {
-    return "      timing () {\n        related_pin : \"OE_N\";\n        timing_type : three_state_disable;\n"
-           "        when : \"" + when + "\";\n        rise_transition (scalar) {\n"
-           "          values(\"" + value + "\");\n        }\n      }\n";
+  // Four scalar tables, each value given in table order
+  auto scalar_timing = [](const std::string& when, const std::vector<std::string>& values) {
+    std::string text = "      timing () {\n        related_pin : \"OE_N\";\n"
+                       "        timing_type : three_state_disable;\n        when : \"" + when + "\";\n";
+    const char* types[] = {"cell_rise", "rise_transition", "cell_fall", "fall_transition"};
+    for (size_t k = 0; k < 4; ++k)
+      text += "        " + std::string(types[k]) + " (scalar) {\n          values(\"" + values[k] + "\");\n"
+              "        }\n";
+    return text + "      }\n";
   };
-  Group kit = pad_library("kit", scalar_timing("DM[2] & DM[1] & !DM[0] & !SLOW", "0.5"));
-  Group written = pad_library("written", scalar_timing("DM[2] & DM[1] & !DM[0] & !SLOW & ENABLE_H", "0.55"));
+  Group kit = pad_library("kit", scalar_timing("DM[2] & DM[1] & !DM[0] & !SLOW", {"0.5", "0.2", "0.6", "0.25"}));
+  Group written = pad_library("written", scalar_timing("DM[2] & DM[1] & !DM[0] & !SLOW & ENABLE_H",
+                                                       {"0.55", "0.23", "0.57", "0.2"}));
 
+  // Errors +10, +15, -5 and -20 percent, one point per table
   MedianResult result = kit_median(written, kit, "small_pad");
-  ASSERT_EQ(result.points.size(), 1u);
-  EXPECT_NEAR(result.points[0].error_pct, 10, 1e-9);
+  ASSERT_EQ(result.points.size(), 4u);
+  const double expected[] = {10, 15, -5, -20};
+  for (size_t k = 0; k < 4; ++k) EXPECT_NEAR(result.points[k].error_pct, expected[k], 1e-9) << result.points[k].table;
+  EXPECT_NEAR(result.median_abs_pct, 12.5, 1e-9);
   EXPECT_EQ(result.points[0].arc, "PAD<-OE_N three_state_disable DM[2] & DM[1] & !DM[0] & !SLOW & ENABLE_H");
-  report("scalar rise_transition compared as one point");
+  report("four scalar tables compared as one point each, median " + std::to_string(result.median_abs_pct));
 }
 
 // Real kit
@@ -256,19 +301,199 @@ TEST(KitMedian, InterpolatesRealKitOffGrid) {
           index_2("9.52106");
           values("4.5");
         }
+        rise_transition ("vetrace_1_1") {
+          index_1("0.01");
+          index_2("9.52106");
+          values("1.9");
+        }
+        cell_fall ("vetrace_1_1") {
+          index_1("0.01");
+          index_2("9.52106");
+          values("4.1");
+        }
+        fall_transition ("vetrace_1_1") {
+          index_1("0.01");
+          index_2("9.52106");
+          values("1.7");
+        }
       }
     }
   }
 })";
   MedianResult result = kit_median(parse_text(written_text, "written"), kit, "sky130_fd_io__top_gpiov2");
-  ASSERT_EQ(result.points.size(), 1u);
+  ASSERT_EQ(result.points.size(), 4u);
   EXPECT_EQ(result.matched_kit_when.at(0), data_mode);
+  const PointError& rise = point_at(result.points, "cell_rise", 0.01, 9.52106);
 
   // Kit cell_rise row index_1 0.01: 3.7187524 at 3.46242 pF and 4.8931601 at 15.5797 pF;
   // at the midpoint (3.7187524 + 4.8931601) / 2 = 4.30595625 ns
-  EXPECT_NEAR(result.points[0].kit, 4.30595625, 1e-9);
+  EXPECT_NEAR(rise.kit, 4.30595625, 1e-9);
 
   // Written 4.5: (4.5 - 4.30595625) / 4.30595625 * 100 = 4.5064 percent
-  EXPECT_NEAR(result.points[0].error_pct, 4.5064, 1e-4);
-  report("kit cell_rise at (0.01, 9.52106) = " + std::to_string(result.points[0].kit));
+  EXPECT_NEAR(rise.error_pct, 4.5064, 1e-4);
+  report("kit cell_rise at (0.01, 9.52106) = " + std::to_string(rise.kit));
+}
+
+// Four tables per arc
+
+TEST(KitMedian, WrittenArcMissingATableThrows) {
+  Group kit = pad_library("kit", timing(data_mode, 2.0));
+  for (const char* type : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"}) {
+    Group written = pad_library("written", timing(written_mode, 2.2, type));
+    std::string message = error_of([&] { kit_median(written, kit, "small_pad"); });
+    report(std::string("without ") + type + ": " + message);
+    EXPECT_NE(message.find("PAD<-OUT combinational " + written_mode), std::string::npos) << type;
+    EXPECT_NE(message.find(std::string("lacks ") + type), std::string::npos) << type;
+  }
+}
+
+TEST(KitMedian, SingleTableCasesAreRefused) {
+  // The first gate cases hold cell_rise alone, in the written library and in the kit
+  Group four_table_kit = parse_file(case_path("median_gate_kit.lib"));
+  for (const char* name : {"median_over.lib", "median_under.lib"}) {
+    std::string message = error_of([&] { kit_median(parse_file(case_path(name)), four_table_kit, "small_pad"); });
+    report(std::string(name) + ": " + message);
+    EXPECT_NE(message.find("lacks cell_fall, rise_transition, fall_transition"), std::string::npos) << name;
+  }
+
+  Group one_table_kit = parse_file(case_path("median_kit.lib"));
+  std::string message =
+      error_of([&] { kit_median(parse_file(case_path("median_gate_under.lib")), one_table_kit, "small_pad"); });
+  report("kit with cell_rise alone: " + message);
+  EXPECT_NE(message.find("has no rise_transition table"), std::string::npos);
+}
+
+// Equal board load
+
+TEST(KitMedian, BoardLoadMedianWorkedByHand) {
+  Group kit = parse_file(case_path("median_board_kit.lib"));
+  Group written = parse_file(case_path("median_board_written.lib"));
+  BoardLoadResult board = board_load_median(written, kit, "small_pad");
+  EXPECT_DOUBLE_EQ(board.pad.written, 0.7);
+  EXPECT_DOUBLE_EQ(board.pad.kit, 1.2);
+  ASSERT_EQ(board.median.points.size(), 16u);
+  EXPECT_TRUE(board.median.outside.empty());
+
+  // Index_1 0.35 lies a quarter of the way from the kit's 0.1 to 1.1. Index_2 4.5 + 1.2 - 0.7 = 5.0 lies
+  // 0.3 of the way from 2 to 12, so row 0.1 gives 2 + 0.3 * 4 = 3.2 and row 1.1 gives 3 + 0.3 * 6 = 4.8.
+  // A quarter of the way between them is 3.2 + 0.25 * 1.6 = 3.6, and written 3.96 is 10 percent over.
+  const PointError& near = point_at(board.median.points, "cell_rise", 0.35, 4.5);
+  EXPECT_NEAR(near.kit_index_2, 5.0, 1e-12);
+  EXPECT_NEAR(near.kit, 3.6, 1e-9);
+  EXPECT_NEAR(near.error_pct, 10, 1e-9);
+
+  // At (0.85, 9.5) the kit is read at 10.0, 0.8 of the way. Rows give 2 + 0.8 * 4 = 5.2 and 3 + 0.8 * 6 = 7.8,
+  // three quarters of the way between is 5.2 + 0.75 * 2.6 = 7.15, and written 10.01 is 40 percent over.
+  const PointError& far = point_at(board.median.points, "cell_rise", 0.85, 9.5);
+  EXPECT_NEAR(far.kit_index_2, 10.0, 1e-12);
+  EXPECT_NEAR(far.kit, 7.15, 1e-9);
+  EXPECT_NEAR(far.error_pct, 40, 1e-9);
+
+  // Rise_transition reads its own kit table, half the cell_rise grid, so 1.8 at (0.35, 4.5) against written 1.26
+  const PointError& slew = point_at(board.median.points, "rise_transition", 0.35, 4.5);
+  EXPECT_NEAR(slew.kit, 1.8, 1e-9);
+  EXPECT_NEAR(slew.error_pct, -30, 1e-9);
+
+  // Sixteen magnitudes from the case file, of which 12 and 15 are the middle two
+  EXPECT_NEAR(board.median.median_abs_pct, 13.5, 1e-9);
+  report("equal board load median " + std::to_string(board.median.median_abs_pct) + " over " +
+         std::to_string(board.median.points.size()) + " points");
+}
+
+TEST(KitMedian, GatedMedianUnchangedByBoardLoad) {
+  Group kit = parse_file(case_path("median_board_kit.lib"));
+  Group written = parse_file(case_path("median_board_written.lib"));
+  MedianResult before = kit_median(written, kit, "small_pad");
+  BoardLoadResult board = board_load_median(written, kit, "small_pad");
+  MedianResult after = kit_median(written, kit, "small_pad");
+
+  // At equal index the kit's cell_rise is 3.375 at (0.35, 4.5) and 5.625 at (0.35, 9.5), so written 3.96
+  // and 4.68 are off by +17.333 and -16.8 percent, the middle two of the sixteen magnitudes
+  EXPECT_NEAR(before.median_abs_pct, (17.0 + 1.0 / 3 + 16.8) / 2, 1e-9);
+  EXPECT_NEAR(point_at(before.points, "cell_rise", 0.35, 4.5).kit, 3.375, 1e-9);
+  EXPECT_EQ(before.median_abs_pct, after.median_abs_pct);
+  ASSERT_EQ(before.points.size(), after.points.size());
+  for (size_t k = 0; k < before.points.size(); ++k) {
+    EXPECT_EQ(before.points[k].error_pct, after.points[k].error_pct) << k;
+    EXPECT_EQ(before.points[k].kit_index_2, before.points[k].index_2) << k;
+  }
+
+  // A limit of 15 fails the gate although the board-load median of 13.5 lies under it
+  GateVerdict verdict = vetrace::report::median_gate(after, 15);
+  EXPECT_FALSE(verdict.pass);
+  EXPECT_LT(board.median.median_abs_pct, 15);
+  EXPECT_EQ(verdict.message, vetrace::report::median_gate(before, 15).message);
+  report("gate at equal index " + std::to_string(after.median_abs_pct) + ", board load " +
+         std::to_string(board.median.median_abs_pct) + ": " + verdict.message);
+}
+
+TEST(KitMedian, BoardLoadShiftFollowsCapacitanceSign) {
+  Group kit = parse_file(case_path("median_board_kit.lib"));
+  std::string text = file_text(case_path("median_board_written.lib"));
+
+  // Written 1.7 pF against the kit's 1.2 reads the kit 0.5 pF lower. At (0.35, 4.0) the rows give
+  // 2 + 0.2 * 4 = 2.8 and 3 + 0.2 * 6 = 4.2, and a quarter of the way between is 2.8 + 0.25 * 1.4 = 3.15
+  Group heavier = parse_text(replaced(text, "capacitance : 0.7;", "capacitance : 1.7;"), "heavier");
+  BoardLoadResult lower = board_load_median(heavier, kit, "small_pad");
+  const PointError& point = point_at(lower.median.points, "cell_rise", 0.35, 4.5);
+  EXPECT_NEAR(point.kit_index_2, 4.0, 1e-12);
+  EXPECT_NEAR(point.kit, 3.15, 1e-9);
+  report("written 1.7 pF reads the kit at " + std::to_string(point.kit_index_2) + " pF");
+
+  // Equal capacitances give the gated figure exactly
+  Group equal = parse_text(replaced(text, "capacitance : 0.7;", "capacitance : 1.2;"), "equal");
+  BoardLoadResult same = board_load_median(equal, kit, "small_pad");
+  EXPECT_EQ(same.median.median_abs_pct, kit_median(equal, kit, "small_pad").median_abs_pct);
+  report("equal capacitances give the gated median " + std::to_string(same.median.median_abs_pct));
+}
+
+TEST(KitMedian, BoardLoadPointOutsideKitRangeIsListed) {
+  Group kit = pad_library("kit", timing(data_mode, 2.0), "1.2");
+
+  // Shifted up by 0.5 pF, 15.3 reads the kit at 15.8, past its 15.6
+  std::string up = replaced(timing(written_mode, 2.2), "1.1, 15.6", "1.1, 15.3");
+  Group lighter = pad_library("written", up, "0.7");
+  BoardLoadResult above = board_load_median(lighter, kit, "small_pad");
+  EXPECT_TRUE(kit_median(lighter, kit, "small_pad").outside.empty());
+  ASSERT_EQ(above.median.outside.size(), 8u);
+  for (const auto& point : above.median.outside) {
+    EXPECT_DOUBLE_EQ(point.index_2, 15.3);
+    EXPECT_NEAR(point.kit_index_2, 15.8, 1e-12);
+  }
+  EXPECT_EQ(above.median.points.size(), 8u);
+
+  // Shifted down by 0.5 pF, 1.3 reads the kit at 0.8, below its 1.1
+  std::string down = replaced(timing(written_mode, 2.2), "1.1, 15.6", "1.3, 15.6");
+  Group heavier = pad_library("written", down, "1.7");
+  BoardLoadResult below = board_load_median(heavier, kit, "small_pad");
+  EXPECT_TRUE(kit_median(heavier, kit, "small_pad").outside.empty());
+  ASSERT_EQ(below.median.outside.size(), 8u);
+  for (const auto& point : below.median.outside) EXPECT_NEAR(point.kit_index_2, 0.8, 1e-12);
+  report("board load lists " + std::to_string(above.median.outside.size()) + " points above and " +
+         std::to_string(below.median.outside.size()) + " below the kit's range");
+}
+
+TEST(KitMedian, MissingPadCapacitanceFails) {
+  Group kit = parse_file(case_path("median_board_kit.lib"));
+  Group written = parse_file(case_path("median_board_written.lib"));
+  std::string text = file_text(case_path("median_board_written.lib"));
+
+  // Without a capacitance on either side
+  Group bare = pad_library("small", timing(written_mode, 2.2));
+  std::string message = error_of([&] { board_load_median(bare, kit, "small_pad"); });
+  report("written without PAD capacitance: " + message);
+  EXPECT_NE(message.find("written library: pin PAD has no capacitance"), std::string::npos);
+
+  message = error_of([&] { board_load_median(written, pad_library("small", timing(data_mode, 2.0)), "small_pad"); });
+  report("kit without PAD capacitance: " + message);
+  EXPECT_NE(message.find("kit library: pin PAD has no capacitance"), std::string::npos);
+
+  // Garbled or unphysical values
+  for (const char* value : {"0.7pf", "none", "0", "-0.7"}) {
+    std::string garbled_text = replaced(text, "capacitance : 0.7;", std::string("capacitance : ") + value + ";");
+    Group garbled = parse_text(garbled_text, "garbled");
+    message = error_of([&] { board_load_median(garbled, kit, "small_pad"); });
+    report(std::string("capacitance ") + value + ": " + message);
+    EXPECT_NE(message.find("pin PAD capacitance"), std::string::npos) << value;
+  }
 }

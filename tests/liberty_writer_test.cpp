@@ -190,6 +190,30 @@ TEST(LibertyWriter, TableNotMatchingIndexThrows) {
   report("rows and columns off the index refused");
 }
 
+TEST(LibertyWriter, EmptyTableThrows) {
+  // Empty each of the four tables in turn
+  using Values = std::vector<std::vector<double>>;
+  const std::vector<std::pair<std::string, Values TimingTables::*>> tables = {
+      {"cell_rise", &TimingTables::cell_rise},
+      {"rise_transition", &TimingTables::rise_transition},
+      {"cell_fall", &TimingTables::cell_fall},
+      {"fall_transition", &TimingTables::fall_transition},
+  };
+  for (const auto& [name, member] : tables) {
+    CellDescription description = gpiov2_cell();
+    (description.pad_timing[0].*member).clear();
+    std::string message;
+    try {
+      write_liberty(description);
+    } catch (const std::runtime_error& error) {
+      message = error.what();
+    }
+    report("empty " + name + ": " + message);
+    EXPECT_NE(message.find(name + " table is empty"), std::string::npos) << name;
+    EXPECT_NE(message.find("PAD<-OUT combinational"), std::string::npos) << name;
+  }
+}
+
 // OpenSTA
 
 TEST(LibertyWriter, OpenStaReadsWithoutWarnings) {
@@ -211,4 +235,36 @@ TEST(LibertyWriter, OpenStaReadsWithoutWarnings) {
   EXPECT_EQ(output.find("Warning"), std::string::npos) << output;
   EXPECT_EQ(output.find("Error"), std::string::npos) << output;
   EXPECT_NE(output.find("cells: 1"), std::string::npos) << output;
+}
+
+TEST(LibertyWriter, OutAndOeNCapacitanceReadBackInOpenSta) {
+  // Give OUT and OE_N unequal capacitances, SLOW none
+  CellDescription description = gpiov2_cell();
+  for (auto& pin : description.pins) {
+    if (pin.name == "OUT") pin.capacitance = 0.0122183;
+    if (pin.name == "OE_N") pin.capacitance = 0.00960511;
+  }
+  fs::path folder = fs::temp_directory_path() / ("vetrace_writer_capacitance_" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  fs::path library_path = folder / "written.lib";
+  fs::path script_path = folder / "read.tcl";
+  std::ofstream(library_path) << write_liberty(description);
+
+  // Print each pin's capacitance as OpenSTA reads it
+  std::ofstream(script_path) << "read_liberty " << library_path.string() << "\n"
+                             << "foreach name {OUT OE_N PAD SLOW} {\n"
+                             << "  set pin [get_lib_pins */" << cell_name << "/$name]\n"
+                             << "  puts \"capacitance $name [get_property $pin capacitance]\"\n"
+                             << "}\n";
+  std::string output;
+  int status = run("sta -no_init -exit " + script_path.string(), output);
+  fs::remove_all(folder);
+  report("sta exit " + std::to_string(status) + ", output:\n" + output);
+
+  ASSERT_EQ(status, 0) << "sta is needed on PATH: " << output;
+  EXPECT_EQ(output.find("Warning"), std::string::npos) << output;
+  EXPECT_NE(output.find("capacitance OUT 0.012218"), std::string::npos) << output;
+  EXPECT_NE(output.find("capacitance OE_N 0.009605"), std::string::npos) << output;
+  EXPECT_NE(output.find("capacitance PAD 5.06"), std::string::npos) << output;
+  EXPECT_NE(output.find("capacitance SLOW 0"), std::string::npos) << output;
 }

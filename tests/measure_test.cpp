@@ -1,11 +1,13 @@
 // Delay, slew and charge measurement tests
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <iostream>
 #include <limits>
 #include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "characterise/measure.h"
@@ -69,6 +71,43 @@ Sampled rising_ramp() { return {{0, 1 * nano, 2 * nano, 3 * nano}, {0, 0, 3.3, 3
 const Rails core{0, 1.8};
 const Rails io{0, 3.3};
 
+// Rising output on the IO rails: a 0.2 ns edge at 5 ns, and a 0.2 ns triangle from the rail to extreme volts
+// centred at excursion_time; a falling output is the mirror image, so extreme is given as for a rise
+Sampled edge_with_excursion(Edge edge, double excursion_time, double extreme) {
+  std::vector<std::pair<double, double>> points = {{0, 0}, {5 * nano, 0}, {5.2 * nano, 3.3}, {10 * nano, 3.3}};
+  double rail = excursion_time < 5 * nano ? 0 : 3.3;
+  points.push_back({excursion_time - 0.1 * nano, rail});
+  points.push_back({excursion_time, extreme});
+  points.push_back({excursion_time + 0.1 * nano, rail});
+  std::sort(points.begin(), points.end());
+
+  Sampled out;
+  for (const auto& [time, value] : points) {
+    out.time.push_back(time);
+    out.value.push_back(edge == Edge::rise ? value : 3.3 - value);
+  }
+  return out;
+}
+
+// Edge of the given sense on an output, from an input step at 1 ns, inside [0, stop]
+EdgeResult measure_output(Edge edge, const Sampled& output, double stop) {
+  Sampled input = input_step(edge);
+  return measure_edge(input.wave(), core, edge, output.wave(), io, edge, EdgeThresholds{}, 0, stop);
+}
+
+// Message of the MeasureError a call throws, or "" if it throws none
+template <typename Call>
+std::string failure_of(Call call) {
+  try {
+    call();
+  } catch (const MeasureError& error) {
+    return error.what();
+  }
+  return "";
+}
+
+std::string edge_name(Edge edge) { return edge == Edge::rise ? "rising" : "falling"; }
+
 }  // namespace
 
 // Edges
@@ -78,7 +117,8 @@ TEST(MeasureEdge, RcRiseMatchesHandCalculation) {
   const double tau = 0.5 * nano;
   Sampled input = input_step(Edge::rise);
   Sampled output = output_rc(Edge::rise, t0, tau);
-  EdgeResult result = measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise, EdgeThresholds{}, 0);
+  EdgeResult result =
+      measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise, EdgeThresholds{}, 0, 6 * nano);
 
   // 50% of the input falls halfway up the 1 ps ramp
   double input_half = 1.0005 * nano;
@@ -96,7 +136,8 @@ TEST(MeasureEdge, RcFallMatchesHandCalculation) {
   const double tau = 0.3 * nano;
   Sampled input = input_step(Edge::fall);
   Sampled output = output_rc(Edge::fall, t0, tau);
-  EdgeResult result = measure_edge(input.wave(), core, Edge::fall, output.wave(), io, Edge::fall, EdgeThresholds{}, 0);
+  EdgeResult result =
+      measure_edge(input.wave(), core, Edge::fall, output.wave(), io, Edge::fall, EdgeThresholds{}, 0, 6 * nano);
 
   double delay = t0 - 1.0005 * nano + tau * std::log(2.0);
   double transition = tau * std::log(4.0);
@@ -112,10 +153,10 @@ TEST(MeasureEdge, WrongSenseThrows) {
 
   // Ask for a falling output on a rising one, then a falling input on a rising one
   EXPECT_THROW(measure_edge(rising_input.wave(), core, Edge::rise, rising_output.wave(), io, Edge::fall,
-                            EdgeThresholds{}, 0),
+                            EdgeThresholds{}, 0, 6 * nano),
                MeasureError);
   EXPECT_THROW(measure_edge(rising_input.wave(), core, Edge::fall, rising_output.wave(), io, Edge::rise,
-                            EdgeThresholds{}, 0),
+                            EdgeThresholds{}, 0, 6 * nano),
                MeasureError);
   report("falling edge asked of rising waveforms refused");
 }
@@ -128,8 +169,9 @@ TEST(MeasureEdge, DerateDividesTransition) {
   EdgeThresholds derated;
   derated.slew_derate = 0.5;
 
-  EdgeResult plain = measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise, full, 0);
-  EdgeResult halved = measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise, derated, 0);
+  EdgeResult plain = measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise, full, 0, 6 * nano);
+  EdgeResult halved =
+      measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise, derated, 0, 6 * nano);
 
   // transition = (t80 - t20) / slew_derate, so a derate of 0.5 doubles it; the delay stays
   double transition = tau * std::log(4.0) / 0.5;
@@ -147,10 +189,145 @@ TEST(MeasureEdge, SlewStartingBeforeInputThreshold) {
   // Output 50% at 2.5 ns; 20% at 1.9 ns and 80% at 3.1 ns
   EdgeResult result;
   ASSERT_NO_THROW(result = measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise,
-                                        EdgeThresholds{}, 0));
+                                        EdgeThresholds{}, 0, 6 * nano));
   report("early slew: delay " + in_ns(result.delay) + ", transition " + in_ns(result.transition));
   EXPECT_NEAR(result.delay, 0.5 * nano, 1e-15);
   EXPECT_NEAR(result.transition, 1.2 * nano, 1e-15);
+}
+
+// Glitches and droops
+
+TEST(MeasureGlitch, RailGlitchAheadOfEdgeFails) {
+  for (Edge edge : {Edge::rise, Edge::fall}) {
+    // Reach the far rail at 1.5 ns and come back before the real edge at 5 ns
+    Sampled output = edge_with_excursion(edge, 1.5 * nano, 3.3);
+    std::string message = failure_of([&] { measure_output(edge, output, 10 * nano); });
+    report(edge_name(edge) + " output, rail glitch at 1.5 ns: " + message);
+    EXPECT_NE(message.find("delay level 1.65 V"), std::string::npos) << message;
+    EXPECT_NE(message.find("at 1.55 ns"), std::string::npos) << message;
+  }
+}
+
+TEST(MeasureGlitch, DroopPastSlewEndFails) {
+  for (Edge edge : {Edge::rise, Edge::fall}) {
+    // Droop 0.1 V back past the slew end level at 7 ns, after the real edge
+    Sampled output = edge_with_excursion(edge, 7 * nano, io.at_pct(80) - 0.1);
+    std::string message = failure_of([&] { measure_output(edge, output, 10 * nano); });
+    report(edge_name(edge) + " output, droop at 7 ns: " + message);
+    std::string level = edge == Edge::rise ? "slew end level 2.64 V" : "slew end level 0.66 V";
+    EXPECT_NE(message.find(level), std::string::npos) << message;
+    EXPECT_NE(message.find("at 6.98"), std::string::npos) << message;
+  }
+}
+
+TEST(MeasureGlitch, GlitchAndDroopAfterStopPass) {
+  for (Edge edge : {Edge::rise, Edge::fall}) {
+    // Put a rail glitch and a droop at 7 ns, after a window ending at 6.5 ns
+    const std::vector<std::pair<std::string, Sampled>> cases = {
+        {"rail glitch", edge_with_excursion(edge, 7 * nano, 0)},
+        {"droop", edge_with_excursion(edge, 7 * nano, io.at_pct(80) - 0.1)},
+    };
+    for (const auto& [name, output] : cases) {
+      EdgeResult result;
+      ASSERT_NO_THROW(result = measure_output(edge, output, 6.5 * nano)) << edge_name(edge) << " " << name;
+      report(edge_name(edge) + " output, " + name + " after the window: delay " + in_ns(result.delay) +
+             ", transition " + in_ns(result.transition));
+      EXPECT_NEAR(result.delay, (5.1 - 1.0005) * nano, 1e-15);
+      EXPECT_NEAR(result.transition, 0.12 * nano, 1e-15);
+
+      // Check the same waveform fails once the window reaches it
+      EXPECT_THROW(measure_output(edge, output, 10 * nano), MeasureError) << edge_name(edge) << " " << name;
+    }
+  }
+}
+
+TEST(MeasureGlitch, JustShortOfLevelPassesJustPastFails) {
+  const double margin = 0.001;
+  for (Edge edge : {Edge::rise, Edge::fall}) {
+    // Peak a glitch 1 mV either side of the delay level, and droop 1 mV either side of the slew end level
+    double delay_level = io.at_pct(50);
+    double slew_end = io.at_pct(80);
+    Sampled short_glitch = edge_with_excursion(edge, 1.5 * nano, delay_level - margin);
+    Sampled past_glitch = edge_with_excursion(edge, 1.5 * nano, delay_level + margin);
+    Sampled short_droop = edge_with_excursion(edge, 7 * nano, slew_end + margin);
+    Sampled past_droop = edge_with_excursion(edge, 7 * nano, slew_end - margin);
+
+    for (const Sampled* output : {&short_glitch, &short_droop}) {
+      EdgeResult result;
+      ASSERT_NO_THROW(result = measure_output(edge, *output, 10 * nano)) << edge_name(edge);
+      EXPECT_NEAR(result.delay, (5.1 - 1.0005) * nano, 1e-15);
+      EXPECT_NEAR(result.transition, 0.12 * nano, 1e-15);
+    }
+    std::string glitch = failure_of([&] { measure_output(edge, past_glitch, 10 * nano); });
+    std::string droop = failure_of([&] { measure_output(edge, past_droop, 10 * nano); });
+    report(edge_name(edge) + " output 1 mV short passes; 1 mV past: " + glitch + "; " + droop);
+    EXPECT_NE(glitch.find("delay level"), std::string::npos) << glitch;
+    EXPECT_NE(droop.find("slew end level"), std::string::npos) << droop;
+  }
+}
+
+TEST(MeasureGlitch, SampleOnLevelIsNoRecrossing) {
+  EdgeThresholds thresholds;
+  for (Edge edge : {Edge::rise, Edge::fall}) {
+    double delay_level = io.at_pct(thresholds.output_pct);
+    double slew_end = io.at_pct(edge == Edge::rise ? thresholds.slew_upper_pct : thresholds.slew_lower_pct);
+    double far = edge == Edge::rise ? 3.3 : 0;
+    double near = 3.3 - far;
+
+    // Hold each level flat on samples, then come back from the rail to exactly the slew end and leave again
+    Sampled output{{0, 5 * nano, 5.1 * nano, 5.5 * nano, 5.6 * nano, 6 * nano, 6.1 * nano, 7 * nano, 7.1 * nano,
+                    10 * nano},
+                   {near, near, delay_level, delay_level, slew_end, slew_end, far, slew_end, far, far}};
+    EdgeResult result;
+    ASSERT_NO_THROW(result = measure_output(edge, output, 10 * nano)) << edge_name(edge);
+    report(edge_name(edge) + " output resting on its levels: delay " + in_ns(result.delay));
+    EXPECT_NEAR(result.delay, (5.1 - 1.0005) * nano, 1e-15);
+  }
+}
+
+// Edge windows
+
+TEST(MeasureWindow, EdgePastStopThrows) {
+  for (Edge edge : {Edge::rise, Edge::fall}) {
+    // A clean edge: its excursion stays on the rail
+    Sampled output = edge_with_excursion(edge, 8 * nano, 3.3);
+
+    // Delay level at 5.1 ns, slew end at 5.16 ns
+    std::string delay = failure_of([&] { measure_output(edge, output, 5.05 * nano); });
+    std::string slew = failure_of([&] { measure_output(edge, output, 5.15 * nano); });
+    EXPECT_NO_THROW(measure_output(edge, output, 5.17 * nano)) << edge_name(edge);
+    report(edge_name(edge) + " edge past the window: " + delay + "; " + slew);
+    EXPECT_NE(delay.find("output delay level crossing"), std::string::npos) << delay;
+    EXPECT_NE(slew.find("output slew end crossing"), std::string::npos) << slew;
+  }
+}
+
+TEST(MeasureWindow, GlitchOnTheWindowEnd) {
+  for (Edge edge : {Edge::rise, Edge::fall}) {
+    // A rail glitch centred at 7 ns passes back across the slew end level first, at 6.92 ns
+    Sampled output = edge_with_excursion(edge, 7 * nano, 0);
+    EXPECT_NO_THROW(measure_output(edge, output, 6.91 * nano)) << edge_name(edge);
+    std::string message = failure_of([&] { measure_output(edge, output, 6.93 * nano); });
+    report(edge_name(edge) + " glitch just inside a window ending at 6.93 ns: " + message);
+    EXPECT_NE(message.find("slew end level"), std::string::npos) << message;
+    EXPECT_NE(message.find("at 6.92 ns"), std::string::npos) << message;
+  }
+}
+
+TEST(MeasureWindow, EmptyOrGarbledWindowThrows) {
+  const double nan = std::numeric_limits<double>::quiet_NaN();
+  const double inf = std::numeric_limits<double>::infinity();
+  Sampled input = input_step(Edge::rise);
+  Sampled output = edge_with_excursion(Edge::rise, 8 * nano, 3.3);
+  const std::vector<std::pair<double, double>> windows = {
+      {0, 0}, {6 * nano, 2 * nano}, {0, nan}, {nan, 10 * nano}, {0, inf}, {-inf, 10 * nano}};
+  for (const auto& [start, stop] : windows) {
+    EXPECT_THROW(measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise, EdgeThresholds{},
+                              start, stop),
+                 MeasureError)
+        << start << " to " << stop;
+  }
+  report("empty, inverted and non-finite windows refused: " + std::to_string(windows.size()) + " cases");
 }
 
 // Crossings
@@ -222,8 +399,9 @@ TEST(MeasureWaveform, GarbledOutputFailsEdge) {
   Sampled input = input_step(Edge::rise);
   Sampled output = output_rc(Edge::rise, 1.2 * nano, 0.5 * nano);
   output.value[30000] = std::numeric_limits<double>::quiet_NaN();
-  EXPECT_THROW(measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise, EdgeThresholds{}, 0),
-               MeasureError);
+  EXPECT_THROW(
+      measure_edge(input.wave(), core, Edge::rise, output.wave(), io, Edge::rise, EdgeThresholds{}, 0, 6 * nano),
+      MeasureError);
   report("NaN in the output refused by measure_edge");
 }
 

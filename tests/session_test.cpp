@@ -34,7 +34,8 @@ void report(const std::string& message) { std::cout << "[session] " << message <
 EdgeResult rc_edge(const Vectors& vectors) {
   Waveform in{vectors.at("time"), vectors.at("v(in)")};
   Waveform out{vectors.at("time"), vectors.at("v(out)")};
-  return measure_edge(in, Rails{0, 1}, Edge::rise, out, Rails{0, 1}, Edge::rise, EdgeThresholds{}, 0);
+  return measure_edge(in, Rails{0, 1}, Edge::rise, out, Rails{0, 1}, Edge::rise, EdgeThresholds{}, 0,
+                      vectors.at("time").back());
 }
 
 }  // namespace
@@ -61,6 +62,9 @@ TEST(SpiceSession, RcDelayAlterAndBadCommand) {
   EXPECT_NEAR(second.delay, 2 * first.delay, 0.02 * 2 * first.delay);
   EXPECT_NEAR(second.transition, 2 * first.transition, 0.02 * 2 * first.transition);
   EXPECT_EQ(session.runs(), 2);
+
+  // Find no background thread after foreground runs
+  EXPECT_FALSE(session.background_running());
 
   // Refuse a command ngspice does not know
   EXPECT_THROW(session.command("bogus_command_xyz"), SpiceError);

@@ -194,12 +194,14 @@ library (sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30) {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
+      capacitance : 0.00960511;
       max_transition : 1.5;
     }
     pin (OUT) {
       direction : input;
       related_power_pin : VCCHIB;
       related_ground_pin : VSSD;
+      capacitance : 0.0122183;
       max_transition : 1.5;
     }
     pin (PAD_A_ESD_0_H) {

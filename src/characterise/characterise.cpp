@@ -54,7 +54,8 @@ std::map<std::string, std::string> common_fields(const Setup& setup) {
 }
 
 struct DataTiming {
-  double ramp;
+  double rise_ramp;
+  double fall_ramp;
   double window;
   double edge_start;
   double pulse_width;
@@ -65,10 +66,13 @@ struct DataTiming {
 
 DataTiming data_timing(const Setup& setup, const Stimulus& stimulus) {
   DataTiming timing;
-  timing.ramp = ramp_time(stimulus.transition, setup.rise);
-  timing.window = edge_window(stimulus, timing.ramp);
+  timing.rise_ramp = ramp_time(stimulus.transition, setup.rise);
+  timing.fall_ramp = ramp_time(stimulus.transition, setup.fall);
+  timing.window = edge_window(stimulus, std::max(timing.rise_ramp, timing.fall_ramp));
   timing.edge_start = 1.0;
-  timing.pulse_width = timing.window - timing.ramp;
+
+  // start the fall input edge one window after the rise starts
+  timing.pulse_width = timing.window - timing.rise_ramp;
   timing.period = 4 * timing.window;
   timing.stop = timing.edge_start + 2 * timing.window;
   timing.max_step = std::clamp(timing.window / 200, 0.05, 0.5);
@@ -78,7 +82,7 @@ DataTiming data_timing(const Setup& setup, const Stimulus& stimulus) {
 std::string pulse_vector(const Setup& setup, const DataTiming& timing) {
   std::ostringstream out;
   out << "[ 0 " << format_number(setup.corner.vcchib) << " " << format_number(timing.edge_start * nano) << " "
-      << format_number(timing.ramp * nano) << " " << format_number(timing.ramp * nano) << " "
+      << format_number(timing.rise_ramp * nano) << " " << format_number(timing.fall_ramp * nano) << " "
       << format_number(timing.pulse_width * nano) << " " << format_number(timing.period * nano) << " ]";
   return out.str();
 }
@@ -92,9 +96,11 @@ DataResult measure_data(const Setup& setup, const Stimulus& stimulus, const Data
 
   DataResult result;
   result.stimulus = stimulus;
-  result.rise = measure_edge(out, core, Edge::rise, pad, io, Edge::rise, setup.rise, 0);
-  result.fall = measure_edge(out, core, Edge::fall, pad, io, Edge::fall, setup.fall,
-                             (timing.edge_start + timing.window) * nano);
+
+  // end the rise window where the fall input edge starts, the fall window at the end of the run
+  double fall_start = (timing.edge_start + timing.window) * nano;
+  result.rise = measure_edge(out, core, Edge::rise, pad, io, Edge::rise, setup.rise, 0, fall_start);
+  result.fall = measure_edge(out, core, Edge::fall, pad, io, Edge::fall, setup.fall, fall_start, timing.stop * nano);
 
   // scale to ns
   result.rise.delay /= nano;
@@ -151,7 +157,8 @@ std::vector<std::string> data_deck(const Setup& setup, const Stimulus& first) {
   DataTiming timing = data_timing(setup, first);
   auto fields = common_fields(setup);
   fields["edge_start"] = format_number(timing.edge_start) + "n";
-  fields["ramp"] = format_number(timing.ramp) + "n";
+  fields["rise_ramp"] = format_number(timing.rise_ramp) + "n";
+  fields["fall_ramp"] = format_number(timing.fall_ramp) + "n";
   fields["pulse_width"] = format_number(timing.pulse_width) + "n";
   fields["period"] = format_number(timing.period) + "n";
   fields["external_load"] = format_number(first.external_load) + "p";
@@ -159,34 +166,37 @@ std::vector<std::string> data_deck(const Setup& setup, const Stimulus& first) {
   return split_lines(fill_template(read_text(path), fields, "decks/data_to_pad.sp"));
 }
 
-std::vector<std::string> capacitance_deck(const Setup& setup) {
+std::vector<std::string> pins_deck(const Setup& setup) {
   auto fields = common_fields(setup);
   Rails io{0, setup.corner.vddio};
   fields["pad_low"] = format_number(io.at_pct(setup.rise.slew_lower_pct));
   fields["pad_high"] = format_number(io.at_pct(setup.rise.slew_upper_pct));
   fields["ramp_start"] = "2n";
   fields["ramp_stop"] = "12n";
+  fields["source_resistance"] = "1m";
   std::string path = setup.project_root + "/decks/pin_cap.sp";
   return split_lines(fill_template(read_text(path), fields, "decks/pin_cap.sp"));
 }
 
-CapacitanceResult run_capacitance(const Setup& setup, const std::string& folder) {
+CapacitanceResult run_pins(const Setup& setup, const std::string& folder) {
   fs::create_directories(folder);
   spice::Session session(folder + "/session.log", false);
-  session.load(capacitance_deck(setup));
-
-  // charge over swing from the ramp, with 4 ns to settle after it
+  session.load(pins_deck(setup));
+  Rails core{0, setup.corner.vcchib};
   Rails io{0, setup.corner.vddio};
+  CapacitanceResult result;
+
+  // charge over swing from the PAD ramp, with 4 ns to settle after it
+  std::cerr << "pins: PAD ramp with the driver off\n";
   double low = io.at_pct(setup.rise.slew_lower_pct);
   double high = io.at_pct(setup.rise.slew_upper_pct);
   auto tran = session.run("tran 10p 16n 0 20p", {"time", "i(vpad)"});
   Waveform current{tran.at("time"), tran.at("i(vpad)")};
   double delivered = -charge(current, 2 * nano, 16 * nano);
-
-  CapacitanceResult result;
   result.charge_over_swing = delivered / (high - low) / pico;
 
   // AC at seven bias points across the same swing
+  std::cerr << "pins: PAD AC at seven bias points\n";
   const double frequency = 1e6;
   for (int k = 0; k < 7; k++) {
     double bias = low + (high - low) * k / 6.0;
@@ -202,6 +212,54 @@ CapacitanceResult run_capacitance(const Setup& setup, const std::string& folder)
   double sum = 0;
   for (size_t k = 1; k < result.ac_values.size(); k++) sum += 0.5 * (result.ac_values[k - 1] + result.ac_values[k]);
   result.ac_average = sum / (result.ac_values.size() - 1);
+
+  // release PAD through the kit's pull to each rail, OE_N high and OUT low then high
+  if (!(setup.pull_up_ohm > 0) || setup.pull_up_ohm != setup.pull_down_ohm) {
+    throw std::runtime_error("PAD release needs one pull resistance, the kit header gives " +
+                             format_number(setup.pull_up_ohm) + " and " + format_number(setup.pull_down_ohm) +
+                             " ohm");
+  }
+  std::cerr << "pins: PAD release through " << format_number(setup.pull_up_ohm) << " ohm\n";
+  auto releases = release_events();
+  session.command("alter rpad = " + format_number(setup.pull_up_ohm));
+  session.command("alter @vpad[pwl] = " + event_vector(releases, io.low, io.high, pull_step_ns));
+  session.command("alter @vout[pwl] = " + step_vector(release_out_high_at, core.low, core.high));
+  auto released = session.run("tran 10p " + format_number(events_stop(releases)) + "n 0 20p", {"time", "v(pad)"});
+  Waveform pad{released.at("time"), released.at("v(pad)")};
+  for (const auto& event : releases) {
+    result.releases.push_back(measure_release(pad, io, event, setup.pull_up_ohm, result.charge_over_swing));
+  }
+
+  // ramp OUT with the driver on and the PAD source cut off
+  std::cerr << "pins: OUT ramps\n";
+  auto out_ramps = out_ramp_events();
+  double core_low = core.at_pct(setup.rise.slew_lower_pct);
+  double core_high = core.at_pct(setup.rise.slew_upper_pct);
+  session.command("alter rpad = 1e9");
+  session.command("alter @voe_n[pwl] = [ 0 0 1n 0 ]");
+  session.command("alter @vout[pwl] = " + event_vector(out_ramps, core_low, core_high, pin_ramp_ns));
+  auto out_run = session.run("tran 10p " + format_number(events_stop(out_ramps)) + "n 0 100p", {"time", "i(vout)"});
+  Waveform out_current{out_run.at("time"), out_run.at("i(vout)")};
+  for (const auto& event : out_ramps) {
+    result.ramps.push_back(measure_ramp(out_current, core, setup.rise.slew_lower_pct, setup.rise.slew_upper_pct,
+                                        event));
+  }
+
+  // ramp OE_N with OUT low, then high
+  std::cerr << "pins: OE_N ramps\n";
+  auto oe_n_ramps = oe_n_ramp_events();
+  session.command("alter @vout[pwl] = " + step_vector(oe_n_out_high_at, core.low, core.high));
+  session.command("alter @voe_n[pwl] = " + event_vector(oe_n_ramps, core_low, core_high, pin_ramp_ns));
+  auto oe_n_run = session.run("tran 10p " + format_number(events_stop(oe_n_ramps)) + "n 0 100p",
+                              {"time", "i(voe_n)"});
+  Waveform oe_n_current{oe_n_run.at("time"), oe_n_run.at("i(voe_n)")};
+  for (const auto& event : oe_n_ramps) {
+    result.ramps.push_back(measure_ramp(oe_n_current, core, setup.rise.slew_lower_pct, setup.rise.slew_upper_pct,
+                                        event));
+  }
+
+  result.out_capacitance = mean_capacitance(result.ramps, "OUT");
+  result.oe_n_capacitance = mean_capacitance(result.ramps, "OE_N");
   return result;
 }
 

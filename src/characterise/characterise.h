@@ -6,6 +6,7 @@
 
 #include "characterise/measure.h"
 #include "characterise/pad.h"
+#include "characterise/pins.h"
 
 namespace vetrace::characterise {
 
@@ -17,6 +18,8 @@ struct Setup {
   Grid grid;
   EdgeThresholds rise;
   EdgeThresholds fall;
+  double pull_up_ohm = 0;      // kit header's three_state_pullup_res
+  double pull_down_ohm = 0;    // kit header's three_state_pulldn_res
   std::string project_root;
   std::string netlist_path;
   std::string run_root;     // build/runs/PAD/CORNER
@@ -43,11 +46,16 @@ struct DataResult {
   std::string message;
 };
 
+// Runs of the pins deck: PAD capacitance, PAD release, OUT and OE_N capacitance
 struct CapacitanceResult {
   double charge_over_swing = 0;   // pF
   double ac_average = 0;          // pF, mean of AC runs across the same swing
   std::vector<double> ac_bias;
   std::vector<double> ac_values;
+  std::vector<Release> releases;
+  std::vector<RampCharge> ramps;
+  double out_capacitance = 0;     // pF
+  double oe_n_capacitance = 0;    // pF
 };
 
 // Grid and probe points in a fixed order
@@ -55,9 +63,9 @@ std::vector<Stimulus> stimulus_list(const Grid& grid, double pad_capacitance);
 double lightest_load(double pad_capacitance);
 
 std::vector<std::string> data_deck(const Setup& setup, const Stimulus& first);
-std::vector<std::string> capacitance_deck(const Setup& setup);
+std::vector<std::string> pins_deck(const Setup& setup);
 
-CapacitanceResult run_capacitance(const Setup& setup, const std::string& folder);
+CapacitanceResult run_pins(const Setup& setup, const std::string& folder);
 void run_worker(const Setup& setup, int worker, int workers);
 std::vector<DataResult> merge_results(const Setup& setup, int workers);
 

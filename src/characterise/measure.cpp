@@ -2,6 +2,7 @@
 #include "characterise/measure.h"
 
 #include <cmath>
+#include <optional>
 #include <sstream>
 
 namespace vetrace::characterise {
@@ -41,10 +42,68 @@ double crossing(const Waveform& wave, double level, Edge edge, double start, con
   throw MeasureError(message.str());
 }
 
+namespace {
+
+// First strict pass back across level after a crossing, if one lies before stop
+std::optional<double> crossing_back(const Waveform& wave, double level, Edge edge, double after, double stop) {
+  for (size_t i = 1; i < wave.time.size(); i++) {
+    if (wave.time[i] <= after) continue;
+    if (wave.time[i - 1] > stop) break;
+    double before = wave.value[i - 1];
+    double next = wave.value[i];
+
+    // a sample exactly on the level, as on a flat top, does not pass it
+    bool back = edge == Edge::rise ? (before >= level && next < level) : (before <= level && next > level);
+    if (!back) continue;
+
+    // interpolate inside the step
+    double fraction = (level - before) / (next - before);
+    double time = wave.time[i - 1] + fraction * (wave.time[i] - wave.time[i - 1]);
+    if (time <= stop) return time;
+  }
+  return std::nullopt;
+}
+
+// Refuse an output that passes back across a level inside the window
+void check_no_return(const Waveform& output, double level, Edge edge, double after, double stop,
+                     const std::string& level_name) {
+  std::optional<double> back = crossing_back(output, level, edge, after, stop);
+  if (!back) return;
+  std::ostringstream message;
+  message << "output " << (edge == Edge::rise ? "falls" : "rises") << " back across the " << level_name << " "
+          << level << " V at " << *back * 1e9 << " ns, inside the edge window ending at " << stop * 1e9 << " ns";
+  throw MeasureError(message.str());
+}
+
+// Refuse a crossing that lies past the window end
+void check_inside(double time, double stop, const std::string& what) {
+  if (time <= stop) return;
+  std::ostringstream message;
+  message << what << " at " << time * 1e9 << " ns lies after the edge window ending at " << stop * 1e9 << " ns";
+  throw MeasureError(message.str());
+}
+
+}  // namespace
+
 EdgeResult measure_edge(const Waveform& input, const Rails& input_rails, Edge input_edge, const Waveform& output,
-                        const Rails& output_rails, Edge output_edge, const EdgeThresholds& thresholds, double start) {
+                        const Rails& output_rails, Edge output_edge, const EdgeThresholds& thresholds, double start,
+                        double stop) {
+  // check the window
+  if (!std::isfinite(start) || !std::isfinite(stop) || !(stop > start)) {
+    std::ostringstream message;
+    message << "edge window from " << start * 1e9 << " ns to " << stop * 1e9 << " ns is empty";
+    throw MeasureError(message.str());
+  }
+
+  // find the input and output threshold crossings
   double input_time = crossing(input, input_rails.at_pct(thresholds.input_pct), input_edge, start, "input");
-  double output_time = crossing(output, output_rails.at_pct(thresholds.output_pct), output_edge, input_time, "output");
+  check_inside(input_time, stop, "input threshold crossing");
+  double delay_level = output_rails.at_pct(thresholds.output_pct);
+  double output_time = crossing(output, delay_level, output_edge, input_time, "output");
+  check_inside(output_time, stop, "output delay level crossing");
+
+  // refuse a glitch back across the delay level
+  check_no_return(output, delay_level, output_edge, output_time, stop, "delay level");
 
   // take the slew points around the output threshold crossing
   double lower = output_rails.at_pct(thresholds.slew_lower_pct);
@@ -65,6 +124,10 @@ EdgeResult measure_edge(const Waveform& input, const Rails& input_rails, Edge in
   }
   if (first > output_time) throw MeasureError("output slew start lies after the output threshold");
   double second = crossing(output, second_level, output_edge, output_time, "output slew end");
+  check_inside(second, stop, "output slew end crossing");
+
+  // refuse a droop back across the slew end
+  check_no_return(output, second_level, output_edge, second, stop, "slew end level");
 
   EdgeResult result;
   result.delay = output_time - input_time;

@@ -45,9 +45,10 @@ void check_waveform(const Waveform& wave, const std::string& name);
 // First crossing of level in the given direction at or after start
 double crossing(const Waveform& wave, double level, Edge edge, double start, const std::string& name);
 
-// Delay and transition of one output edge caused by one input edge
+// Delay and transition of one output edge caused by one input edge, inside the edge window [start, stop]
 EdgeResult measure_edge(const Waveform& input, const Rails& input_rails, Edge input_edge, const Waveform& output,
-                        const Rails& output_rails, Edge output_edge, const EdgeThresholds& thresholds, double start);
+                        const Rails& output_rails, Edge output_edge, const EdgeThresholds& thresholds, double start,
+                        double stop);
 
 // Charge into a node over a window by the trapezoid rule
 double charge(const Waveform& current, double start, double stop);

@@ -31,7 +31,7 @@ bool is_bus_bit(const std::string& name, std::string& bus) {
 
 void write_table(std::ostringstream& out, const std::string& name, const std::string& template_name,
                  const TimingTables& timing, const std::vector<std::vector<double>>& values) {
-  if (values.empty()) return;
+  if (values.empty()) throw std::runtime_error(name + ": table is empty");
   if (values.size() != timing.index_1.size()) throw std::runtime_error(name + ": rows do not match index_1");
   out << "        " << name << " (" << template_name << ") {\n";
   out << "          index_1 (\"" << list(timing.index_1) << "\");\n";
@@ -64,6 +64,22 @@ std::string normalise_sdf_cond(const std::string& condition) {
 
 std::string write_liberty(const CellDescription& cell) {
   if (cell.pad_timing.empty()) throw std::runtime_error(cell.cell + ": no timing arc to write");
+
+  // Require all four tables on every arc
+  for (const auto& timing : cell.pad_timing) {
+    const std::pair<const char*, const std::vector<std::vector<double>>*> tables[] = {
+        {"cell_rise", &timing.cell_rise},
+        {"rise_transition", &timing.rise_transition},
+        {"cell_fall", &timing.cell_fall},
+        {"fall_transition", &timing.fall_transition},
+    };
+    for (const auto& [name, values] : tables) {
+      if (values->empty())
+        throw std::runtime_error(cell.cell + " arc PAD<-" + timing.related_pin + " " + timing.timing_type +
+                                 " when \"" + timing.when + "\": " + name + " table is empty");
+    }
+  }
+
   const Thresholds& t = cell.thresholds;
   std::ostringstream out;
 
@@ -161,6 +177,7 @@ std::string write_liberty(const CellDescription& cell) {
     out << "      direction : " << pin.direction << ";\n";
     out << "      related_power_pin : " << pin.power << ";\n";
     out << "      related_ground_pin : " << pin.ground << ";\n";
+    if (pin.capacitance >= 0) out << "      capacitance : " << number(pin.capacitance) << ";\n";
     if (pin.direction == "input" && (pin.name == "OUT" || pin.name == "OE_N")) {
       out << "      max_transition : " << number(cell.max_input_transition) << ";\n";
     }

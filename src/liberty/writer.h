@@ -16,7 +16,7 @@ struct TimingTables {
   std::string sdf_cond;
   std::vector<double> index_1;
   std::vector<double> index_2;
-  // values[i][j]; a table left empty is not written
+  // values[i][j], all four required
   std::vector<std::vector<double>> cell_rise, rise_transition, cell_fall, fall_transition;
 };
 
@@ -25,6 +25,7 @@ struct PinDescription {
   std::string direction;  // input, output, inout
   std::string power;
   std::string ground;
+  double capacitance = -1;  // pF, written when not negative
 };
 
 struct CellDescription {

@@ -109,8 +109,11 @@ const KitCandidate& pick_kit_arc(const std::vector<KitCandidate>& candidates, co
   return *best;
 }
 
+const std::string load_variable = "total_output_net_capacitance";
+
+// Read the kit at the written load index plus load_shift in pF, so a zero shift compares at equal index
 void compare_table(const Table& written, const Table& kit, const std::string& arc, const std::string& name,
-                   std::vector<PointError>& points, std::vector<PointError>& outside) {
+                   double load_shift, std::vector<PointError>& points, std::vector<PointError>& outside) {
   const std::string context = "arc " + arc + " " + name;
 
   // Require the same index meaning on both sides
@@ -123,34 +126,53 @@ void compare_table(const Table& written, const Table& kit, const std::string& ar
                                ") differ from the kit's (" + kit.variable_1 + ", " + kit.variable_2 + ")");
   }
 
+  // Refuse a shift the load index cannot take
+  if (load_shift != 0 && written.variable_1 == load_variable)
+    throw std::runtime_error(context + ": the load is index_1, only an index_2 load can be shifted");
+  double shift_2 = written.variable_2 == load_variable ? load_shift : 0;
+
   // Compare every written point
   size_t columns = written.index_2.empty() ? 1 : written.index_2.size();
   for (size_t i = 0; i < written.values.size(); ++i) {
     for (size_t j = 0; j < columns; ++j) {
       double x1 = written.index_1.empty() ? 0 : written.index_1[i];
       double x2 = written.index_2.empty() ? 0 : written.index_2[j];
+      double kit_x2 = x2 + shift_2;
       double written_value = written.values[i][j];
       double kit_value = 0;
       try {
-        kit_value = kit.lookup(x1, x2);
+        kit_value = kit.lookup(x1, kit_x2);
       } catch (const std::out_of_range&) {
-        outside.push_back({arc, name, x1, x2, written_value, NAN, NAN});
+        outside.push_back({arc, name, x1, x2, written_value, NAN, NAN, kit_x2});
         continue;
       }
-      points.push_back({arc, name, x1, x2, written_value, kit_value, error_pct(written_value, kit_value)});
+      points.push_back({arc, name, x1, x2, written_value, kit_value, error_pct(written_value, kit_value), kit_x2});
     }
   }
 }
 
-}  // namespace
+// Read the positive capacitance of pin PAD
+double pad_capacitance(const Group& library, const std::string& cell, const char* which) {
+  const Group* pad = find_cell(library, cell, which).find_child("pin", "PAD");
+  if (!pad) throw std::runtime_error(std::string(which) + " library: cell " + cell + " has no pin PAD");
+  const std::string* value = pad->find_simple("capacitance");
+  if (!value) throw std::runtime_error(pad->where() + which + " library: pin PAD has no capacitance");
 
-const std::vector<std::string>& judged_tables() {
-  static const std::vector<std::string> names = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
-  return names;
+  double capacitance = 0;
+  try {
+    capacitance = liberty::parse_number(*value, "pin PAD capacitance");
+  } catch (const liberty::ParseError& error) {
+    throw std::runtime_error(pad->where() + which + " library: " + error.what());
+  }
+  if (!(capacitance > 0))
+    throw std::runtime_error(pad->where() + which + " library: pin PAD capacitance " + trimmed(*value) +
+                             " is not positive");
+  return capacitance;
 }
 
-MedianResult kit_median(const liberty::Group& written_library, const liberty::Group& kit_library,
-                        const std::string& cell) {
+// Compare every written arc with its kit arc, shifting the load index of PAD arcs by pad_shift
+MedianResult compare_cell(const Group& written_library, const Group& kit_library, const std::string& cell,
+                          double pad_shift) {
   const Group& written_cell = find_cell(written_library, cell, "written");
   const Group& kit_cell = find_cell(kit_library, cell, "kit");
 
@@ -182,6 +204,12 @@ MedianResult kit_median(const liberty::Group& written_library, const liberty::Gr
     std::string when = liberty::normalise_when(simple_or(*arc.timing, "when", ""));
     std::string name = arc_name(key, when);
 
+    // Require all four tables on the written arc
+    std::string missing;
+    for (const auto& table : judged_tables())
+      if (arc.timing->children_of(table).empty()) missing += (missing.empty() ? "" : ", ") + table;
+    if (!missing.empty()) throw std::runtime_error("arc " + name + ": the written arc lacks " + missing);
+
     // Match the kit arc with the most literals
     std::set<std::string> literals;
     try {
@@ -195,6 +223,7 @@ MedianResult kit_median(const liberty::Group& written_library, const liberty::Gr
     result.matched_kit_when.push_back(kit_arc.when);
 
     // Compare each delay and slew table
+    double load_shift = arc.pin == "PAD" ? pad_shift : 0;
     for (const auto& child : arc.timing->children) {
       if (std::find(judged_tables().begin(), judged_tables().end(), child.type) == judged_tables().end()) continue;
       std::vector<const Group*> kit_tables = kit_arc.timing->children_of(child.type);
@@ -203,7 +232,7 @@ MedianResult kit_median(const liberty::Group& written_library, const liberty::Gr
                                  child.type + " table");
       Table written = liberty::table_from_group(child, written_library);
       Table kit = liberty::table_from_group(*kit_tables.front(), kit_library);
-      compare_table(written, kit, name, child.type, result.points, result.outside);
+      compare_table(written, kit, name, child.type, load_shift, result.points, result.outside);
       ++tables;
     }
   }
@@ -211,13 +240,37 @@ MedianResult kit_median(const liberty::Group& written_library, const liberty::Gr
   if (tables == 0) throw std::runtime_error("cell " + cell + ": the written library has no delay or slew table to judge");
 
   if (result.points.empty()) {
-    throw std::runtime_error("cell " + cell + ": no written point lies inside the kit's index range");
+    throw std::runtime_error("cell " + cell + ": no written point lies inside the kit's index range" +
+                             (pad_shift != 0 ? " at equal board load" : ""));
   }
 
   std::vector<double> magnitudes;
   for (const auto& point : result.points) magnitudes.push_back(std::fabs(point.error_pct));
   result.median_abs_pct = median(magnitudes);
   return result;
+}
+
+}  // namespace
+
+const std::vector<std::string>& judged_tables() {
+  static const std::vector<std::string> names = {"cell_rise", "cell_fall", "rise_transition", "fall_transition"};
+  return names;
+}
+
+MedianResult kit_median(const liberty::Group& written_library, const liberty::Group& kit_library,
+                        const std::string& cell) {
+  return compare_cell(written_library, kit_library, cell, 0);
+}
+
+PadCapacitances pad_capacitances(const liberty::Group& written_library, const liberty::Group& kit_library,
+                                 const std::string& cell) {
+  return {pad_capacitance(written_library, cell, "written"), pad_capacitance(kit_library, cell, "kit")};
+}
+
+BoardLoadResult board_load_median(const liberty::Group& written_library, const liberty::Group& kit_library,
+                                  const std::string& cell) {
+  PadCapacitances pad = pad_capacitances(written_library, kit_library, cell);
+  return {pad, compare_cell(written_library, kit_library, cell, pad.kit - pad.written)};
 }
 
 GateVerdict median_gate(const MedianResult& r, double limit_pct) {

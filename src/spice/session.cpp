@@ -27,7 +27,7 @@ int controlled_exit(int status, NG_BOOL unload, NG_BOOL quit, int, void* user) {
   return 0;
 }
 
-int background_running(NG_BOOL running, int, void* user) {
+int background_thread(NG_BOOL running, int, void* user) {
   static_cast<Session*>(user)->on_background(running);
   return 0;
 }
@@ -62,7 +62,7 @@ Session::Session(const std::string& log_path, bool show_progress)
   active_session = this;
 
   // register every callback but the data streams
-  if (ngSpice_Init(send_char, send_status, controlled_exit, nullptr, nullptr, background_running, this) != 0) {
+  if (ngSpice_Init(send_char, send_status, controlled_exit, nullptr, nullptr, background_thread, this) != 0) {
     throw SpiceError("ngSpice_Init failed");
   }
   command("set num_threads=1");
@@ -100,6 +100,9 @@ void Session::check(const std::string& what) {
 
 void Session::command(const std::string& line) {
   if (exited_) throw SpiceError("ngspice has exited: " + first_error_);
+
+  // every command runs in the foreground, so a running background thread means a stray bg_ command
+  if (background_running_) throw SpiceError("ngspice's background thread is still running before: " + line);
 
   // judge each command on its own output
   error_seen_ = false;

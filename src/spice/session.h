@@ -37,7 +37,8 @@ class Session {
   void on_output(const std::string& line);
   void on_status(const std::string& line);
   void on_exit(int status, bool unload, bool quit);
-  void on_background(bool running) { background_running_ = !running; }
+  void on_background(bool running) { background_running_ = running; }
+  bool background_running() const { return background_running_; }
 
  private:
   void check(const std::string& what);

@@ -3,7 +3,8 @@
 Vetrace characterises the sky130_fd_io pads in ngspice and writes its own Liberty for them. It drives ngspice
 through libngspice, so the device models and the pad netlist are loaded once per corner and every stimulus of
 that corner runs in the same session. This release covers sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30 in
-push-pull mode (DM = 110, SLOW = 0): the OUT to PAD delay and slew, and the PAD capacitance with the driver off.
+push-pull mode (DM = 110, SLOW = 0): the OUT to PAD delay and slew, the capacitance of PAD with the driver off and
+of OUT and OE_N, and a float check that PAD follows a 1 kOhm pull to each rail with OE_N high.
 
 ## Commands
 
@@ -22,8 +23,8 @@ The main job writes these files.
 | build/netlist/sky130_fd_io__top_gpiov2.sp | the pad's kit subcircuit and all below it, with the substitution of doc/netlist.rst |
 | build/lib/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.lib | Vetrace's Liberty |
 | build/verilog/sky130_fd_io__top_gpiov2.v | a functional model of the characterised mode, for signoff's logic check |
-| build/runs/PAD/CORNER/MODE/ | one folder a worker (wK/) with its session log and results, the merged results, the PAD capacitance and the between-point runs |
-| build/report/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.md, .csv | every written delay and slew against the kit's table of the same arc and `when` |
+| build/runs/PAD/CORNER/MODE/ | one folder a worker (wK/) with its session log and results, the merged results, the pin runs (pins.tsv) and the between-point runs |
+| build/report/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.md, .csv | every written delay and slew against the kit's table of the same arc and `when`, at equal index (gated) and at equal board load (reported) |
 
 `build/vetrace characterise --workers N --grid ci|full` sets the number of worker processes and the grid.
 `build/vetrace report` runs the kit-median gate alone on the written library, and `build/vetrace bench` times one
