@@ -92,6 +92,21 @@ int run(const std::string& command, std::string& output) {
   return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
 }
 
+// Write the library, run the script lines after read_liberty in OpenSTA, and return its exit status
+int read_in_sta(const CellDescription& description, const std::string& name, const std::string& script,
+                std::string& output) {
+  fs::path folder = fs::temp_directory_path() / ("vetrace_writer_" + name + "_" + std::to_string(::getpid()));
+  fs::create_directories(folder);
+  fs::path library_path = folder / "written.lib";
+  fs::path script_path = folder / "read.tcl";
+  std::ofstream(library_path) << write_liberty(description);
+  std::ofstream(script_path) << "read_liberty " << library_path.string() << "\n" << script;
+  int status = run("sta -no_init -exit " + script_path.string(), output);
+  fs::remove_all(folder);
+  report("sta exit " + std::to_string(status) + ", output:\n" + output);
+  return status;
+}
+
 }  // namespace
 
 // Writing and reading back
@@ -217,19 +232,10 @@ TEST(LibertyWriter, EmptyTableThrows) {
 // OpenSTA
 
 TEST(LibertyWriter, OpenStaReadsWithoutWarnings) {
-  fs::path folder = fs::temp_directory_path() / ("vetrace_writer_" + std::to_string(::getpid()));
-  fs::create_directories(folder);
-  fs::path library_path = folder / "written.lib";
-  fs::path script_path = folder / "read.tcl";
-  std::ofstream(library_path) << write_liberty(gpiov2_cell());
-
   // Read the library and list its cell, so an empty read shows
-  std::ofstream(script_path) << "read_liberty " << library_path.string() << "\n"
-                             << "puts \"cells: [llength [get_lib_cells */" << cell_name << "]]\"\n";
   std::string output;
-  int status = run("sta -no_init -exit " + script_path.string(), output);
-  fs::remove_all(folder);
-  report("sta exit " + std::to_string(status) + ", output:\n" + output);
+  int status = read_in_sta(gpiov2_cell(), "read",
+                           "puts \"cells: [llength [get_lib_cells */" + cell_name + "]]\"\n", output);
 
   ASSERT_EQ(status, 0) << "sta is needed on PATH: " << output;
   EXPECT_EQ(output.find("Warning"), std::string::npos) << output;
@@ -244,22 +250,15 @@ TEST(LibertyWriter, OutAndOeNCapacitanceReadBackInOpenSta) {
     if (pin.name == "OUT") pin.capacitance = 0.0122183;
     if (pin.name == "OE_N") pin.capacitance = 0.00960511;
   }
-  fs::path folder = fs::temp_directory_path() / ("vetrace_writer_capacitance_" + std::to_string(::getpid()));
-  fs::create_directories(folder);
-  fs::path library_path = folder / "written.lib";
-  fs::path script_path = folder / "read.tcl";
-  std::ofstream(library_path) << write_liberty(description);
 
   // Print each pin's capacitance as OpenSTA reads it
-  std::ofstream(script_path) << "read_liberty " << library_path.string() << "\n"
-                             << "foreach name {OUT OE_N PAD SLOW} {\n"
-                             << "  set pin [get_lib_pins */" << cell_name << "/$name]\n"
-                             << "  puts \"capacitance $name [get_property $pin capacitance]\"\n"
-                             << "}\n";
   std::string output;
-  int status = run("sta -no_init -exit " + script_path.string(), output);
-  fs::remove_all(folder);
-  report("sta exit " + std::to_string(status) + ", output:\n" + output);
+  int status = read_in_sta(description, "capacitance",
+                           "foreach name {OUT OE_N PAD SLOW} {\n"
+                           "  set pin [get_lib_pins */" + cell_name + "/$name]\n"
+                           "  puts \"capacitance $name [get_property $pin capacitance]\"\n"
+                           "}\n",
+                           output);
 
   ASSERT_EQ(status, 0) << "sta is needed on PATH: " << output;
   EXPECT_EQ(output.find("Warning"), std::string::npos) << output;

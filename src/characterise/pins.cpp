@@ -105,6 +105,7 @@ Release measure_release(const Waveform& pad, const Rails& io, const PinEvent& ev
   release.limit = release_limit(resistance_ohm, capacitance_pf);
   check_waveform(pad, "PAD");
 
+  std::string subject = "PAD " + event.state + " pulled to " + (event.edge == Edge::rise ? "VDDIO" : "VSSIO");
   double band = io.at_pct(event.edge == Edge::rise ? 90 : 10);
   double start = event.start * nano;
   double stop = event.stop * nano;
@@ -126,8 +127,8 @@ Release measure_release(const Waveform& pad, const Rails& io, const PinEvent& ev
       bool left = event.edge == Edge::rise ? pad.value[k] < band : pad.value[k] > band;
       if (left) {
         std::ostringstream message;
-        message << "PAD " << event.state << " pulled to " << (event.edge == Edge::rise ? "VDDIO" : "VSSIO")
-                << " left the band of " << format_number(band) << " V at " << format_number(pad.time[k] / nano)
+        message << subject << " left the band of " << format_number(band) << " V at "
+                << format_number(pad.time[k] / nano)
                 << " ns (" << format_number(pad.value[k]) << " V)";
         release.message = message.str();
         return release;
@@ -139,8 +140,8 @@ Release measure_release(const Waveform& pad, const Rails& io, const PinEvent& ev
   // report where PAD stood when it never settled
   if (entered < 0) {
     std::ostringstream message;
-    message << "PAD " << event.state << " pulled to " << (event.edge == Edge::rise ? "VDDIO" : "VSSIO")
-            << " did not come within 10 percent of the rail: " << format_number(value_at(pad, stop)) << " V after "
+    message << subject << " did not come within 10 percent of the rail: " << format_number(value_at(pad, stop))
+            << " V after "
             << format_number(event.stop - event.start) << " ns";
     release.message = message.str();
     return release;
@@ -149,8 +150,8 @@ Release measure_release(const Waveform& pad, const Rails& io, const PinEvent& ev
   release.settle = (entered - start) / nano;
   release.pass = release.settle >= release.floor && release.settle <= release.limit;
   std::ostringstream message;
-  message << "PAD " << event.state << " pulled to " << (event.edge == Edge::rise ? "VDDIO" : "VSSIO") << " through "
-          << format_number(resistance_ohm) << " ohm settled in " << format_number(release.settle) << " ns, bounds "
+  message << subject << " through " << format_number(resistance_ohm) << " ohm settled in "
+          << format_number(release.settle) << " ns, bounds "
           << format_number(release.floor) << " to " << format_number(release.limit) << " ns, ln(10) R C "
           << format_number(release.hand) << " ns";
   release.message = message.str();
