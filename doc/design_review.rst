@@ -17,18 +17,18 @@ covers it. A row whose part is not built yet names its row in signoff/pending.
    * - R1
      - Enable slew measured with the pull held through the OE_N edge is 10 to 11 percent slower than with the pull released.
      - high
-     - The enable deck releases its pull before OE_N moves.
-     - not yet covered, enable arcs are not built (review:R1)
+     - The enable deck holds PAD at the other rail with a switch that opens 0.5 ns before OE_N moves.
+     - SwitchStimuli.EnableReleasesTheHoldBeforeOeNMoves; signoff's arcs items of the enable arc
    * - R2
      - A disable arc without a transition makes OpenSTA print Warning 1210.
      - high
-     - The disable transition is measured and written as a table.
-     - not yet covered (review:R2)
+     - The disable transition is measured under the 1 kOhm pull and written as a table.
+     - LibertyWriter OpenSTA tests; sample_library_opensta on the committed sample; signoff's liberty check; the hand RC comparison of ``vetrace check-disable``
    * - R3
      - signoff does not simulate three_state_disable tables.
      - high
-     - An own disable-table gate against direct runs.
-     - not yet covered (spec:gate:disable_tables)
+     - ``vetrace check-disable`` simulates every disable table at a grid point, between points and in the last interval, and fails CI beyond 5 percent or 2 ps.
+     - DirectBound, DirectHand and DirectPull tests; ``vetrace check-disable`` in CI
    * - R4
      - PAD_A_NOESD_H and the PAD_A_ESD pins are tied to PAD, so a source on them would hold PAD.
      - high
@@ -73,7 +73,7 @@ covers it. A row whose part is not built yet names its row in signoff/pending.
      - signoff's arcs check and a fault that reruns it do not fit the budget.
      - high
      - Exact ``when`` and bias leave one side state; faults use own direct runs.
-     - signoff time in reports/ci_sample.rst; faults not built yet (review:R12)
+     - signoff time and the fault's time in reports/ci_sample.rst; the output_pmos_length_doubled [[fault]]; FaultScript tests
    * - R13
      - Turn-off and order rules fire on correct kit code.
      - medium
@@ -98,7 +98,7 @@ covers it. A row whose part is not built yet names its row in signoff/pending.
      - Disable delays checked only against the deck that made them cannot catch a swapped 0Z and 1Z or a wrong OE_N threshold.
      - high
      - At one point per disable edge, the written Liberty and SDF slots are compared with a separate hand-written deck that shares no template or measurement code, with explicit initial PAD level, pull and crossings.
-     - not built yet (miss:review2:disable_second_deck)
+     - HandDisable tests; the hand-written deck in ``vetrace check-disable`` in CI, for the Liberty slots. The SDF slots wait for the SDF writer (spec:sdf:writer).
    * - R18
      - The turn-off rule would report ``(OE_N => PAD) = (2, 3, 5)`` as missing its turn-off, though three values give 0Z and 1Z the third value.
      - medium
@@ -149,4 +149,13 @@ Later changes to the method get the same review. Each row gives the case the cha
      - low
      - A slice with any failed, missing or garbled result is refused.
      - BenchSlice tests
-
+   * - C6
+     - A pad disabled and enabled again within one run shortened the next 0 to Z delay, 1.347 ns after 8 ns and 1.412 ns after 30 ns, against 1.487 ns from the operating point.
+     - high
+     - The enable and disable decks hold one pad per PAD edge, both from the operating point, and OE_N moves once.
+     - SwitchStimuli tests; the hand-written deck in ``vetrace check-disable``
+   * - C7
+     - A turn-off output that dipped through the slew start before the real edge took its slew from the dip.
+     - medium
+     - The slew starts at the last start crossing before the slew end.
+     - TurnOff.DipThroughSlewStartBeforeTheEdgeIsSkipped

@@ -2,9 +2,9 @@ Measurement
 ===========
 
 Vetrace measures every arc in its own ngspice runs of the prepared netlist (see the netlist guide), with the
-device models of ``libs.tech/combined/sky130.lib.spice`` at the corner's section. This release measures the OUT
-to PAD data arc of sky130_fd_io__top_gpiov2 in push-pull mode, the capacitance of PAD, OUT and OE_N, and the
-release of PAD with the driver off.
+device models of ``libs.tech/combined/sky130.lib.spice`` at the corner's section. This release measures three
+arcs of sky130_fd_io__top_gpiov2 in push-pull mode, the OUT to PAD data arc and the OE_N to PAD enable and disable
+arcs, with the capacitance of PAD, OUT and OE_N and the release of PAD with the driver off.
 
 Decks
 -----
@@ -27,6 +27,19 @@ mode, drives one pin and loads the PAD. A session loads a deck once and changes 
      - capacitor of index_2 less the PAD capacitance
      - delay and slew of both PAD edges
      - combinational cell_rise, rise_transition, cell_fall, fall_transition
+   * - decks/enable.sp
+     - one per grid point
+     - OE_N falls once, into two pads, one with OUT high and one with OUT low
+     - on each pad a capacitor of index_2 less the PAD capacitance, and a switch that holds PAD at the other rail
+       until 0.5 ns before OE_N moves
+     - delay and slew of both PAD edges, as for the data arc
+     - three_state_enable cell_rise, rise_transition (Z to 1), cell_fall, fall_transition (Z to 0)
+   * - decks/disable.sp
+     - one per input transition
+     - OE_N rises once, from two pads, one with OUT high and one with OUT low
+     - the kit header's three_state_pulldn_res or three_state_pullup_res (1 kOhm) to the other rail, no capacitor
+     - turn-off delay and slew under the pull
+     - three_state_disable cell_rise, rise_transition (0 to Z), cell_fall, fall_transition (1 to Z)
    * - decks/pin_cap.sp
      - PAD ramp and seven AC points
      - PAD ramps from the lower to the upper slew level in 10 ns, OE_N high
@@ -91,6 +104,49 @@ starts, both crossings must fall, and PAD must then stay on its side of the dela
 A glitch through the delay level ahead of the real edge, a droop back across the slew end level, or an edge that ends
 after its window fails the point.
 
+Enable arc
+----------
+
+The enable arc is measured like the data arc, with OE_N as the input and the same total-capacitance grid. Before
+OE_N moves, a switch (1 Ohm on, 1 TOhm off) holds PAD at the rail opposite the one it is driven to, and it opens
+0.5 ns before the OE_N edge starts. The driver alone then charges the whole load, and the delay runs from OE_N's
+input threshold to PAD's output threshold.
+
+The enable and disable decks each hold two instances of the pad, one for each PAD edge, that share OE_N. Both
+start from the operating point, and OE_N moves once. A pad that is disabled and enabled again within one run
+carries an internal node that settles over tens of ns. In a probe run the 0 to Z delay at 0.01 ns came out
+1.347 ns with 8 ns between the re-enable and the turn-off, 1.412 ns with 30 ns, and 1.487 ns from the operating
+point in the hand-written deck.
+
+Turn-off method
+---------------
+
+A driver that turns off does not move PAD by itself, so the disable arc is measured under a pull. The driver holds
+PAD at one rail, and 1 kOhm, the kit header's three_state_pullup_res and three_state_pulldn_res, ties PAD to the
+other rail. No load capacitor is added, so PAD moves with its own capacitance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - from
+     - to
+   * - delay
+     - OE_N crossing its input threshold (50 percent of VCCHIB)
+     - PAD having moved 10 percent of the VDDIO swing from its driven level
+   * - transition
+     - PAD crossing the slew lower level (20 percent) for 0 to Z, the upper level (80 percent) for 1 to Z
+     - PAD crossing the other slew level, under the pull
+
+Both figures are one-dimensional in input transition, so each disable table has index_1 alone. The transition is
+always measured, never written as zero. PAD's driven level is read at the start of the window and must lie beyond
+the slew start level. A PAD that has not settled there fails the point. Liberty's cell_rise of a disable arc is the
+0 to Z delay, with the pull up, and cell_fall the 1 to Z delay, with the pull down.
+
+A linear capacitance C pulled through R moves from 20 to 80 percent of the swing in ln(4) R C. ``vetrace
+check-disable`` compares each measured transition with that figure, with C the written PAD capacitance, and fails
+when the two differ by more than a factor of 1.5 either way.
+
 Grid
 ----
 
@@ -111,11 +167,28 @@ the PAD capacitance, so the lightest index is the PAD capacitance plus 0.01 pF.
      - 0.01, 0.5, 1.0, 1.5
      - 0.9, 1.2, 2.5, 5, 10, 15, 22, 32, 45, 65, 90, 130, 190, 270, 380, 551.117
 
-The slew bends sharply below 2.5 pF, so the light end has the densest points. After the grid, each run also
+The disable arc takes index_1 alone. The slew bends sharply below 2.5 pF, so the light end has the densest points. After the grid, each run also
 simulates the point halfway between every pair of loads at the first transition, and one point between points in
 both axes in the last interval. The library is written only when every one of these runs lies within 5 percent or
 2 ps of the table's linear interpolation. Otherwise the arc is left out and named in
 ``build/lib/CORNER/PAD.missing``.
+
+Direct runs and the disable-table gate
+--------------------------------------
+
+``vetrace direct`` simulates one table of a written library again at one point and compares. You give the arc, the
+table, the input transition and, except for the disable arc, the total PAD capacitance. The run passes within
+5 percent or 2 ps of the value the library interpolates, and prints ``FAILED: wrong value`` and exits 1 otherwise.
+
+.. code-block:: text
+
+   build/vetrace direct --arc data --table cell_rise --transition 0.01 --load 5
+
+``vetrace check-disable`` is the disable-table gate of CI. It simulates every disable table at the first grid
+point, between the first two points and in the middle of the last interval, within the same 5 percent or 2 ps,
+and compares the transitions with the hand RC figure above. It also runs the hand-written deck
+``decks/check/disable_by_hand.sp`` once with batch ngspice and ``.meas`` lines, and compares its four values with
+the written tables at 0.01 ns within the same bound. It writes ``build/check/disable.tsv`` and exits 1 on a miss.
 
 Pin capacitance
 ---------------
@@ -159,7 +232,12 @@ Kit comparison
      - index_2 less the written PAD capacitance plus the kit's
      - reported beside the gate, since OpenSTA reads the kit's table this way for one ``set_load`` on PAD
 
-The report in ``build/report/PAD_CORNER.md`` gives both medians, per table too, and both PAD capacitances. Written
+A written disable table, which has no load index, is compared with the kit's disable table at the kit's lightest
+index_2. The kit writes its disable transitions as a scalar 0, which is no measurement, so those tables are listed
+and not compared.
+
+The report in ``build/report/PAD_CORNER.md`` gives both medians, per table and per timing_type too, and both PAD
+capacitances. Written
 points outside the kit's index range are listed and not compared, since the kit has no value there.
 
 Failures

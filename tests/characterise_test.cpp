@@ -2,6 +2,7 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
@@ -15,12 +16,19 @@
 #include "characterise/characterise.h"
 #include "characterise/pad.h"
 
+using vetrace::characterise::ArcKind;
 using vetrace::characterise::Corner;
 using vetrace::characterise::DataResult;
 using vetrace::characterise::Grid;
 using RunSetup = vetrace::characterise::Setup;
 using vetrace::characterise::Stimulus;
 using vetrace::characterise::StimulusKind;
+using vetrace::characterise::Point;
+using vetrace::characterise::SwitchTiming;
+using vetrace::characterise::arc_stimuli;
+using vetrace::characterise::disable_stimuli;
+using vetrace::characterise::disable_timing;
+using vetrace::characterise::enable_timing;
 using vetrace::characterise::find_corner;
 using vetrace::characterise::find_grid;
 using vetrace::characterise::find_pad;
@@ -28,6 +36,7 @@ using vetrace::characterise::lightest_load;
 using vetrace::characterise::merge_results;
 using vetrace::characterise::parse_result_line;
 using vetrace::characterise::result_line;
+using vetrace::characterise::results_file;
 using vetrace::characterise::stimulus_list;
 
 namespace fs = std::filesystem;
@@ -75,11 +84,11 @@ class RunFolder {
   ~RunFolder() { fs::remove_all(path_); }
   std::string path() const { return path_.string(); }
 
-  // Write one worker's results.tsv from the given lines
-  void write_worker(int worker, const std::vector<std::string>& lines) const {
+  // Write one worker's result file of an arc from the given lines
+  void write_worker(int worker, const std::vector<std::string>& lines, ArcKind arc = ArcKind::data) const {
     fs::path folder = path_ / ("w" + std::to_string(worker));
     fs::create_directories(folder);
-    std::ofstream out(folder / "results.tsv");
+    std::ofstream out(folder / results_file(arc));
     for (const auto& line : lines) out << line << "\n";
   }
 
@@ -93,6 +102,7 @@ RunSetup ci_setup(const RunFolder& folder) {
   setup.grid = find_grid("ci");
   setup.pad_capacitance = 0.6;
   setup.run_root = folder.path();
+  setup.arcs = {ArcKind::data};
   return setup;
 }
 
@@ -103,6 +113,43 @@ void write_all_workers(const RunFolder& folder, const std::vector<Stimulus>& lis
   for (int worker = 0; worker < workers; worker++) folder.write_worker(worker, lines[worker]);
 }
 
+
+// Value of a PWL source at a time, held past its ends
+double pwl_at(const std::vector<Point>& points, double time) {
+  if (time <= points.front().time) return points.front().value;
+  for (size_t k = 1; k < points.size(); k++) {
+    if (time <= points[k].time) {
+      double share = (time - points[k - 1].time) / (points[k].time - points[k - 1].time);
+      return points[k - 1].value + share * (points[k].value - points[k - 1].value);
+    }
+  }
+  return points.back().value;
+}
+
+// First time a PWL source leaves the value it has at `from`
+double first_move(const std::vector<Point>& points, double from) {
+  double start = pwl_at(points, from);
+  for (const auto& point : points) {
+    if (point.time > from && std::fabs(point.value - start) > 1e-9) {
+      // back up to the point where the segment leaves the start value
+      for (size_t k = points.size(); k-- > 0;) {
+        if (points[k].time < point.time) return std::max(points[k].time, from);
+      }
+    }
+  }
+  return 1e9;
+}
+
+// tt corner with the kit header's thresholds and pulls
+RunSetup tt_setup() {
+  RunSetup setup;
+  setup.corner = find_corner("tt_tt_025C_1v80_3v30");
+  setup.grid = find_grid("ci");
+  setup.pad_capacitance = 0.6;
+  setup.pull_up_ohm = 1000;
+  setup.pull_down_ohm = 1000;
+  return setup;
+}
 }  // namespace
 
 // Stimulus list
@@ -195,6 +242,112 @@ TEST(StimulusList, EveryStimulusInOneWorker) {
     for (size_t k = 0; k < list.size(); k++) EXPECT_TRUE(merged[k].ok) << workers << " workers, stimulus " << k;
     report(std::to_string(workers) + " workers: " + std::to_string(list.size()) + " stimuli each taken once");
   }
+}
+
+
+// Enable and disable stimuli
+
+TEST(SwitchStimuli, DisableHasOnePointPerTransition) {
+  Grid grid = find_grid("ci");
+  auto list = disable_stimuli(grid);
+  ASSERT_EQ(list.size(), grid.transitions.size());
+  for (size_t k = 0; k < list.size(); k++) {
+    EXPECT_EQ(list[k].index, static_cast<int>(k));
+    EXPECT_DOUBLE_EQ(list[k].transition, grid.transitions[k]);
+    EXPECT_DOUBLE_EQ(list[k].total_load, 0);
+    EXPECT_DOUBLE_EQ(list[k].external_load, 0);
+  }
+  EXPECT_EQ(arc_stimuli(ArcKind::disable, grid, 0.6).size(), list.size());
+  EXPECT_EQ(arc_stimuli(ArcKind::enable, grid, 0.6).size(), stimulus_list(grid, 0.6).size());
+  EXPECT_THROW(disable_stimuli(Grid{{0.5}, {1.2, 2.5}}), std::runtime_error);
+  report(std::to_string(list.size()) + " disable points, no load index");
+}
+
+TEST(SwitchStimuli, EnableReleasesTheHoldBeforeOeNMoves) {
+  RunSetup setup = tt_setup();
+  for (const auto& stimulus : arc_stimuli(ArcKind::enable, setup.grid, setup.pad_capacitance)) {
+    SwitchTiming timing = enable_timing(setup, stimulus);
+
+    // find the one OE_N fall, inside both windows
+    double edge = first_move(timing.oe_n, 0);
+    double ramp = stimulus.transition / 0.6;
+    EXPECT_GT(edge, timing.rise_start);
+    EXPECT_LT(edge, timing.rise_stop);
+    EXPECT_DOUBLE_EQ(timing.fall_start, timing.rise_start);
+    EXPECT_DOUBLE_EQ(timing.fall_stop, timing.rise_stop);
+    EXPECT_EQ(first_move(timing.oe_n, edge + ramp + 0.001), 1e9) << "OE_N moves twice";
+    EXPECT_NEAR(pwl_at(timing.oe_n, 0), 1.8, 1e-12);
+    EXPECT_NEAR(pwl_at(timing.oe_n, edge + ramp / 2), 0.9, 1e-6) << stimulus.transition;
+    EXPECT_NEAR(pwl_at(timing.oe_n, edge + ramp), 0, 1e-9) << stimulus.transition;
+
+    // check the hold is on at the start and open before OE_N moves
+    EXPECT_NEAR(pwl_at(timing.hold, 0), 1, 1e-12);
+    double release = first_move(timing.hold, 0);
+    EXPECT_LE(release + 0.1, edge - 0.2) << stimulus.index;
+    EXPECT_NEAR(pwl_at(timing.hold, edge), 0, 1e-12) << stimulus.index;
+    EXPECT_EQ(first_move(timing.hold, edge), 1e9) << "the hold closes again";
+  }
+  report("enable: hold open 0.4 ns or more before the one OE_N fall");
+}
+
+TEST(SwitchStimuli, DisableHasOneOeNRiseFromTheOperatingPoint) {
+  RunSetup setup = tt_setup();
+  for (const auto& stimulus : disable_stimuli(setup.grid)) {
+    SwitchTiming timing = disable_timing(setup, stimulus);
+
+    // find the one OE_N rise, inside both windows
+    double edge = first_move(timing.oe_n, 0);
+    EXPECT_GT(edge, timing.fall_start);
+    EXPECT_LT(edge, timing.fall_stop);
+    EXPECT_DOUBLE_EQ(timing.rise_start, timing.fall_start);
+    EXPECT_DOUBLE_EQ(timing.rise_stop, timing.fall_stop);
+    EXPECT_EQ(first_move(timing.oe_n, edge + 0.001 + stimulus.transition / 0.6), 1e9) << "OE_N moves twice";
+    EXPECT_TRUE(timing.hold.empty());
+
+    // check OE_N ramps 0 to 1.8 V in the transition over the 20 to 80 percent share
+    double ramp = stimulus.transition / 0.6;
+    EXPECT_NEAR(pwl_at(timing.oe_n, 0), 0, 1e-12);
+    EXPECT_NEAR(pwl_at(timing.oe_n, edge + ramp / 2), 0.9, 1e-6) << stimulus.transition;
+    EXPECT_NEAR(pwl_at(timing.oe_n, edge + ramp), 1.8, 1e-9) << stimulus.transition;
+
+    // leave 6 ns after the ramp for the pull
+    EXPECT_GE(timing.fall_stop - edge - ramp, 6.0);
+  }
+  report("disable: one OE_N rise, both pads from the operating point");
+}
+
+TEST(MergeResults, SecondArcSitsAfterTheFirstInTheJoinedList) {
+  RunFolder folder("merge_offset");
+  RunSetup setup = ci_setup(folder);
+  setup.arcs = {ArcKind::data, ArcKind::disable};
+  int offset = static_cast<int>(stimulus_list(setup.grid, setup.pad_capacitance).size());
+  auto list = disable_stimuli(setup.grid);
+
+  // pick a worker count that the data list does not fill evenly
+  int workers = 2;
+  while (offset % workers == 0) workers++;
+
+  // write the disable lines where the joined list puts them
+  std::vector<std::vector<std::string>> lines(workers);
+  for (const auto& stimulus : list) lines[(offset + stimulus.index) % workers].push_back(stored_line(ok_result(stimulus)));
+  for (int worker = 0; worker < workers; worker++) folder.write_worker(worker, lines[worker], ArcKind::disable);
+  auto merged = merge_results(setup, workers, ArcKind::disable);
+  ASSERT_EQ(merged.size(), list.size());
+  for (const auto& result : merged) EXPECT_TRUE(result.ok) << result.stimulus.index;
+
+  // check lines placed without the offset are refused
+  RunFolder misplaced("merge_no_offset");
+  RunSetup wrong = setup;
+  wrong.run_root = misplaced.path();
+  std::vector<std::vector<std::string>> plain(workers);
+  for (const auto& stimulus : list) plain[stimulus.index % workers].push_back(stored_line(ok_result(stimulus)));
+  for (int worker = 0; worker < workers; worker++) misplaced.write_worker(worker, plain[worker], ArcKind::disable);
+  EXPECT_NE(error_of([&] { merge_results(wrong, workers, ArcKind::disable); }).find("wrong worker"), std::string::npos);
+
+  // check an arc that is not in the run is refused
+  EXPECT_FALSE(error_of([&] { merge_results(setup, workers, ArcKind::enable); }).empty());
+  report("disable results after " + std::to_string(offset) + " data stimuli on " + std::to_string(workers) +
+         " workers");
 }
 
 // Result lines
@@ -295,7 +448,7 @@ TEST(MergeResults, MissingWorkerFileThrows) {
   RunSetup setup = ci_setup(folder);
   auto list = stimulus_list(setup.grid, setup.pad_capacitance);
   write_all_workers(folder, list, 3);
-  fs::remove(fs::path(folder.path()) / "w1" / "results.tsv");
+  fs::remove(fs::path(folder.path()) / "w1" / results_file(ArcKind::data));
 
   std::string message = error_of([&] { merge_results(setup, 3); });
   report("missing worker: " + message);
@@ -309,7 +462,7 @@ TEST(MergeResults, StimulusReportedTwiceThrows) {
   write_all_workers(folder, list, 2);
 
   // Append stimulus 4 to worker 0 a second time
-  std::ofstream(fs::path(folder.path()) / "w0" / "results.tsv", std::ios::app) << stored_line(ok_result(list[4]))
+  std::ofstream(fs::path(folder.path()) / "w0" / results_file(ArcKind::data), std::ios::app) << stored_line(ok_result(list[4]))
                                                                                 << "\n";
   std::string message = error_of([&] { merge_results(setup, 2); });
   report("reported twice: " + message);

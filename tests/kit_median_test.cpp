@@ -1,6 +1,7 @@
 // Kit-median gate tests
 #include <gtest/gtest.h>
 
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <iostream>
@@ -15,9 +16,11 @@
 using vetrace::liberty::Group;
 using vetrace::liberty::parse_file;
 using vetrace::liberty::parse_text;
+using vetrace::report::ArcTypeMedian;
 using vetrace::report::BoardLoadResult;
 using vetrace::report::GateVerdict;
 using vetrace::report::MedianResult;
+using vetrace::report::NotCompared;
 using vetrace::report::PointError;
 using vetrace::report::board_load_median;
 using vetrace::report::kit_median;
@@ -108,6 +111,85 @@ std::string timing(const std::string& when, double value, const std::string& lef
 
 const std::string data_mode = "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW";
 const std::string written_mode = data_mode + " & ENABLE_H & !HLD_OVR";
+
+// OE_N arcs carry every mode term but OE_N; the kit's carry the four mode literals
+const std::string enable_mode = "DM[2] & DM[1] & !DM[0] & !SLOW";
+const std::string tristate_mode = enable_mode + " & ENABLE_H & HLD_H_N & !HLD_OVR";
+const std::string enable_arc = "PAD<-OE_N three_state_enable " + tristate_mode;
+const std::string disable_arc = "PAD<-OE_N three_state_disable " + tristate_mode;
+
+// The one point of the named arc at the given table and indexes
+const PointError& arc_point(const std::vector<PointError>& points, const std::string& arc, const std::string& table,
+                            double x1, double x2) {
+  for (const auto& point : points)
+    if (point.arc == arc && point.table == table && point.index_1 == x1 && point.index_2 == x2) return point;
+  throw std::runtime_error("no " + table + " point of " + arc + " at the given indexes");
+}
+
+// The one compared point of a 1-D disable table at index_1 x1
+const PointError& disable_point(const std::vector<PointError>& points, const std::string& table, double x1) {
+  for (const auto& point : points)
+    if (point.timing_type == "three_state_disable" && point.table == table && point.index_1 == x1) return point;
+  throw std::runtime_error("no disable " + table + " point at index_1 " + std::to_string(x1));
+}
+
+const ArcTypeMedian& arc_type(const MedianResult& result, const std::string& timing_type) {
+  for (const auto& entry : result.by_arc_type)
+    if (entry.timing_type == timing_type) return entry;
+  throw std::runtime_error("no arc type " + timing_type + " in the result");
+}
+
+// A library of cell "small_pad" with a 2x2 and a 1-D template, PAD holding the given timing groups
+Group tristate_library(const std::string& name, const std::string& timings) {
+  std::string text = "library (\"" + name + R"(") {
+  lu_table_template ("del_1_2_2") {
+    variable_1 : "input_net_transition";
+    index_1("1, 2");
+    variable_2 : "total_output_net_capacitance";
+    index_2("1, 2");
+  }
+  lu_table_template ("vetrace_delay_3") {
+    variable_1 : "input_net_transition";
+    index_1("1, 2, 3");
+  }
+  cell ("small_pad") {
+    pin (PAD) {
+      direction : "inout";
+)" + timings + R"(
+    }
+  }
+})";
+  return parse_text(text, name);
+}
+
+// A 1-D table at index_1 0.01, 0.75 and 1.5
+std::string table_1d(const std::string& type, const std::string& values) {
+  return "        " + type + " (\"vetrace_delay_3\") {\n          index_1(\"0.01, 0.75, 1.5\");\n"
+         "          values(\"" + values + "\");\n        }\n";
+}
+
+std::string scalar_table(const std::string& type, const std::string& value) {
+  return "        " + type + " (scalar) {\n          values(\"" + value + "\");\n        }\n";
+}
+
+// All four 2x2 tables, every value `value`
+std::string four_tables(double value) {
+  return table("cell_rise", value) + table("rise_transition", value) + table("cell_fall", value) +
+         table("fall_transition", value);
+}
+
+// An OE_N-to-pad timing group of the given type holding `tables`
+std::string oe_timing(const std::string& type, const std::string& when, const std::string& tables) {
+  return "      timing () {\n        related_pin : \"OE_N\";\n        timing_type : " + type + ";\n"
+         "        when : \"" + when + "\";\n" + tables + "      }\n";
+}
+
+// The kit's disable arc: flat 2x2 delays of `delay` and slews of a scalar 0
+std::string kit_disable(double delay) {
+  return oe_timing("three_state_disable", enable_mode,
+                   table("cell_rise", delay) + scalar_table("rise_transition", "0.0000000") +
+                       table("cell_fall", delay) + scalar_table("fall_transition", "0.0000000"));
+}
 
 }  // namespace
 
@@ -496,4 +578,353 @@ TEST(KitMedian, MissingPadCapacitanceFails) {
     report(std::string("capacitance ") + value + ": " + message);
     EXPECT_NE(message.find("pin PAD capacitance"), std::string::npos) << value;
   }
+}
+
+// OE_N arcs
+
+TEST(KitMedian, EnableArcMatchedAndCompared) {
+  Group kit = parse_file(case_path("median_tristate_kit.lib"));
+  MedianResult result = kit_median(parse_file(case_path("median_tristate_over.lib")), kit, "small_pad");
+
+  // One matched kit when per written arc, in written order
+  ASSERT_EQ(result.matched_kit_when.size(), 3u);
+  EXPECT_EQ(result.matched_kit_when[0], data_mode);
+  EXPECT_EQ(result.matched_kit_when[1], enable_mode);
+  EXPECT_EQ(result.matched_kit_when[2], enable_mode);
+
+  // Sixteen enable points at equal index
+  size_t enable_points = 0;
+  for (const auto& point : result.points) {
+    if (point.arc != enable_arc) continue;
+    ++enable_points;
+    EXPECT_EQ(point.timing_type, "three_state_enable");
+    EXPECT_EQ(point.kit_index_2, point.index_2);
+  }
+  EXPECT_EQ(enable_points, 16u);
+
+  // Kit cell_rise 4.4 at (0.01, 15.6), and written 5.984 is 36 percent over
+  const PointError& enable = arc_point(result.points, enable_arc, "cell_rise", 0.01, 15.6);
+  EXPECT_DOUBLE_EQ(enable.kit, 4.4);
+  EXPECT_NEAR(enable.error_pct, 36, 1e-9);
+
+  // The data arc keeps its own kit table, 4.0 there, against which written 2.8 is 30 percent under
+  const PointError& data = arc_point(result.points, "PAD<-OUT combinational " + data_mode +
+                                     " & ENABLE_H & HLD_H_N & !HLD_OVR", "cell_rise", 0.01, 15.6);
+  EXPECT_DOUBLE_EQ(data.kit, 4.0);
+  EXPECT_NEAR(data.error_pct, -30, 1e-9);
+  report("enable cell_rise at (0.01, 15.6): written " + std::to_string(enable.written) + ", kit " +
+         std::to_string(enable.kit) + ", error " + std::to_string(enable.error_pct) + "%");
+}
+
+TEST(KitMedian, DisableReadsFlatKitAtLightestLoad) {
+  Group kit = parse_file(case_path("median_tristate_kit.lib"));
+  MedianResult result = kit_median(parse_file(case_path("median_tristate_over.lib")), kit, "small_pad");
+
+  // The kit is read in its first column, 1.1 pF, never at 15.6 or at the 551.1 outlier.
+  // Cell_rise there is 2.30, 2.42 and 2.58 at index_1 0.01, 0.5 and 1.5.
+  const PointError& first = disable_point(result.points, "cell_rise", 0.01);
+  EXPECT_EQ(first.arc, disable_arc);
+  EXPECT_TRUE(std::isnan(first.index_2));
+  EXPECT_DOUBLE_EQ(first.kit_index_2, 1.1);
+  EXPECT_DOUBLE_EQ(first.kit, 2.30);
+
+  // Written 2.576 against 2.30 is (2.576 - 2.30) / 2.30 = +12 percent
+  EXPECT_NEAR(first.error_pct, 12, 1e-9);
+
+  // At the last grid point, written 1.548 against 2.58 is -40 percent
+  const PointError& last = disable_point(result.points, "cell_rise", 1.5);
+  EXPECT_DOUBLE_EQ(last.kit, 2.58);
+  EXPECT_NEAR(last.error_pct, -40, 1e-9);
+
+  // Cell_fall at 0.01: written 2.046 against 2.20 is -7 percent, at 1.5: 3.3516 against 2.52 is +33
+  EXPECT_NEAR(disable_point(result.points, "cell_fall", 0.01).error_pct, -7, 1e-9);
+  EXPECT_NEAR(disable_point(result.points, "cell_fall", 1.5).error_pct, 33, 1e-9);
+  report("disable cell_rise at index_1 0.01 read at kit index_2 " + std::to_string(first.kit_index_2) +
+         ": kit " + std::to_string(first.kit) + ", error " + std::to_string(first.error_pct) + "%");
+}
+
+TEST(KitMedian, DisableInterpolatesOffGridInLastInterval) {
+  Group kit = parse_file(case_path("median_tristate_kit.lib"));
+  MedianResult result = kit_median(parse_file(case_path("median_tristate_over.lib")), kit, "small_pad");
+
+  // Index_1 0.75 lies a quarter of the way from the kit's 0.5 to 1.5, its last interval.
+  // Cell_rise is 2.42 + 0.25 * (2.58 - 2.42) = 2.46, and written 3.07623 is 25.05 percent over.
+  const PointError& rise = disable_point(result.points, "cell_rise", 0.75);
+  EXPECT_NEAR(rise.kit, 2.46, 1e-12);
+  EXPECT_NEAR(rise.error_pct, 25.05, 1e-9);
+
+  // Cell_fall is 2.36 + 0.25 * (2.52 - 2.36) = 2.40, and written 1.7964 is 25.15 percent under
+  const PointError& fall = disable_point(result.points, "cell_fall", 0.75);
+  EXPECT_NEAR(fall.kit, 2.40, 1e-12);
+  EXPECT_NEAR(fall.error_pct, -25.15, 1e-9);
+  report("disable at index_1 0.75: kit cell_rise " + std::to_string(rise.kit) + ", cell_fall " +
+         std::to_string(fall.kit));
+}
+
+TEST(KitMedian, ScalarZeroKitSlewIsNotCompared) {
+  Group kit = parse_file(case_path("median_tristate_kit.lib"));
+  MedianResult result = kit_median(parse_file(case_path("median_tristate_over.lib")), kit, "small_pad");
+
+  // Both disable slews are listed with their three written points and the reason
+  ASSERT_EQ(result.not_compared.size(), 2u);
+  const char* slews[] = {"rise_transition", "fall_transition"};
+  for (size_t k = 0; k < 2; ++k) {
+    const NotCompared& table = result.not_compared[k];
+    EXPECT_EQ(table.arc, disable_arc);
+    EXPECT_EQ(table.timing_type, "three_state_disable");
+    EXPECT_EQ(table.table, slews[k]);
+    EXPECT_EQ(table.written_points, 3u);
+    EXPECT_NE(table.reason.find("scalar 0"), std::string::npos);
+    EXPECT_NE(table.reason.find("placeholder"), std::string::npos);
+    report(table.table + " not compared: " + table.reason);
+  }
+
+  // Never a point, zero or otherwise, and never outside the range
+  for (const auto& list : {result.points, result.outside}) {
+    for (const auto& point : list) {
+      if (point.timing_type != "three_state_disable") continue;
+      EXPECT_TRUE(point.table == "cell_rise" || point.table == "cell_fall") << point.table;
+    }
+  }
+  EXPECT_EQ(result.points.size(), 38u);
+  EXPECT_TRUE(result.outside.empty());
+
+  // The gate message says so
+  GateVerdict verdict = median_gate(result, 25);
+  EXPECT_NE(verdict.message.find("2 written tables not compared"), std::string::npos);
+}
+
+TEST(KitMedian, ScalarZeroKitDelayFails) {
+  std::string tables = scalar_table("cell_rise", "0.0") + scalar_table("rise_transition", "0.0") +
+                       table("cell_fall", 2.5) + scalar_table("fall_transition", "0.0");
+  Group kit = tristate_library("kit", oe_timing("three_state_disable", enable_mode, tables));
+  Group written = tristate_library(
+      "written", oe_timing("three_state_disable", tristate_mode,
+                           table_1d("cell_rise", "2.6, 2.7, 2.8") + table_1d("rise_transition", "0.3, 0.4, 0.5") +
+                               table_1d("cell_fall", "2.4, 2.5, 2.6") + table_1d("fall_transition", "0.3, 0.4, 0.5")));
+  std::string message = error_of([&] { kit_median(written, kit, "small_pad"); });
+  report("scalar 0 kit delay: " + message);
+  EXPECT_NE(message.find(disable_arc + " cell_rise"), std::string::npos);
+  EXPECT_NE(message.find("scalar 0"), std::string::npos);
+}
+
+TEST(KitMedian, KitWithoutDisableArcFails) {
+  std::string kit_text = file_text(case_path("median_tristate_kit.lib"));
+  Group written = parse_file(case_path("median_tristate_over.lib"));
+
+  // Both kit disable arcs renamed to a timing type the written arc does not have
+  Group no_arc = parse_text(replaced(kit_text, "\"three_state_disable\"", "\"three_state_disable_rise\""), "no_arc");
+  std::string message = error_of([&] { kit_median(written, no_arc, "small_pad"); });
+  report("kit without a disable arc: " + message);
+  EXPECT_NE(message.find(disable_arc), std::string::npos);
+  EXPECT_NE(message.find("the kit has no such arc"), std::string::npos);
+
+  // The kit's disable arcs without a cell_fall table
+  Group no_fall = parse_text(replaced(kit_text, "cell_fall (\"del_1_3_3\")", "fall_power (\"del_1_3_3\")"), "no_fall");
+  message = error_of([&] { kit_median(written, no_fall, "small_pad"); });
+  report("kit disable arc without cell_fall: " + message);
+  EXPECT_NE(message.find(disable_arc), std::string::npos);
+  EXPECT_NE(message.find("has no cell_fall table"), std::string::npos);
+}
+
+TEST(KitMedian, GarbledWrittenDisableTableFails) {
+  Group kit = parse_file(case_path("median_tristate_kit.lib"));
+  std::string text = file_text(case_path("median_tristate_over.lib"));
+  const std::string good = "values(\"2.576, 3.07623, 1.548\");";
+  ASSERT_NE(text.find(good), std::string::npos);
+
+  // One value short, a letter for a digit, and an empty list
+  for (const char* bad : {"values(\"2.576, 3.07623\");", "values(\"2.576, 3.O7623, 1.548\");", "values(\"\");"}) {
+    Group written = parse_text(replaced(text, good, bad), "garbled");
+    std::string message = error_of([&] { kit_median(written, kit, "small_pad"); });
+    report(std::string(bad) + ": " + message);
+    EXPECT_NE(message.find(disable_arc), std::string::npos) << bad;
+    EXPECT_NE(message.find("written cell_rise table"), std::string::npos) << bad;
+  }
+}
+
+TEST(KitMedian, TristateJustPastLimitFails) {
+  Group kit = parse_file(case_path("median_tristate_kit.lib"));
+  MedianResult result = kit_median(parse_file(case_path("median_tristate_over.lib")), kit, "small_pad");
+  ASSERT_EQ(result.points.size(), 38u);
+  EXPECT_NEAR(result.median_abs_pct, 25.1, 1e-9);
+
+  // Per arc type, the middle two of each sorted set: (20 + 26) / 2, (21 + 27) / 2 and (25.05 + 25.15) / 2
+  ASSERT_EQ(result.by_arc_type.size(), 3u);
+  EXPECT_EQ(result.by_arc_type[0].timing_type, "combinational");
+  EXPECT_EQ(result.by_arc_type[1].timing_type, "three_state_enable");
+  EXPECT_EQ(result.by_arc_type[2].timing_type, "three_state_disable");
+  EXPECT_EQ(arc_type(result, "combinational").points, 16u);
+  EXPECT_NEAR(arc_type(result, "combinational").median_abs_pct, 23, 1e-9);
+  EXPECT_EQ(arc_type(result, "three_state_enable").points, 16u);
+  EXPECT_NEAR(arc_type(result, "three_state_enable").median_abs_pct, 24, 1e-9);
+  EXPECT_EQ(arc_type(result, "three_state_disable").points, 6u);
+  EXPECT_NEAR(arc_type(result, "three_state_disable").median_abs_pct, 25.1, 1e-9);
+  EXPECT_EQ(arc_type(result, "three_state_disable").not_compared_tables, 2u);
+  EXPECT_EQ(arc_type(result, "combinational").not_compared_tables, 0u);
+
+  GateVerdict verdict = median_gate(result, 25);
+  report(verdict.message);
+  EXPECT_FALSE(verdict.pass);
+}
+
+TEST(KitMedian, TristateJustUnderLimitPasses) {
+  Group kit = parse_file(case_path("median_tristate_kit.lib"));
+  MedianResult result = kit_median(parse_file(case_path("median_tristate_under.lib")), kit, "small_pad");
+  ASSERT_EQ(result.points.size(), 38u);
+  EXPECT_NEAR(result.median_abs_pct, 24.9, 1e-9);
+  EXPECT_NEAR(disable_point(result.points, "cell_rise", 0.75).error_pct, 24.85, 1e-9);
+  EXPECT_NEAR(disable_point(result.points, "cell_fall", 0.75).error_pct, -24.95, 1e-9);
+  EXPECT_NEAR(arc_type(result, "three_state_disable").median_abs_pct, 24.9, 1e-9);
+
+  GateVerdict verdict = median_gate(result, 25);
+  report(verdict.message);
+  EXPECT_TRUE(verdict.pass);
+}
+
+TEST(KitMedian, TristateUnequalErrorsInBothOrdersPickSameWorst) {
+  Group kit = tristate_library("kit", timing(data_mode, 2.0) +
+                                          oe_timing("three_state_enable", enable_mode, four_tables(3.0)) +
+                                          kit_disable(2.5));
+
+  // Data arc +10, enable +30, disable cell_rise +20, +60, +20 and cell_fall -20, -10, -20 percent
+  std::string data = timing(written_mode, 2.2);
+  std::string enable = oe_timing("three_state_enable", tristate_mode, four_tables(3.9));
+  std::string disable_tables = table_1d("cell_rise", "3.0, 4.0, 3.0") + table_1d("rise_transition", "0.3, 0.4, 0.5") +
+                               table_1d("cell_fall", "2.0, 2.25, 2.0") + table_1d("fall_transition", "0.3, 0.35, 0.45");
+  std::string disable = oe_timing("three_state_disable", tristate_mode, disable_tables);
+  MedianResult forward = kit_median(tristate_library("forward", data + enable + disable), kit, "small_pad");
+  MedianResult backward = kit_median(tristate_library("backward", disable + enable + data), kit, "small_pad");
+
+  // Seventeen magnitudes of 10, four of 20, sixteen of 30 and one of 60; the 19th and 20th are both 20
+  for (const MedianResult* result : {&forward, &backward}) {
+    ASSERT_EQ(result->points.size(), 38u);
+    EXPECT_NEAR(result->median_abs_pct, 20, 1e-9);
+    ASSERT_EQ(result->by_arc_type.size(), 3u);
+    EXPECT_EQ(result->by_arc_type[0].timing_type, "combinational");
+    EXPECT_EQ(result->by_arc_type[2].timing_type, "three_state_disable");
+    EXPECT_NEAR(arc_type(*result, "three_state_disable").median_abs_pct, 20, 1e-9);
+  }
+
+  // The worst point is the disable cell_rise at index_1 0.75 in either order
+  GateVerdict first = median_gate(forward, 25);
+  GateVerdict second = median_gate(backward, 25);
+  EXPECT_EQ(first.message, second.message);
+  EXPECT_NE(first.message.find("worst " + disable_arc + " cell_rise at index_1 0.75"), std::string::npos);
+  EXPECT_TRUE(first.pass);
+  report("either order: " + first.message);
+}
+
+TEST(KitMedian, ArcTypeWithoutComparedPointFails) {
+  Group kit = tristate_library("kit", timing(data_mode, 2.0) +
+                                          oe_timing("three_state_enable", enable_mode, four_tables(3.0)));
+
+  // The data arc lies inside the kit's range, every enable point above it
+  std::string enable = replaced(oe_timing("three_state_enable", tristate_mode, four_tables(3.3)), "1.1, 15.6",
+                                "16.0, 17.0");
+  Group written = tristate_library("written", timing(written_mode, 2.2) + enable);
+  std::string message = error_of([&] { kit_median(written, kit, "small_pad"); });
+  report("enable arc wholly outside: " + message);
+  EXPECT_NE(message.find("arc type three_state_enable: no written point is compared"), std::string::npos);
+}
+
+TEST(KitMedian, DisableUnshiftedAtEqualBoardLoad) {
+  Group kit = parse_file(case_path("median_tristate_kit.lib"));
+  std::string text = file_text(case_path("median_tristate_over.lib"));
+  Group written = parse_text(replaced(text, "capacitance : 1.2;", "capacitance : 1.3;"), "heavier");
+  MedianResult gated = kit_median(written, kit, "small_pad");
+  BoardLoadResult board = board_load_median(written, kit, "small_pad");
+
+  // Written 1.3 pF against the kit's 1.2 reads the kit 0.1 pF lower, so index_2 1.1 falls below the kit's range
+  EXPECT_EQ(board.median.outside.size(), 16u);
+  for (const auto& point : board.median.outside) EXPECT_NEAR(point.kit_index_2, 1.0, 1e-12);
+  EXPECT_EQ(arc_type(board.median, "combinational").points, 8u);
+  EXPECT_EQ(arc_type(board.median, "three_state_enable").points, 8u);
+
+  // The disable points have no load index and meet the kit at its lightest load either way
+  ASSERT_EQ(arc_type(board.median, "three_state_disable").points, 6u);
+  for (const char* table : {"cell_rise", "cell_fall"}) {
+    for (double x1 : {0.01, 0.75, 1.5}) {
+      const PointError& shifted = disable_point(board.median.points, table, x1);
+      EXPECT_DOUBLE_EQ(shifted.kit_index_2, 1.1);
+      EXPECT_EQ(shifted.error_pct, disable_point(gated.points, table, x1).error_pct) << table << " " << x1;
+    }
+  }
+  EXPECT_EQ(board.median.not_compared.size(), 2u);
+  report("board load: " + std::to_string(board.median.points.size()) + " compared, " +
+         std::to_string(board.median.outside.size()) + " outside, disable median " +
+         std::to_string(arc_type(board.median, "three_state_disable").median_abs_pct));
+}
+
+TEST(KitMedian, InterpolatesRealKitOeArcs) {
+  std::string path = kit_path();
+  ASSERT_FALSE(path.empty()) << "PDK_ROOT is not set; the kit's gpiov2 Liberty is needed";
+  std::ifstream probe(path);
+  ASSERT_TRUE(probe.good()) << "kit Liberty not found: " << path;
+  Group kit = parse_file(path);
+
+  const std::string when = "DM[2] & DM[1] & !DM[0] & !SLOW & ENABLE_H & HLD_H_N & ENABLE_VDDA_H & !ENABLE_INP_H & "
+                           "!ENABLE_VSWITCH_H & ENABLE_VDDIO & !INP_DIS & !HLD_OVR & !IB_MODE_SEL & !VTRIP_SEL & "
+                           "!ANALOG_EN & !ANALOG_POL & !ANALOG_SEL";
+  auto point_table = [](const char* type, const char* value) {
+    return std::string("        ") + type + " (\"vetrace_1_1\") {\n          index_1(\"0.01\");\n"
+           "          index_2(\"1.12721\");\n          values(\"" + value + "\");\n        }\n";
+  };
+  auto line_table = [](const char* type, const char* values) {
+    return std::string("        ") + type + " (\"vetrace_3\") {\n          index_1(\"0.01, 0.75, 1.5\");\n"
+           "          values(\"" + values + "\");\n        }\n";
+  };
+  std::string written_text = R"(library ("written") {
+  lu_table_template ("vetrace_1_1") {
+    variable_1 : "input_net_transition";
+    index_1("1");
+    variable_2 : "total_output_net_capacitance";
+    index_2("1");
+  }
+  lu_table_template ("vetrace_3") {
+    variable_1 : "input_net_transition";
+    index_1("1, 2, 3");
+  }
+  cell ("sky130_fd_io__top_gpiov2") {
+    pin (PAD) {
+      timing () {
+        related_pin : "OE_N";
+        timing_type : three_state_enable;
+        when : ")" + when + "\";\n" +
+                             point_table("cell_rise", "3.3") + point_table("rise_transition", "1.9") +
+                             point_table("cell_fall", "3.7") + point_table("fall_transition", "0.9") + R"(      }
+      timing () {
+        related_pin : "OE_N";
+        timing_type : three_state_disable;
+        when : ")" + when + "\";\n" +
+                             line_table("cell_rise", "2.4, 2.6, 2.7") + line_table("rise_transition", "0.3, 0.4, 0.5") +
+                             line_table("cell_fall", "2.3, 2.5, 2.6") + line_table("fall_transition", "0.3, 0.4, 0.5") +
+                             R"(      }
+    }
+  }
+})";
+  MedianResult result = kit_median(parse_text(written_text, "written"), kit, "sky130_fd_io__top_gpiov2");
+  ASSERT_EQ(result.matched_kit_when.size(), 2u);
+  EXPECT_EQ(result.matched_kit_when[0], enable_mode);
+  EXPECT_EQ(result.matched_kit_when[1], enable_mode);
+
+  // Enable cell_rise at the kit's grid point (0.01, 1.12721) is 3.1392813; written 3.3 is 5.1196 percent over
+  const PointError& enable = point_at(result.points, "cell_rise", 0.01, 1.12721);
+  EXPECT_NEAR(enable.kit, 3.1392813, 1e-9);
+  EXPECT_NEAR(enable.error_pct, 5.1196, 1e-4);
+
+  // Disable cell_rise at index_1 0.75 and the kit's lightest index_2 1.12721 lies 0.96 of the way from
+  // 2.4583349 at 0.51 to 2.4991527 at 0.76, so 2.4975199880; written 2.6 is 4.1033 percent over
+  const PointError& disable = disable_point(result.points, "cell_rise", 0.75);
+  EXPECT_DOUBLE_EQ(disable.kit_index_2, 1.12721);
+  EXPECT_NEAR(disable.kit, 2.497519988, 1e-9);
+  EXPECT_NEAR(disable.error_pct, 4.1033, 1e-4);
+
+  // The kit's disable slews are a scalar 0
+  ASSERT_EQ(result.not_compared.size(), 2u);
+  EXPECT_EQ(result.not_compared[0].table, "rise_transition");
+  EXPECT_EQ(result.not_compared[1].table, "fall_transition");
+  EXPECT_EQ(result.points.size(), 10u);
+  report("real kit: enable cell_rise " + std::to_string(enable.kit) + ", disable cell_rise at 0.75 " +
+         std::to_string(disable.kit) + ", " + std::to_string(result.not_compared.size()) + " slews not compared");
 }

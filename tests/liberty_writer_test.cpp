@@ -77,9 +77,93 @@ CellDescription gpiov2_cell() {
   return cell;
 }
 
+// Every mode term of DM = 110, SLOW = 0 except OE_N, as the tri-state arcs carry it
+const std::string mode_terms =
+    "DM[2] & DM[1] & !DM[0] & !SLOW & ENABLE_H & HLD_H_N & ENABLE_VDDA_H & !ENABLE_INP_H & !ENABLE_VSWITCH_H & "
+    "ENABLE_VDDIO & !INP_DIS & !HLD_OVR & !IB_MODE_SEL & !VTRIP_SEL & !ANALOG_EN & !ANALOG_POL & !ANALOG_SEL";
+const std::string mode_sdf_cond = "DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0";
+
+// OE_N enabling PAD, on the data arc's grid with values of its own
+TimingTables enable_arc() {
+  TimingTables timing = push_pull_arc();
+  timing.related_pin = "OE_N";
+  timing.timing_type = "three_state_enable";
+  timing.timing_sense = "negative_unate";
+  timing.when = mode_terms;
+  timing.sdf_cond = mode_sdf_cond;
+  timing.cell_rise = {{3.1, 5.3}, {3.6, 5.9}};
+  timing.rise_transition = {{0.21, 3.7}, {0.25, 3.9}};
+  timing.cell_fall = {{3.2, 5.1}, {3.7, 5.8}};
+  timing.fall_transition = {{0.19, 3.3}, {0.23, 3.5}};
+  return timing;
+}
+
+// OE_N releasing PAD to the 1 kOhm pull, in input transition only
+TimingTables disable_arc() {
+  TimingTables timing;
+  timing.related_pin = "OE_N";
+  timing.timing_type = "three_state_disable";
+  timing.timing_sense = "positive_unate";
+  timing.when = mode_terms;
+  timing.sdf_cond = mode_sdf_cond;
+  timing.index_1 = {0.01, 0.76, 1.5};
+  timing.cell_rise = {{1.31}, {1.42}, {1.53}};
+  timing.rise_transition = {{1.61}, {1.72}, {1.83}};
+  timing.cell_fall = {{0.91}, {1.02}, {1.13}};
+  timing.fall_transition = {{1.64}, {1.75}, {1.86}};
+  return timing;
+}
+
+// The cell with the static enables the mode terms name, and the data, enable and disable arcs
+CellDescription tri_state_cell() {
+  CellDescription cell = gpiov2_cell();
+  const std::vector<PinDescription> enables = {
+      {"ANALOG_EN", "input", "VCCD", "VSSD"},       {"ANALOG_POL", "input", "VCCD", "VSSD"},
+      {"ANALOG_SEL", "input", "VCCD", "VSSD"},      {"ENABLE_H", "input", "VDDIO", "VSSIO"},
+      {"ENABLE_INP_H", "input", "VDDIO", "VSSIO"},  {"ENABLE_VDDA_H", "input", "VDDIO", "VSSIO"},
+      {"ENABLE_VDDIO", "input", "VCCD", "VSSD"},    {"ENABLE_VSWITCH_H", "input", "VDDIO", "VSSIO"},
+      {"HLD_H_N", "input", "VDDIO", "VSSIO"},       {"HLD_OVR", "input", "VCCD", "VSSD"},
+      {"IB_MODE_SEL", "input", "VCCD", "VSSD"},     {"INP_DIS", "input", "VCCD", "VSSD"},
+      {"VTRIP_SEL", "input", "VCCD", "VSSD"},
+  };
+  cell.pins.insert(cell.pins.begin(), enables.begin(), enables.end());
+  cell.pad_timing[0].when = "!OE_N & " + mode_terms;
+  cell.pad_timing[0].sdf_cond = "OE_N==1'b0 & " + mode_sdf_cond;
+  cell.pad_timing.push_back(enable_arc());
+  cell.pad_timing.push_back(disable_arc());
+  return cell;
+}
+
+// The PAD timing group of one timing_type
+const Group* timing_of(const Group& library, const std::string& timing_type) {
+  const Group* pad = library.find_child("cell", cell_name)->find_child("pin", "PAD");
+  for (const Group* timing : pad->children_of("timing")) {
+    const std::string* type = timing->find_simple("timing_type");
+    if (type && *type == timing_type) return timing;
+  }
+  return nullptr;
+}
+
 std::string simple(const Group& group, const std::string& name) {
   const std::string* value = group.find_simple(name);
   return value ? *value : "<absent>";
+}
+
+// Occurrences of a piece of text
+size_t count_of(const std::string& text, const std::string& piece) {
+  size_t count = 0;
+  for (size_t at = text.find(piece); at != std::string::npos; at = text.find(piece, at + piece.size())) count++;
+  return count;
+}
+
+// The message write_liberty throws, or nothing when it writes
+std::string refusal(const CellDescription& description) {
+  try {
+    write_liberty(description);
+  } catch (const std::runtime_error& error) {
+    return error.what();
+  }
+  return "";
 }
 
 // Run a shell command, returning its exit status and joined output
@@ -229,6 +313,228 @@ TEST(LibertyWriter, EmptyTableThrows) {
   }
 }
 
+// Tri-state arcs
+
+TEST(LibertyWriter, TriStateArcsReadBack) {
+  CellDescription description = tri_state_cell();
+  std::string text = write_liberty(description);
+  Group library = parse_text(text, "written");
+
+  // Check each shape has one template
+  EXPECT_EQ(count_of(text, "lu_table_template ("), 2u) << text;
+  EXPECT_EQ(count_of(text, "lu_table_template (vetrace_delay_2x2)"), 1u) << text;
+  EXPECT_EQ(count_of(text, "lu_table_template (vetrace_transition_3)"), 1u) << text;
+  const Group* transition_template = library.find_child("lu_table_template", "vetrace_transition_3");
+  ASSERT_NE(transition_template, nullptr);
+  EXPECT_EQ(simple(*transition_template, "variable_1"), "input_net_transition");
+  EXPECT_EQ(simple(*transition_template, "variable_2"), "<absent>");
+  report("templates vetrace_delay_2x2 and vetrace_transition_3 declared once each");
+
+  // Check the three arcs in the order given
+  const Group* pad = library.find_child("cell", cell_name)->find_child("pin", "PAD");
+  ASSERT_NE(pad, nullptr);
+  auto timings = pad->children_of("timing");
+  ASSERT_EQ(timings.size(), 3u);
+  for (size_t k = 0; k < timings.size(); k++) {
+    const TimingTables& arc = description.pad_timing[k];
+    const Group& timing = *timings[k];
+    EXPECT_EQ(simple(timing, "related_pin"), arc.related_pin) << k;
+    EXPECT_EQ(simple(timing, "timing_type"), arc.timing_type) << k;
+    EXPECT_EQ(simple(timing, "timing_sense"), arc.timing_sense) << k;
+    EXPECT_EQ(simple(timing, "when"), arc.when) << k;
+    EXPECT_EQ(simple(timing, "sdf_cond"), normalise_sdf_cond(arc.sdf_cond)) << k;
+
+    // Check every table against its template and values
+    const std::string shape = arc.index_2.empty() ? "vetrace_transition_3" : "vetrace_delay_2x2";
+    const std::vector<std::pair<std::string, const std::vector<std::vector<double>>*>> tables = {
+        {"cell_rise", &arc.cell_rise},
+        {"rise_transition", &arc.rise_transition},
+        {"cell_fall", &arc.cell_fall},
+        {"fall_transition", &arc.fall_transition},
+    };
+    for (const auto& [type, values] : tables) {
+      auto groups = timing.children_of(type);
+      ASSERT_EQ(groups.size(), 1u) << arc.timing_type << " " << type;
+      ASSERT_FALSE(groups[0]->args.empty());
+      EXPECT_EQ(groups[0]->args.front(), shape) << arc.timing_type << " " << type;
+      Table table = table_from_group(*groups[0], library);
+      EXPECT_EQ(table.index_1, arc.index_1) << arc.timing_type << " " << type;
+      EXPECT_EQ(table.index_2, arc.index_2) << arc.timing_type << " " << type;
+      EXPECT_EQ(table.is_one_dimensional(), arc.index_2.empty()) << arc.timing_type << " " << type;
+      EXPECT_EQ(table.values, *values) << arc.timing_type << " " << type;
+    }
+    report(arc.timing_type + " from " + arc.related_pin + ": 4 tables read back on " + shape);
+  }
+
+  // Check the disable arc is written as 1-D
+  EXPECT_NE(text.find("values (\"1.31, 1.42, 1.53\");"), std::string::npos) << text;
+
+  // Look up the read-back disable cell_rise between its points and on one
+  const Group* disable = timing_of(library, "three_state_disable");
+  ASSERT_NE(disable, nullptr);
+  Table cell_rise = table_from_group(*disable->children_of("cell_rise").front(), library);
+  EXPECT_NEAR(cell_rise.lookup(0.385, 0), 1.365, 1e-9);
+  EXPECT_DOUBLE_EQ(cell_rise.lookup(1.5, 0), 1.53);
+  report("disable cell_rise read back as 1-D, 1.365 ns halfway between 0.01 and 0.76 ns");
+}
+
+TEST(LibertyWriter, TriStateArcsInBothOrders) {
+  // Write the OE_N arcs enable first, then disable first, each after and before the data arc
+  const std::vector<std::pair<std::string, std::vector<size_t>>> orders = {
+      {"data, enable, disable", {0, 1, 2}},
+      {"data, disable, enable", {0, 2, 1}},
+      {"disable, enable, data", {2, 1, 0}},
+  };
+  const CellDescription reference = tri_state_cell();
+  for (const auto& [label, order] : orders) {
+    CellDescription description = reference;
+    description.pad_timing.clear();
+    for (size_t k : order) description.pad_timing.push_back(reference.pad_timing[k]);
+    std::string text = write_liberty(description);
+    Group library = parse_text(text, "written");
+
+    // Check each template once whatever the order
+    EXPECT_EQ(count_of(text, "lu_table_template ("), 2u) << label;
+    EXPECT_EQ(count_of(text, "lu_table_template (vetrace_delay_2x2)"), 1u) << label;
+    EXPECT_EQ(count_of(text, "lu_table_template (vetrace_transition_3)"), 1u) << label;
+
+    // Check each arc keeps its own sense and tables
+    for (const TimingTables& arc : reference.pad_timing) {
+      const Group* timing = timing_of(library, arc.timing_type);
+      ASSERT_NE(timing, nullptr) << label << " " << arc.timing_type;
+      EXPECT_EQ(simple(*timing, "timing_sense"), arc.timing_sense) << label << " " << arc.timing_type;
+      EXPECT_EQ(simple(*timing, "when"), arc.when) << label << " " << arc.timing_type;
+      Table cell_rise = table_from_group(*timing->children_of("cell_rise").front(), library);
+      Table cell_fall = table_from_group(*timing->children_of("cell_fall").front(), library);
+      EXPECT_EQ(cell_rise.values, arc.cell_rise) << label << " " << arc.timing_type;
+      EXPECT_EQ(cell_fall.values, arc.cell_fall) << label << " " << arc.timing_type;
+    }
+    report(label + ": 2 templates, 3 arcs with their own tables");
+  }
+}
+
+TEST(LibertyWriter, TwoGridsOfOneShapeThrow) {
+  // Move one load of the enable arc, keeping its 2x2 shape
+  CellDescription loads = tri_state_cell();
+  loads.pad_timing[1].index_2 = {0.61, 30};
+  std::string message = refusal(loads);
+  report("enable grid off the data grid: " + message);
+  EXPECT_NE(message.find("vetrace_delay_2x2"), std::string::npos) << message;
+  EXPECT_NE(message.find("PAD<-OE_N three_state_enable"), std::string::npos) << message;
+
+  // Add a second 1-D arc of three other transitions
+  CellDescription transitions = tri_state_cell();
+  TimingTables other = disable_arc();
+  other.index_1 = {0.01, 0.5, 1.5};
+  transitions.pad_timing.push_back(other);
+  message = refusal(transitions);
+  report("second 1-D grid of 3 transitions: " + message);
+  EXPECT_NE(message.find("vetrace_transition_3"), std::string::npos) << message;
+
+  // Check a 1-D arc on the 2-D arcs' transitions takes a template of its own
+  CellDescription shared = tri_state_cell();
+  TimingTables disable = disable_arc();
+  disable.index_1 = shared.pad_timing[0].index_1;
+  for (auto* values : {&disable.cell_rise, &disable.rise_transition, &disable.cell_fall, &disable.fall_transition})
+    values->pop_back();
+  shared.pad_timing[2] = disable;
+  std::string text = write_liberty(shared);
+  EXPECT_EQ(count_of(text, "lu_table_template (vetrace_delay_2x2)"), 1u);
+  EXPECT_EQ(count_of(text, "lu_table_template (vetrace_transition_2)"), 1u);
+  report("1-D arc on the 2-D transitions written with vetrace_transition_2");
+}
+
+TEST(LibertyWriter, TwoGridsOfOneShapeThrowInBothOrders) {
+  // Give the enable arc other loads, then write it before and after the data arc
+  CellDescription reference = tri_state_cell();
+  reference.pad_timing[1].index_2 = {0.61, 30};
+  const std::vector<std::pair<std::string, std::vector<size_t>>> orders = {
+      {"data first", {0, 1, 2}},
+      {"enable first", {1, 0, 2}},
+  };
+  for (const auto& [label, order] : orders) {
+    CellDescription description = reference;
+    description.pad_timing.clear();
+    for (size_t k : order) description.pad_timing.push_back(reference.pad_timing[k]);
+    std::string message = refusal(description);
+    report(label + ": " + message);
+    EXPECT_NE(message.find("vetrace_delay_2x2"), std::string::npos) << label << ": " << message;
+    EXPECT_NE(message.find("PAD<-OUT combinational"), std::string::npos) << label << ": " << message;
+    EXPECT_NE(message.find("PAD<-OE_N three_state_enable"), std::string::npos) << label << ": " << message;
+  }
+}
+
+TEST(LibertyWriter, GarbledEnableTableThrows) {
+  // Drop one value from the enable cell_fall, leaving a row of 1 on a 2x2 grid
+  CellDescription description = tri_state_cell();
+  description.pad_timing[1].cell_fall[0].pop_back();
+  std::string message = refusal(description);
+  report("enable cell_fall row of 1 value: " + message);
+  EXPECT_NE(message.find("cell_fall row 1 has 1 values, but index_2 has 2"), std::string::npos) << message;
+  EXPECT_NE(message.find("PAD<-OE_N three_state_enable"), std::string::npos) << message;
+}
+
+TEST(LibertyWriter, OneDimensionalRowNotSingleThrows) {
+  // Give the disable cell_fall a second value in its middle row
+  CellDescription wide = tri_state_cell();
+  wide.pad_timing[2].cell_fall[1] = {1.02, 1.08};
+  std::string message = refusal(wide);
+  report("1-D row of 2 values: " + message);
+  EXPECT_NE(message.find("cell_fall row 2 has 2 values"), std::string::npos) << message;
+  EXPECT_NE(message.find("PAD<-OE_N three_state_disable"), std::string::npos) << message;
+
+  // Leave a row of the disable fall_transition empty
+  CellDescription bare = tri_state_cell();
+  bare.pad_timing[2].fall_transition[0].clear();
+  message = refusal(bare);
+  report("1-D row of no value: " + message);
+  EXPECT_NE(message.find("fall_transition row 1 has 0 values"), std::string::npos) << message;
+}
+
+TEST(LibertyWriter, OneDimensionalRowsNotMatchingIndexThrows) {
+  // Drop the last row of the disable rise_transition
+  CellDescription description = tri_state_cell();
+  description.pad_timing[2].rise_transition.pop_back();
+  std::string message = refusal(description);
+  report("1-D table of 2 rows for 3 transitions: " + message);
+  EXPECT_NE(message.find("rise_transition has 2 rows, index_1 has 3"), std::string::npos) << message;
+}
+
+TEST(LibertyWriter, DisableArcEmptyTableThrows) {
+  // Empty each of the disable arc's four tables in turn
+  using Values = std::vector<std::vector<double>>;
+  const std::vector<std::pair<std::string, Values TimingTables::*>> tables = {
+      {"cell_rise", &TimingTables::cell_rise},
+      {"rise_transition", &TimingTables::rise_transition},
+      {"cell_fall", &TimingTables::cell_fall},
+      {"fall_transition", &TimingTables::fall_transition},
+  };
+  for (const auto& [name, member] : tables) {
+    CellDescription description = tri_state_cell();
+    (description.pad_timing[2].*member).clear();
+    std::string message = refusal(description);
+    report("empty disable " + name + ": " + message);
+    EXPECT_NE(message.find(name + " table is empty"), std::string::npos) << name;
+    EXPECT_NE(message.find("PAD<-OE_N three_state_disable"), std::string::npos) << name;
+  }
+}
+
+TEST(LibertyWriter, TransitionNotAboveZeroThrows) {
+  // Zero one disable transition, then make one enable transition negative
+  CellDescription zero = tri_state_cell();
+  zero.pad_timing[2].fall_transition[2][0] = 0;
+  std::string message = refusal(zero);
+  report("disable fall_transition of 0: " + message);
+  EXPECT_NE(message.find("fall_transition row 3 holds 0"), std::string::npos) << message;
+  EXPECT_NE(message.find("PAD<-OE_N three_state_disable"), std::string::npos) << message;
+
+  CellDescription negative = tri_state_cell();
+  negative.pad_timing[1].rise_transition[0][1] = -0.2;
+  message = refusal(negative);
+  report("enable rise_transition of -0.2: " + message);
+  EXPECT_NE(message.find("rise_transition row 1 holds -0.2"), std::string::npos) << message;
+}
+
 // OpenSTA
 
 TEST(LibertyWriter, OpenStaReadsWithoutWarnings) {
@@ -266,4 +572,46 @@ TEST(LibertyWriter, OutAndOeNCapacitanceReadBackInOpenSta) {
   EXPECT_NE(output.find("capacitance OE_N 0.009605"), std::string::npos) << output;
   EXPECT_NE(output.find("capacitance PAD 5.06"), std::string::npos) << output;
   EXPECT_NE(output.find("capacitance SLOW 0"), std::string::npos) << output;
+}
+
+TEST(LibertyWriter, TriStateArcsReportedInOpenSta) {
+  // Time the cell in a one-instance design, OE_N at the middle transition of the disable arc
+  std::string output;
+  int status = read_in_sta(tri_state_cell(), "tri_state",
+                           "read_verilog " VETRACE_TEST_DIR "/cases/tri_state_top.v\n"
+                           "link_design tri_state_top\n"
+                           "set_input_transition 0.76 [get_ports oe_n]\n"
+                           "report_edges -from pad_cell/OUT -to pad_cell/PAD\n"
+                           "report_edges -from pad_cell/OE_N -to pad_cell/PAD\n"
+                           "report_dcalc -from pad_cell/OE_N -to pad_cell/PAD\n",
+                           output);
+
+  ASSERT_EQ(status, 0) << "sta is needed on PATH: " << output;
+  EXPECT_EQ(output.find("Warning"), std::string::npos) << output;
+  EXPECT_EQ(output.find("Error"), std::string::npos) << output;
+
+  // Check the data arc and both tri-state arcs exist
+  EXPECT_NE(output.find("OUT -> PAD driver combinational"), std::string::npos) << output;
+  EXPECT_NE(output.find("OE_N -> PAD driver tristate enable"), std::string::npos) << output;
+  EXPECT_NE(output.find("OE_N -> PAD driver tristate disable"), std::string::npos) << output;
+
+  // Check the enable delays at 0.76 ns and PAD's own 5.06 pF, Z1 from cell_rise and Z0 from cell_fall
+  EXPECT_NE(output.find("v -> Z1 3.58:3.58"), std::string::npos) << output;
+  EXPECT_NE(output.find("v -> Z0 3.65:3.65"), std::string::npos) << output;
+
+  // Check the disable delays at 0.76 ns, 0Z from cell_rise and 1Z from cell_fall
+  EXPECT_NE(output.find("^ -> 0Z 1.42:1.42"), std::string::npos) << output;
+  EXPECT_NE(output.find("^ -> 1Z 1.02:1.02"), std::string::npos) << output;
+
+  // Check the disable transitions in the delay calculation of each edge
+  for (const auto& [edge, slew] : {std::pair<std::string, std::string>{"OE_N ^ -> PAD 0Z", "Slew = 1.72"},
+                                   std::pair<std::string, std::string>{"OE_N ^ -> PAD 1Z", "Slew = 1.75"}}) {
+    size_t at = output.find(edge);
+    ASSERT_NE(at, std::string::npos) << edge << "\n" << output;
+    size_t next = output.find("Slew = ", at);
+    ASSERT_NE(next, std::string::npos) << edge;
+    EXPECT_EQ(output.compare(next, slew.size(), slew), 0) << edge << "\n" << output.substr(at, next - at + 20);
+  }
+  report("OpenSTA reads the enable and disable arcs, Z1 3.58 ns, Z0 3.65 ns, 0Z 1.42 ns and 1Z 1.02 ns, disable slews "
+         "1.72 and 1.75 ns");
 }

@@ -1,4 +1,4 @@
-/* Written by vetrace characterise from its own ngspice runs: sky130_fd_io__top_gpiov2, corner tt_tt_025C_1v80_3v30, mode push_pull, grid ci */
+/* Written by vetrace characterise from its own ngspice runs: sky130_fd_io__top_gpiov2, corner tt_tt_025C_1v80_3v30, modes push_pull, grid ci */
 library (sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30) {
   technology (cmos);
   delay_model : table_lookup;
@@ -42,6 +42,10 @@ library (sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30) {
     variable_2 : total_output_net_capacitance;
     index_1 ("0.01, 0.75, 1.5");
     index_2 ("0.64468, 0.9, 1.2, 2.5, 5, 10, 15, 22, 32, 45");
+  }
+  lu_table_template (vetrace_transition_3) {
+    variable_1 : input_net_transition;
+    index_1 ("0.01, 0.75, 1.5");
   }
   type (sky130_fd_io__top_gpiov2_DM_bus) {
     base_type : array;
@@ -289,6 +293,72 @@ library (sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30) {
             "0.513295, 0.630078, 0.674935, 0.77959, 0.952457, 1.58702, 2.20135, 2.69375, 3.09129, 3.42283", \
             "0.513898, 0.629389, 0.673768, 0.778242, 0.951622, 1.5873, 2.20103, 2.69194, 3.09673, 3.41868" \
           );
+        }
+      }
+      timing () {
+        related_pin : "OE_N";
+        timing_type : three_state_enable;
+        timing_sense : negative_unate;
+        when : "DM[2] & DM[1] & !DM[0] & !SLOW & ENABLE_H & HLD_H_N & ENABLE_VDDA_H & !ENABLE_INP_H & !ENABLE_VSWITCH_H & ENABLE_VDDIO & !INP_DIS & !HLD_OVR & !IB_MODE_SEL & !VTRIP_SEL & !ANALOG_EN & !ANALOG_POL & !ANALOG_SEL";
+        sdf_cond : "DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0";
+        cell_rise (vetrace_delay_3x10) {
+          index_1 ("0.01, 0.75, 1.5");
+          index_2 ("0.64468, 0.9, 1.2, 2.5, 5, 10, 15, 22, 32, 45");
+          values ( \
+            "1.78564, 1.89764, 2.02851, 2.44779, 2.77436, 3.18904, 3.53485, 3.99816, 4.65572, 5.48616", \
+            "2.12002, 2.23216, 2.36265, 2.78127, 3.1077, 3.51963, 3.87332, 4.31533, 5.00463, 5.83038", \
+            "2.32968, 2.43821, 2.5623, 2.97889, 3.30681, 3.73996, 4.0764, 4.55265, 5.1944, 6.02694" \
+          );
+        }
+        rise_transition (vetrace_delay_3x10) {
+          index_1 ("0.01, 0.75, 1.5");
+          index_2 ("0.64468, 0.9, 1.2, 2.5, 5, 10, 15, 22, 32, 45");
+          values ( \
+            "0.591333, 0.691145, 0.744927, 0.877412, 0.937155, 1.21302, 1.61608, 2.24182, 3.18368, 4.38119", \
+            "0.591033, 0.690066, 0.744082, 0.876467, 0.936029, 1.21301, 1.61596, 2.23954, 3.17407, 4.38597", \
+            "0.592245, 0.690877, 0.744568, 0.877353, 0.937687, 1.2141, 1.61816, 2.2397, 3.1609, 4.37666" \
+          );
+        }
+        cell_fall (vetrace_delay_3x10) {
+          index_1 ("0.01, 0.75, 1.5");
+          index_2 ("0.64468, 0.9, 1.2, 2.5, 5, 10, 15, 22, 32, 45");
+          values ( \
+            "2.06064, 2.1802, 2.31603, 2.70624, 3.05279, 3.61007, 4.14113, 4.84217, 5.58936, 6.30531", \
+            "2.39106, 2.51208, 2.64841, 3.03844, 3.38512, 3.93852, 4.47835, 5.15942, 5.94349, 6.65153", \
+            "2.60019, 2.72028, 2.84835, 3.23827, 3.58567, 4.16054, 4.6848, 5.3931, 6.1484, 6.865" \
+          );
+        }
+        fall_transition (vetrace_delay_3x10) {
+          index_1 ("0.01, 0.75, 1.5");
+          index_2 ("0.64468, 0.9, 1.2, 2.5, 5, 10, 15, 22, 32, 45");
+          values ( \
+            "0.511165, 0.654698, 0.707921, 0.828518, 0.984283, 1.59537, 2.20984, 2.70853, 3.11055, 3.44028", \
+            "0.510876, 0.655224, 0.707608, 0.828628, 0.98437, 1.59562, 2.20979, 2.70822, 3.10927, 3.44152", \
+            "0.511474, 0.655958, 0.707311, 0.827896, 0.985856, 1.5958, 2.2097, 2.70668, 3.10915, 3.44791" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "OE_N";
+        timing_type : three_state_disable;
+        timing_sense : positive_unate;
+        when : "DM[2] & DM[1] & !DM[0] & !SLOW & ENABLE_H & HLD_H_N & ENABLE_VDDA_H & !ENABLE_INP_H & !ENABLE_VSWITCH_H & ENABLE_VDDIO & !INP_DIS & !HLD_OVR & !IB_MODE_SEL & !VTRIP_SEL & !ANALOG_EN & !ANALOG_POL & !ANALOG_SEL";
+        sdf_cond : "DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0";
+        cell_rise (vetrace_transition_3) {
+          index_1 ("0.01, 0.75, 1.5");
+          values ("1.48552, 1.67075, 1.74302");
+        }
+        rise_transition (vetrace_transition_3) {
+          index_1 ("0.01, 0.75, 1.5");
+          values ("0.989672, 0.989669, 0.989675");
+        }
+        cell_fall (vetrace_transition_3) {
+          index_1 ("0.01, 0.75, 1.5");
+          values ("1.25111, 1.43637, 1.50864");
+        }
+        fall_transition (vetrace_transition_3) {
+          index_1 ("0.01, 0.75, 1.5");
+          values ("0.903883, 0.903854, 0.903856");
         }
       }
     }

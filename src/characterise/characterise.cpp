@@ -21,6 +21,9 @@ namespace {
 constexpr double nano = 1e-9;
 constexpr double pico = 1e-12;
 
+// Turn-off delay ends when PAD has moved this share of the VDDIO swing
+constexpr double turn_off_moved_pct = 10;
+
 // Window for one output edge, long enough to settle past the upper slew level
 double edge_window(const Stimulus& stimulus, double ramp) {
   return 6.0 + 0.3 * stimulus.total_load + 2 * ramp;
@@ -111,7 +114,29 @@ DataResult measure_data(const Setup& setup, const Stimulus& stimulus, const Data
   return result;
 }
 
+// Times and ramps of one switch stimulus, in ns
+constexpr double first_edge = 1.0;
+constexpr double step_ns = 0.1;
+
+void add(std::vector<Point>& points, double time, double value) { points.push_back({time, value}); }
+
 }  // namespace
+
+std::string arc_name(ArcKind arc) {
+  switch (arc) {
+    case ArcKind::data: return "data";
+    case ArcKind::enable: return "enable";
+    case ArcKind::disable: return "disable";
+  }
+  throw std::runtime_error("unknown arc");
+}
+
+ArcKind parse_arc(const std::string& name) {
+  if (name == "data") return ArcKind::data;
+  if (name == "enable") return ArcKind::enable;
+  if (name == "disable") return ArcKind::disable;
+  throw std::runtime_error("unknown arc " + name + " (data, enable or disable)");
+}
 
 double lightest_load(double pad_capacitance) {
   return std::round((pad_capacitance + 0.01) * 1e5) / 1e5;
@@ -153,6 +178,76 @@ std::vector<Stimulus> stimulus_list(const Grid& grid, double pad_capacitance) {
   return list;
 }
 
+std::vector<Stimulus> disable_stimuli(const Grid& grid) {
+  if (grid.transitions.size() < 2) throw std::runtime_error("a grid needs two transitions");
+  std::vector<Stimulus> list;
+  for (double transition : grid.transitions) {
+    Stimulus stimulus;
+    stimulus.index = static_cast<int>(list.size());
+    stimulus.transition = transition;
+    list.push_back(stimulus);
+  }
+  return list;
+}
+
+std::vector<Stimulus> arc_stimuli(ArcKind arc, const Grid& grid, double pad_capacitance) {
+  if (arc == ArcKind::disable) return disable_stimuli(grid);
+  return stimulus_list(grid, pad_capacitance);
+}
+
+SwitchTiming enable_timing(const Setup& setup, const Stimulus& stimulus) {
+  double core = setup.corner.vcchib;
+  double ramp = ramp_time(stimulus.transition, setup.fall);
+  double window = edge_window(stimulus, ramp);
+  SwitchTiming timing;
+
+  // open the hold, then let OE_N fall once for both pads
+  add(timing.hold, 0, 1);
+  add(timing.hold, first_edge - 0.5, 1);
+  add(timing.hold, first_edge - 0.5 + step_ns, 0);
+  add(timing.oe_n, 0, core);
+  add(timing.oe_n, first_edge, core);
+  add(timing.oe_n, first_edge + ramp, 0);
+  timing.rise_start = first_edge - 0.2;
+  timing.rise_stop = first_edge + window;
+  timing.fall_start = timing.rise_start;
+  timing.fall_stop = timing.rise_stop;
+  timing.stop = timing.rise_stop;
+  timing.max_step = std::clamp(window / 200, 0.05, 0.5);
+  return timing;
+}
+
+SwitchTiming disable_timing(const Setup& setup, const Stimulus& stimulus) {
+  double core = setup.corner.vcchib;
+  double ramp = ramp_time(stimulus.transition, setup.rise);
+
+  // the pull moves the PAD capacitance alone, so a few ns past the turn-off suffice
+  double window = 6.0 + 2 * ramp;
+  SwitchTiming timing;
+
+  // let OE_N rise once, both pads driven from the operating point
+  add(timing.oe_n, 0, 0);
+  add(timing.oe_n, first_edge, 0);
+  add(timing.oe_n, first_edge + ramp, core);
+  timing.fall_start = first_edge - 0.2;
+  timing.fall_stop = first_edge + window;
+  timing.rise_start = timing.fall_start;
+  timing.rise_stop = timing.fall_stop;
+  timing.stop = timing.fall_stop;
+  timing.max_step = 0.01;
+  return timing;
+}
+
+std::string pwl_points(const std::vector<Point>& points) {
+  if (points.empty()) throw std::runtime_error("a PWL source needs one point");
+  std::ostringstream out;
+  for (size_t k = 0; k < points.size(); k++) {
+    if (k && points[k].time <= points[k - 1].time) throw std::runtime_error("PWL times must rise");
+    out << (k ? " " : "") << format_number(points[k].time * nano) << " " << format_number(points[k].value);
+  }
+  return out.str();
+}
+
 std::vector<std::string> data_deck(const Setup& setup, const Stimulus& first) {
   DataTiming timing = data_timing(setup, first);
   auto fields = common_fields(setup);
@@ -164,6 +259,27 @@ std::vector<std::string> data_deck(const Setup& setup, const Stimulus& first) {
   fields["external_load"] = format_number(first.external_load) + "p";
   std::string path = setup.project_root + "/decks/data_to_pad.sp";
   return split_lines(fill_template(read_text(path), fields, "decks/data_to_pad.sp"));
+}
+
+std::vector<std::string> arc_deck(const Setup& setup, ArcKind arc, const Stimulus& first) {
+  if (arc == ArcKind::data) return data_deck(setup, first);
+  auto fields = common_fields(setup);
+  std::string name = arc == ArcKind::enable ? "decks/enable.sp" : "decks/disable.sp";
+  SwitchTiming timing = arc == ArcKind::enable ? enable_timing(setup, first) : disable_timing(setup, first);
+  fields["oe_n_pwl"] = pwl_points(timing.oe_n);
+  if (arc == ArcKind::enable) {
+    fields["hold_pwl"] = pwl_points(timing.hold);
+    fields["external_load"] = format_number(first.external_load) + "p";
+  } else {
+    if (!(setup.pull_up_ohm > 0) || !(setup.pull_down_ohm > 0)) {
+      throw std::runtime_error("the disable deck needs the kit header's pulls, it gives " +
+                               format_number(setup.pull_up_ohm) + " and " + format_number(setup.pull_down_ohm) +
+                               " ohm");
+    }
+    fields["pull_up_resistance"] = format_number(setup.pull_up_ohm);
+    fields["pull_down_resistance"] = format_number(setup.pull_down_ohm);
+  }
+  return split_lines(fill_template(read_text(setup.project_root + "/" + name), fields, name));
 }
 
 std::vector<std::string> pins_deck(const Setup& setup) {
@@ -263,43 +379,119 @@ CapacitanceResult run_pins(const Setup& setup, const std::string& folder) {
   return result;
 }
 
+DataResult run_stimulus(spice::Session& session, const Setup& setup, ArcKind arc, const Stimulus& stimulus) {
+  if (arc == ArcKind::data) {
+    DataTiming timing = data_timing(setup, stimulus);
+    session.command("alter @vout[pulse] = " + pulse_vector(setup, timing));
+    session.command("alter cload = " + format_number(stimulus.external_load * pico));
+    std::ostringstream tran;
+    tran << "tran 10p " << format_number(timing.stop) << "n 0 " << format_number(timing.max_step) << "n";
+    auto vectors = session.run(tran.str(), {"time", "v(out)", "v(pad)"});
+    return measure_data(setup, stimulus, timing, vectors);
+  }
+
+  // set the sources of this stimulus
+  SwitchTiming timing = arc == ArcKind::enable ? enable_timing(setup, stimulus) : disable_timing(setup, stimulus);
+  session.command("alter @voe_n[pwl] = [ " + pwl_points(timing.oe_n) + " ]");
+  if (arc == ArcKind::enable) {
+    session.command("alter @vhold[pwl] = [ " + pwl_points(timing.hold) + " ]");
+    session.command("alter cload_high = " + format_number(stimulus.external_load * pico));
+    session.command("alter cload_low = " + format_number(stimulus.external_load * pico));
+  }
+  std::ostringstream tran;
+  tran << "tran 10p " << format_number(timing.stop) << "n 0 " << format_number(timing.max_step) << "n";
+  auto vectors = session.run(tran.str(), {"time", "v(oe_n)", "v(pad_high)", "v(pad_low)"});
+  Waveform pad_high{vectors.at("time"), vectors.at("v(pad_high)")};
+  Waveform pad_low{vectors.at("time"), vectors.at("v(pad_low)")};
+
+  Waveform oe_n{vectors.at("time"), vectors.at("v(oe_n)")};
+  Rails core{0, setup.corner.vcchib};
+  Rails io{0, setup.corner.vddio};
+  DataResult result;
+  result.stimulus = stimulus;
+
+  if (arc == ArcKind::enable) {
+    // OE_N falls, pad_high rises from VSSIO and pad_low falls from VDDIO
+    EdgeThresholds rise = setup.rise, fall = setup.fall;
+    rise.input_pct = setup.fall.input_pct;
+    result.rise = measure_edge(oe_n, core, Edge::fall, pad_high, io, Edge::rise, rise, timing.rise_start * nano,
+                               timing.rise_stop * nano);
+    result.fall = measure_edge(oe_n, core, Edge::fall, pad_low, io, Edge::fall, fall, timing.fall_start * nano,
+                               timing.fall_stop * nano);
+  } else {
+    // OE_N rises, each PAD leaves its driven level toward its pull: 1 to Z on pad_high, 0 to Z on pad_low
+    EdgeThresholds rise = setup.rise, fall = setup.fall;
+    fall.input_pct = setup.rise.input_pct;
+    result.fall = measure_turn_off(oe_n, core, Edge::rise, pad_high, io, Edge::fall, fall, turn_off_moved_pct,
+                                   timing.fall_start * nano, timing.fall_stop * nano);
+    result.rise = measure_turn_off(oe_n, core, Edge::rise, pad_low, io, Edge::rise, rise, turn_off_moved_pct,
+                                   timing.rise_start * nano, timing.rise_stop * nano);
+  }
+
+  // scale to ns
+  result.rise.delay /= nano;
+  result.rise.transition /= nano;
+  result.fall.delay /= nano;
+  result.fall.transition /= nano;
+  result.ok = true;
+  return result;
+}
+
+std::string results_file(ArcKind arc) { return "results_" + arc_name(arc) + ".tsv"; }
+
 void run_worker(const Setup& setup, int worker, int workers) {
   std::string folder = setup.run_root + "/w" + std::to_string(worker);
   fs::create_directories(folder);
-  std::ofstream results(folder + "/results.tsv");
-  if (!results) throw std::runtime_error("cannot write " + folder + "/results.tsv");
 
-  // take every stimulus whose index modulo the worker count is this worker
-  std::vector<Stimulus> mine;
-  for (const auto& stimulus : stimulus_list(setup.grid, setup.pad_capacitance)) {
-    bool in_slice = stimulus.index >= setup.first_stimulus &&
-                    (setup.stimulus_count < 0 || stimulus.index < setup.first_stimulus + setup.stimulus_count);
-    if (in_slice && stimulus.index % workers == worker) mine.push_back(stimulus);
+  // take every stimulus whose place in the joined list modulo the worker count is this worker
+  struct Job {
+    ArcKind arc;
+    Stimulus stimulus;
+  };
+  std::vector<Job> mine;
+  int place = 0;
+  for (ArcKind arc : setup.arcs) {
+    for (const auto& stimulus : arc_stimuli(arc, setup.grid, setup.pad_capacitance)) {
+      bool in_slice = stimulus.index >= setup.first_stimulus &&
+                      (setup.stimulus_count < 0 || stimulus.index < setup.first_stimulus + setup.stimulus_count);
+      if (in_slice && place % workers == worker) mine.push_back({arc, stimulus});
+      if (in_slice) place++;
+    }
+  }
+
+  // open every result file, so an arc with no stimulus here still has one
+  std::map<ArcKind, std::ofstream> results;
+  for (ArcKind arc : setup.arcs) {
+    results[arc].open(folder + "/" + results_file(arc));
+    if (!results[arc]) throw std::runtime_error("cannot write " + folder + "/" + results_file(arc));
   }
   if (mine.empty()) return;
 
+  // load each arc's deck in turn, removing the last circuit first
   spice::Session session(folder + "/session.log", false);
-  session.load(data_deck(setup, mine.front()));
-
-  for (const auto& stimulus : mine) {
-    DataTiming timing = data_timing(setup, stimulus);
+  bool loaded = false;
+  ArcKind current = ArcKind::data;
+  for (const auto& job : mine) {
+    if (!loaded || job.arc != current) {
+      if (loaded) session.command("remcirc");
+      session.load(arc_deck(setup, job.arc, job.stimulus));
+      loaded = true;
+      current = job.arc;
+    }
+    const Stimulus& stimulus = job.stimulus;
     DataResult result;
     result.stimulus = stimulus;
-    std::cerr << "\rworker " << worker << ": stimulus " << stimulus.index << ", " << stimulus.transition << " ns, "
-              << stimulus.total_load << " pF\n";
+    std::cerr << "worker " << worker << ": " << arc_name(job.arc) << " stimulus " << stimulus.index << ", "
+              << stimulus.transition << " ns, " << stimulus.total_load << " pF\n";
     try {
-      session.command("alter @vout[pulse] = " + pulse_vector(setup, timing));
-      session.command("alter cload = " + format_number(stimulus.external_load * pico));
-      std::ostringstream tran;
-      tran << "tran 10p " << format_number(timing.stop) << "n 0 " << format_number(timing.max_step) << "n";
-      auto vectors = session.run(tran.str(), {"time", "v(out)", "v(pad)"});
-      result = measure_data(setup, stimulus, timing, vectors);
+      result = run_stimulus(session, setup, job.arc, stimulus);
     } catch (const std::exception& error) {
       result.ok = false;
       result.message = error.what();
-      std::cerr << "worker " << worker << ": stimulus " << stimulus.index << " failed: " << error.what() << "\n";
+      std::cerr << "worker " << worker << ": " << arc_name(job.arc) << " stimulus " << stimulus.index
+                << " failed: " << error.what() << "\n";
     }
-    results << result_line(result) << std::flush;
+    results[job.arc] << result_line(result) << std::flush;
   }
 }
 
@@ -364,14 +556,25 @@ DataResult parse_result_line(const std::string& line) {
   return result;
 }
 
-std::vector<DataResult> merge_results(const Setup& setup, int workers) {
-  auto list = stimulus_list(setup.grid, setup.pad_capacitance);
+std::vector<DataResult> merge_results(const Setup& setup, int workers, ArcKind arc) {
+  // place of this arc's first stimulus in the joined list
+  int offset = 0;
+  bool found = false;
+  for (ArcKind other : setup.arcs) {
+    if (other == arc) {
+      found = true;
+      break;
+    }
+    offset += static_cast<int>(arc_stimuli(other, setup.grid, setup.pad_capacitance).size());
+  }
+  if (!found) throw std::runtime_error("the " + arc_name(arc) + " arc is not in this run");
+  auto list = arc_stimuli(arc, setup.grid, setup.pad_capacitance);
   std::vector<DataResult> merged(list.size());
   std::vector<bool> seen(list.size(), false);
 
   // read every worker's file
   for (int worker = 0; worker < workers; worker++) {
-    std::string path = setup.run_root + "/w" + std::to_string(worker) + "/results.tsv";
+    std::string path = setup.run_root + "/w" + std::to_string(worker) + "/" + results_file(arc);
     std::ifstream in(path);
     if (!in) throw std::runtime_error("missing worker results " + path);
     std::string line;
@@ -379,7 +582,7 @@ std::vector<DataResult> merge_results(const Setup& setup, int workers) {
       if (line.empty()) continue;
       DataResult result = parse_result_line(line);
       int index = result.stimulus.index;
-      if (index < 0 || index >= static_cast<int>(list.size()) || index % workers != worker) {
+      if (index < 0 || index >= static_cast<int>(list.size()) || (offset + index) % workers != worker) {
         throw std::runtime_error("result for stimulus " + std::to_string(index) + " in the wrong worker file " + path);
       }
       if (seen[index]) throw std::runtime_error("stimulus " + std::to_string(index) + " reported twice");

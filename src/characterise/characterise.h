@@ -7,8 +7,15 @@
 #include "characterise/measure.h"
 #include "characterise/pad.h"
 #include "characterise/pins.h"
+#include "spice/session.h"
 
 namespace vetrace::characterise {
+
+// The PAD arcs of a mode, each with its own deck
+enum class ArcKind { data, enable, disable };
+
+std::string arc_name(ArcKind arc);
+ArcKind parse_arc(const std::string& name);
 
 // Everything a run needs that is fixed before the stimuli start
 struct Setup {
@@ -24,8 +31,9 @@ struct Setup {
   std::string netlist_path;
   std::string run_root;     // build/runs/PAD/CORNER
   double pad_capacitance = 0;  // pF
-  int first_stimulus = 0;      // a benchmark runs a slice of the list
+  int first_stimulus = 0;      // a benchmark runs a slice of each list
   int stimulus_count = -1;     // all when negative
+  std::vector<ArcKind> arcs = {ArcKind::data, ArcKind::enable, ArcKind::disable};
 };
 
 enum class StimulusKind { grid, between };
@@ -62,12 +70,40 @@ struct CapacitanceResult {
 std::vector<Stimulus> stimulus_list(const Grid& grid, double pad_capacitance);
 double lightest_load(double pad_capacitance);
 
+// The disable arc has no load index: its grid points are the transitions alone
+std::vector<Stimulus> disable_stimuli(const Grid& grid);
+std::vector<Stimulus> arc_stimuli(ArcKind arc, const Grid& grid, double pad_capacitance);
+
+// Piecewise-linear sources of one enable or disable stimulus, times in ns
+struct Point {
+  double time;
+  double value;
+};
+
+struct SwitchTiming {
+  std::vector<Point> oe_n, hold;   // hold is the enable deck's switch, empty for the disable deck
+  double rise_start, rise_stop;   // window of the PAD rise: Z to 1 (enable) or 0 to Z (disable)
+  double fall_start, fall_stop;   // window of the PAD fall: Z to 0 (enable) or 1 to Z (disable)
+  double stop;
+  double max_step;
+};
+
+SwitchTiming enable_timing(const Setup& setup, const Stimulus& stimulus);
+SwitchTiming disable_timing(const Setup& setup, const Stimulus& stimulus);
+std::string pwl_points(const std::vector<Point>& points);
+
 std::vector<std::string> data_deck(const Setup& setup, const Stimulus& first);
+std::vector<std::string> arc_deck(const Setup& setup, ArcKind arc, const Stimulus& first);
 std::vector<std::string> pins_deck(const Setup& setup);
 
 CapacitanceResult run_pins(const Setup& setup, const std::string& folder);
+
+// One stimulus in a session that holds the arc's deck
+DataResult run_stimulus(spice::Session& session, const Setup& setup, ArcKind arc, const Stimulus& stimulus);
+
 void run_worker(const Setup& setup, int worker, int workers);
-std::vector<DataResult> merge_results(const Setup& setup, int workers);
+std::string results_file(ArcKind arc);
+std::vector<DataResult> merge_results(const Setup& setup, int workers, ArcKind arc = ArcKind::data);
 
 // Result files
 std::string result_line(const DataResult& result);

@@ -2,12 +2,35 @@
 #include "characterise/functional_model.h"
 
 #include <map>
+#include <regex>
 #include <sstream>
+#include <stdexcept>
 
 namespace vetrace::characterise {
 
-std::string functional_model(const std::string& cell, const std::vector<liberty::PinDescription>& pins,
-                             const std::vector<std::string>& supplies, const PathDelay& delay) {
+namespace {
+
+// An empty condition would leave "if ()", which no simulator parses
+void require_condition(const std::string& condition, const std::string& path) {
+  if (condition.find_first_not_of(" \t\n") == std::string::npos)
+    throw std::runtime_error("functional model: the " + path + " path has no condition");
+}
+
+// Icarus checks the condition after OE_N has moved, so a term on OE_N plays the enable with no delay
+void refuse_own_input(const std::string& condition) {
+  if (std::regex_search(condition, std::regex(R"(\bOE_N\b)")))
+    throw std::runtime_error("functional model: the OE_N to PAD condition \"" + condition +
+                             "\" names OE_N, give the mode's terms without it");
+}
+
+std::string model(const std::string& cell, const std::vector<liberty::PinDescription>& pins,
+                  const std::vector<std::string>& supplies, const PathDelay& delay, const TriStateDelay* tri_state) {
+  require_condition(delay.condition, "OUT to PAD");
+  if (tri_state) {
+    require_condition(tri_state->condition, "OE_N to PAD");
+    refuse_own_input(tri_state->condition);
+  }
+
   std::vector<std::string> ports;
   std::map<std::string, int> bus_width;
   std::map<std::string, std::string> bus_direction;
@@ -44,9 +67,30 @@ std::string functional_model(const std::string& cell, const std::vector<liberty:
   out << "  assign PAD = OE_N ? 1'bz : OUT;\n";
   out << "  specify\n";
   out << "    if (" << delay.condition << ") (OUT => PAD) = (" << delay.rise_ns << ", " << delay.fall_ns << ");\n";
+
+  // Write the six tri-state values in Verilog order 01, 10, 0z, z1, 1z, z0
+  // OE_N never moves PAD between 0 and 1, so 01 and 10 repeat the enable's z1 and z0
+  if (tri_state) {
+    out << "    if (" << tri_state->condition << ") (OE_N => PAD) = (" << tri_state->enable_rise_ns << ", "
+        << tri_state->enable_fall_ns << ", " << tri_state->disable_rise_ns << ", " << tri_state->enable_rise_ns << ", "
+        << tri_state->disable_fall_ns << ", " << tri_state->enable_fall_ns << ");\n";
+  }
   out << "  endspecify\n";
   out << "endmodule\n";
   return out.str();
+}
+
+}  // namespace
+
+std::string functional_model(const std::string& cell, const std::vector<liberty::PinDescription>& pins,
+                             const std::vector<std::string>& supplies, const PathDelay& delay) {
+  return model(cell, pins, supplies, delay, nullptr);
+}
+
+std::string functional_model(const std::string& cell, const std::vector<liberty::PinDescription>& pins,
+                             const std::vector<std::string>& supplies, const PathDelay& delay,
+                             const TriStateDelay& tri_state) {
+  return model(cell, pins, supplies, delay, &tri_state);
 }
 
 }  // namespace vetrace::characterise

@@ -135,6 +135,62 @@ EdgeResult measure_edge(const Waveform& input, const Rails& input_rails, Edge in
   return result;
 }
 
+EdgeResult measure_turn_off(const Waveform& input, const Rails& input_rails, Edge input_edge, const Waveform& output,
+                            const Rails& output_rails, Edge output_edge, const EdgeThresholds& thresholds,
+                            double moved_pct, double start, double stop) {
+  // check the window and the share moved
+  if (!std::isfinite(start) || !std::isfinite(stop) || !(stop > start)) {
+    std::ostringstream message;
+    message << "edge window from " << start * 1e9 << " ns to " << stop * 1e9 << " ns is empty";
+    throw MeasureError(message.str());
+  }
+  if (!(moved_pct > 0 && moved_pct < 100)) throw MeasureError("the share moved must lie between 0 and 100 percent");
+
+  // find the input threshold crossing
+  double input_time = crossing(input, input_rails.at_pct(thresholds.input_pct), input_edge, start, "input");
+  check_inside(input_time, stop, "input threshold crossing");
+
+  // take the driven level at the window start, which must lie beyond the slew start
+  double driven = value_at(output, start);
+  double lower = output_rails.at_pct(thresholds.slew_lower_pct);
+  double upper = output_rails.at_pct(thresholds.slew_upper_pct);
+  double first_level = output_edge == Edge::rise ? lower : upper;
+  double second_level = output_edge == Edge::rise ? upper : lower;
+  bool beyond = output_edge == Edge::rise ? driven < first_level : driven > first_level;
+  if (!beyond) {
+    std::ostringstream message;
+    message << "output starts at " << driven << " V, not driven past the slew start " << first_level << " V";
+    throw MeasureError(message.str());
+  }
+
+  // find the moved level, searching from the window start so an early move shows as a short delay
+  double swing = (output_rails.high - output_rails.low) * moved_pct / 100.0;
+  double moved_level = output_edge == Edge::rise ? driven + swing : driven - swing;
+  double moved_time = crossing(output, moved_level, output_edge, start, "output moved level");
+  check_inside(moved_time, stop, "output moved level crossing");
+
+  // take the slew under the pull, from the last start crossing before its end, refusing a return across its end
+  double first = crossing(output, first_level, output_edge, start, "output slew start");
+  double second = crossing(output, second_level, output_edge, first, "output slew end");
+  check_inside(second, stop, "output slew end crossing");
+  while (true) {
+    double next = 0;
+    try {
+      next = crossing(output, first_level, output_edge, first + 1e-18, "output slew start");
+    } catch (const MeasureError&) {
+      break;
+    }
+    if (next > second) break;
+    first = next;
+  }
+  check_no_return(output, second_level, output_edge, second, stop, "slew end level");
+
+  EdgeResult result;
+  result.delay = moved_time - input_time;
+  result.transition = (second - first) / thresholds.slew_derate;
+  return result;
+}
+
 double charge(const Waveform& current, double start, double stop) {
   check_waveform(current, "current");
   if (!(stop > start)) throw MeasureError("charge window is empty");

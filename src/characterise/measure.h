@@ -50,6 +50,13 @@ EdgeResult measure_edge(const Waveform& input, const Rails& input_rails, Edge in
                         const Rails& output_rails, Edge output_edge, const EdgeThresholds& thresholds, double start,
                         double stop);
 
+// Turn-off of a driver against a pull, inside the window [start, stop]. The delay runs from the input
+// threshold to the output having moved moved_pct of its rails' swing from the level it held at start; the
+// transition is its slew between the thresholds' lower and upper levels, divided by the derate.
+EdgeResult measure_turn_off(const Waveform& input, const Rails& input_rails, Edge input_edge, const Waveform& output,
+                            const Rails& output_rails, Edge output_edge, const EdgeThresholds& thresholds,
+                            double moved_pct, double start, double stop);
+
 // Charge into a node over a window by the trapezoid rule
 double charge(const Waveform& current, double start, double stop);
 

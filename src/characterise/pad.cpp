@@ -26,10 +26,12 @@ Mode push_pull(bool slow) {
   mode.name = slow ? "push_pull_slow" : "push_pull";
   mode.pins = {{"DM[2]", "dm_2", "vccd"}, {"DM[1]", "dm_1", "vccd"}, {"DM[0]", "dm_0", "0"},
                {"SLOW", "slow", slow ? "vccd" : "0"}};
-  mode.when = std::string("!OE_N & DM[2] & DM[1] & !DM[0] & ") + (slow ? "SLOW" : "!SLOW") +
-              " & ENABLE_H & HLD_H_N & ENABLE_VDDA_H & !ENABLE_INP_H & !ENABLE_VSWITCH_H & ENABLE_VDDIO"
-              " & !INP_DIS & !HLD_OVR & !IB_MODE_SEL & !VTRIP_SEL & !ANALOG_EN & !ANALOG_POL & !ANALOG_SEL";
-  mode.sdf_cond = std::string("OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b") + (slow ? "1" : "0");
+  mode.switch_when = std::string("DM[2] & DM[1] & !DM[0] & ") + (slow ? "SLOW" : "!SLOW") +
+                     " & ENABLE_H & HLD_H_N & ENABLE_VDDA_H & !ENABLE_INP_H & !ENABLE_VSWITCH_H & ENABLE_VDDIO"
+                     " & !INP_DIS & !HLD_OVR & !IB_MODE_SEL & !VTRIP_SEL & !ANALOG_EN & !ANALOG_POL & !ANALOG_SEL";
+  mode.switch_sdf_cond = std::string("DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b") + (slow ? "1" : "0");
+  mode.when = "!OE_N & " + mode.switch_when;
+  mode.sdf_cond = "OE_N==1'b0 & " + mode.switch_sdf_cond;
   return mode;
 }
 

@@ -31,6 +31,10 @@ struct Mode {
   std::vector<StaticPin> pins;
   std::string when;      // every mode term, OE_N first
   std::string sdf_cond;  // from the kit's Verilog condition, blanks normalised
+
+  // OE_N arcs: the same terms without OE_N, their related pin
+  std::string switch_when;
+  std::string switch_sdf_cond;
 };
 
 struct Grid {

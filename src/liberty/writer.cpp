@@ -1,6 +1,7 @@
 // Liberty writer
 #include "liberty/writer.h"
 
+#include <algorithm>
 #include <cstdio>
 #include <map>
 #include <sstream>
@@ -29,18 +30,117 @@ bool is_bus_bit(const std::string& name, std::string& bus) {
   return true;
 }
 
-void write_table(std::ostringstream& out, const std::string& name, const std::string& template_name,
-                 const TimingTables& timing, const std::vector<std::vector<double>>& values) {
-  if (values.empty()) throw std::runtime_error(name + ": table is empty");
-  if (values.size() != timing.index_1.size()) throw std::runtime_error(name + ": rows do not match index_1");
-  out << "        " << name << " (" << template_name << ") {\n";
+using Values = std::vector<std::vector<double>>;
+
+struct NamedTable {
+  const char* name;
+  const Values* values;
+};
+
+std::vector<NamedTable> tables_of(const TimingTables& timing) {
+  return {
+      {"cell_rise", &timing.cell_rise},
+      {"rise_transition", &timing.rise_transition},
+      {"cell_fall", &timing.cell_fall},
+      {"fall_transition", &timing.fall_transition},
+  };
+}
+
+std::string arc_label(const std::string& cell, const TimingTables& timing) {
+  return cell + " arc PAD<-" + timing.related_pin + " " + timing.timing_type + " when \"" + timing.when + "\"";
+}
+
+bool is_one_dimensional(const TimingTables& timing) { return timing.index_2.empty(); }
+
+// One template a shape, vetrace_delay_RxC on the 2-D grid and vetrace_transition_R in input transition only
+std::string template_name(const TimingTables& timing) {
+  std::string rows = std::to_string(timing.index_1.size());
+  if (is_one_dimensional(timing)) return "vetrace_transition_" + rows;
+  return "vetrace_delay_" + rows + "x" + std::to_string(timing.index_2.size());
+}
+
+// Check every table of an arc against its indexes
+void check_tables(const std::string& label, const TimingTables& timing) {
+  size_t columns = is_one_dimensional(timing) ? 1 : timing.index_2.size();
+  for (const auto& [name, values] : tables_of(timing)) {
+    if (values->empty()) throw std::runtime_error(label + ": " + name + " table is empty");
+    if (values->size() != timing.index_1.size())
+      throw std::runtime_error(label + ": " + name + " has " + std::to_string(values->size()) + " rows, index_1 has " +
+                               std::to_string(timing.index_1.size()));
+    for (size_t i = 0; i < values->size(); i++) {
+      size_t count = (*values)[i].size();
+      if (count == columns) continue;
+      std::string row = label + ": " + name + " row " + std::to_string(i + 1) + " has " + std::to_string(count);
+      if (is_one_dimensional(timing))
+        throw std::runtime_error(row + " values, but a table in input transition only takes 1");
+      throw std::runtime_error(row + " values, but index_2 has " + std::to_string(columns));
+    }
+  }
+
+  // Refuse a transition that was not measured
+  const NamedTable transitions[] = {{"rise_transition", &timing.rise_transition},
+                                    {"fall_transition", &timing.fall_transition}};
+  for (const auto& [name, values] : transitions) {
+    for (size_t i = 0; i < values->size(); i++)
+      for (double value : (*values)[i])
+        if (!(value > 0))
+          throw std::runtime_error(label + ": " + name + " row " + std::to_string(i + 1) + " holds " + number(value) +
+                                   ", but a written transition must be measured and above zero");
+  }
+}
+
+struct Template {
+  std::string name;
+  const TimingTables* first;
+};
+
+// Find each arc's template, refusing two grids of one shape
+std::vector<Template> templates_of(const CellDescription& cell) {
+  std::vector<Template> templates;
+  for (const auto& timing : cell.pad_timing) {
+    std::string name = template_name(timing);
+    auto found = std::find_if(templates.begin(), templates.end(),
+                              [&](const Template& entry) { return entry.name == name; });
+    if (found == templates.end()) {
+      templates.push_back({name, &timing});
+      continue;
+    }
+    const TimingTables& first = *found->first;
+    if (timing.index_1 != first.index_1 || timing.index_2 != first.index_2)
+      throw std::runtime_error(arc_label(cell.cell, timing) + ": its indexes differ from those of " +
+                               arc_label(cell.cell, first) + ", and both take template " + name +
+                               ", which holds one grid");
+  }
+  return templates;
+}
+
+void write_template(std::ostringstream& out, const Template& layout) {
+  const TimingTables& timing = *layout.first;
+  out << "  lu_table_template (" << layout.name << ") {\n";
+  out << "    variable_1 : input_net_transition;\n";
+  if (!is_one_dimensional(timing)) out << "    variable_2 : total_output_net_capacitance;\n";
+  out << "    index_1 (\"" << list(timing.index_1) << "\");\n";
+  if (!is_one_dimensional(timing)) out << "    index_2 (\"" << list(timing.index_2) << "\");\n";
+  out << "  }\n";
+}
+
+void write_table(std::ostringstream& out, const std::string& name, const TimingTables& timing, const Values& values) {
+  out << "        " << name << " (" << template_name(timing) << ") {\n";
   out << "          index_1 (\"" << list(timing.index_1) << "\");\n";
+
+  // Write a 1-D table as one values line
+  if (is_one_dimensional(timing)) {
+    std::vector<double> column;
+    for (const auto& row : values) column.push_back(row.front());
+    out << "          values (\"" << list(column) << "\");\n";
+    out << "        }\n";
+    return;
+  }
+
   out << "          index_2 (\"" << list(timing.index_2) << "\");\n";
   out << "          values ( \\\n";
-  for (size_t i = 0; i < values.size(); i++) {
-    if (values[i].size() != timing.index_2.size()) throw std::runtime_error(name + ": columns do not match index_2");
+  for (size_t i = 0; i < values.size(); i++)
     out << "            \"" << list(values[i]) << "\"" << (i + 1 < values.size() ? ", \\\n" : " \\\n");
-  }
   out << "          );\n";
   out << "        }\n";
 }
@@ -65,20 +165,9 @@ std::string normalise_sdf_cond(const std::string& condition) {
 std::string write_liberty(const CellDescription& cell) {
   if (cell.pad_timing.empty()) throw std::runtime_error(cell.cell + ": no timing arc to write");
 
-  // Require all four tables on every arc
-  for (const auto& timing : cell.pad_timing) {
-    const std::pair<const char*, const std::vector<std::vector<double>>*> tables[] = {
-        {"cell_rise", &timing.cell_rise},
-        {"rise_transition", &timing.rise_transition},
-        {"cell_fall", &timing.cell_fall},
-        {"fall_transition", &timing.fall_transition},
-    };
-    for (const auto& [name, values] : tables) {
-      if (values->empty())
-        throw std::runtime_error(cell.cell + " arc PAD<-" + timing.related_pin + " " + timing.timing_type +
-                                 " when \"" + timing.when + "\": " + name + " table is empty");
-    }
-  }
+  // Check all four tables on every arc, then one grid a template
+  for (const auto& timing : cell.pad_timing) check_tables(arc_label(cell.cell, timing), timing);
+  std::vector<Template> templates = templates_of(cell);
 
   const Thresholds& t = cell.thresholds;
   std::ostringstream out;
@@ -115,16 +204,8 @@ std::string write_liberty(const CellDescription& cell) {
   out << "  }\n";
   out << "  default_operating_conditions : " << cell.corner << ";\n";
 
-  // one template per grid
-  const TimingTables& first = cell.pad_timing.front();
-  std::string template_name = "vetrace_delay_" + std::to_string(first.index_1.size()) + "x" +
-                              std::to_string(first.index_2.size());
-  out << "  lu_table_template (" << template_name << ") {\n";
-  out << "    variable_1 : input_net_transition;\n";
-  out << "    variable_2 : total_output_net_capacitance;\n";
-  out << "    index_1 (\"" << list(first.index_1) << "\");\n";
-  out << "    index_2 (\"" << list(first.index_2) << "\");\n";
-  out << "  }\n";
+  // one template per shape
+  for (const auto& layout : templates) write_template(out, layout);
 
   // bus types
   std::map<std::string, std::vector<const PinDescription*>> buses;
@@ -201,10 +282,7 @@ std::string write_liberty(const CellDescription& cell) {
     out << "        timing_sense : " << timing.timing_sense << ";\n";
     out << "        when : \"" << timing.when << "\";\n";
     out << "        sdf_cond : \"" << normalise_sdf_cond(timing.sdf_cond) << "\";\n";
-    write_table(out, "cell_rise", template_name, timing, timing.cell_rise);
-    write_table(out, "rise_transition", template_name, timing, timing.rise_transition);
-    write_table(out, "cell_fall", template_name, timing, timing.cell_fall);
-    write_table(out, "fall_transition", template_name, timing, timing.fall_transition);
+    for (const auto& [name, values] : tables_of(timing)) write_table(out, name, timing, *values);
     out << "      }\n";
   }
   out << "    }\n";

@@ -8,6 +8,8 @@
 
 namespace vetrace::liberty {
 
+// One arc into PAD. index_1 is input transition (ns), index_2 total PAD-net capacitance (pF).
+// With index_2 empty the arc is one-dimensional in input transition, and each table has one value a row.
 struct TimingTables {
   std::string related_pin;
   std::string timing_type;
@@ -16,7 +18,7 @@ struct TimingTables {
   std::string sdf_cond;
   std::vector<double> index_1;
   std::vector<double> index_2;
-  // values[i][j], all four required
+  // values[i][j], or values[i][0] with index_2 empty, all four required
   std::vector<std::vector<double>> cell_rise, rise_transition, cell_fall, fall_transition;
 };
 

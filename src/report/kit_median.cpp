@@ -83,7 +83,12 @@ double error_pct(double written, double kit) {
 
 std::string point_text(double x1, double x2) {
   std::ostringstream text;
-  text << "(" << x1 << ", " << x2 << ")";
+  if (std::isnan(x1))
+    text << "the scalar point";
+  else if (std::isnan(x2))
+    text << "index_1 " << x1;
+  else
+    text << "(" << x1 << ", " << x2 << ")";
   return text.str();
 }
 
@@ -110,11 +115,61 @@ const KitCandidate& pick_kit_arc(const std::vector<KitCandidate>& candidates, co
 }
 
 const std::string load_variable = "total_output_net_capacitance";
+const std::string placeholder_reason = "the kit gives a scalar 0, a placeholder, not a measurement";
+
+bool is_transition(const std::string& table) { return table == "rise_transition" || table == "fall_transition"; }
+
+size_t point_count(const Table& table) {
+  size_t count = 0;
+  for (const auto& row : table.values) count += row.size();
+  return count;
+}
+
+// Compare a written 1-D table in input transition with the kit's 2-D table at the kit's lightest load
+void compare_at_lightest_load(const Table& written, const Table& kit, const std::string& arc,
+                              const std::string& timing_type, const std::string& name, MedianResult& result) {
+  const std::string context = "arc " + arc + " " + name;
+  if (written.variable_1 != kit.variable_1 || kit.variable_2 != load_variable)
+    throw std::runtime_error(context + ": written 1-D index (" + written.variable_1 + ") does not meet the kit's (" +
+                             kit.variable_1 + ", " + kit.variable_2 + ") at the kit's lightest load");
+
+  // The disable is measured without a load capacitor, and the kit's disable tables are flat in load except at
+  // their heaviest point. The written table has no load index, so no board-load shift applies to it.
+  double kit_x2 = kit.index_2.front();
+  for (size_t i = 0; i < written.values.size(); ++i) {
+    double x1 = written.index_1[i];
+    double written_value = written.values[i][0];
+    double kit_value = 0;
+    try {
+      kit_value = kit.lookup(x1, kit_x2);
+    } catch (const std::out_of_range&) {
+      result.outside.push_back({arc, name, x1, NAN, written_value, NAN, NAN, kit_x2, timing_type});
+      continue;
+    }
+    result.points.push_back(
+        {arc, name, x1, NAN, written_value, kit_value, error_pct(written_value, kit_value), kit_x2, timing_type});
+  }
+}
 
 // Read the kit at the written load index plus load_shift in pF, so a zero shift compares at equal index
-void compare_table(const Table& written, const Table& kit, const std::string& arc, const std::string& name,
-                   double load_shift, std::vector<PointError>& points, std::vector<PointError>& outside) {
+void compare_table(const Table& written, const Table& kit, const std::string& arc, const std::string& timing_type,
+                   const std::string& name, double load_shift, MedianResult& result) {
   const std::string context = "arc " + arc + " " + name;
+
+  // List a scalar 0 kit slew as not compared
+  if (kit.is_scalar() && kit.values[0][0] == 0) {
+    if (!is_transition(name))
+      throw std::runtime_error(context + ": the kit gives a scalar 0 delay, a placeholder that cannot be judged");
+    result.not_compared.push_back({arc, timing_type, name, point_count(written), placeholder_reason});
+    return;
+  }
+
+  // Read a 1-D disable table at the kit's lightest load
+  bool two_dimensional_kit = !kit.is_scalar() && !kit.is_one_dimensional();
+  if (timing_type == "three_state_disable" && written.is_one_dimensional() && two_dimensional_kit) {
+    compare_at_lightest_load(written, kit, arc, timing_type, name, result);
+    return;
+  }
 
   // Require the same index meaning on both sides
   if (!kit.is_scalar()) {
@@ -135,20 +190,57 @@ void compare_table(const Table& written, const Table& kit, const std::string& ar
   size_t columns = written.index_2.empty() ? 1 : written.index_2.size();
   for (size_t i = 0; i < written.values.size(); ++i) {
     for (size_t j = 0; j < columns; ++j) {
-      double x1 = written.index_1.empty() ? 0 : written.index_1[i];
-      double x2 = written.index_2.empty() ? 0 : written.index_2[j];
+      double x1 = written.index_1.empty() ? NAN : written.index_1[i];
+      double x2 = written.index_2.empty() ? NAN : written.index_2[j];
       double kit_x2 = x2 + shift_2;
       double written_value = written.values[i][j];
       double kit_value = 0;
       try {
         kit_value = kit.lookup(x1, kit_x2);
       } catch (const std::out_of_range&) {
-        outside.push_back({arc, name, x1, x2, written_value, NAN, NAN, kit_x2});
+        result.outside.push_back({arc, name, x1, x2, written_value, NAN, NAN, kit_x2, timing_type});
         continue;
       }
-      points.push_back({arc, name, x1, x2, written_value, kit_value, error_pct(written_value, kit_value), kit_x2});
+      result.points.push_back(
+          {arc, name, x1, x2, written_value, kit_value, error_pct(written_value, kit_value), kit_x2, timing_type});
     }
   }
+}
+
+// Read one table, naming the arc in a parse error
+Table read_table(const Group& table_group, const Group& library, const std::string& arc, const char* which) {
+  try {
+    return liberty::table_from_group(table_group, library);
+  } catch (const liberty::ParseError& error) {
+    throw std::runtime_error("arc " + arc + ": " + which + " " + table_group.type + " table: " + error.what());
+  }
+}
+
+// Rank the three reported arc types ahead of any other
+size_t arc_type_rank(const std::string& timing_type) {
+  static const std::vector<std::string> order = {"combinational", "three_state_enable", "three_state_disable"};
+  return std::find(order.begin(), order.end(), timing_type) - order.begin();
+}
+
+// Take the median of each written timing_type, failing a type with no compared point
+std::vector<ArcTypeMedian> arc_type_medians(const MedianResult& result, const std::vector<std::string>& written_types) {
+  std::vector<std::string> types = written_types;
+  std::stable_sort(types.begin(), types.end(),
+                   [](const std::string& a, const std::string& b) { return arc_type_rank(a) < arc_type_rank(b); });
+
+  std::vector<ArcTypeMedian> medians;
+  for (const auto& type : types) {
+    std::vector<double> magnitudes;
+    for (const auto& point : result.points)
+      if (point.timing_type == type) magnitudes.push_back(std::fabs(point.error_pct));
+    size_t skipped = std::count_if(result.not_compared.begin(), result.not_compared.end(),
+                                   [&](const NotCompared& table) { return table.timing_type == type; });
+    if (magnitudes.empty())
+      throw std::runtime_error("arc type " + type + ": no written point is compared with the kit (" +
+                               std::to_string(skipped) + " tables not compared, the rest outside the kit's range)");
+    medians.push_back({type, magnitudes.size(), median(magnitudes), skipped});
+  }
+  return medians;
 }
 
 // Read the positive capacitance of pin PAD
@@ -197,10 +289,12 @@ MedianResult compare_cell(const Group& written_library, const Group& kit_library
   std::vector<Arc> written_arcs;
   collect_arcs(written_cell, written_arcs);
   MedianResult result{};
+  std::vector<std::string> written_types;
   size_t tables = 0;
 
   for (const auto& arc : written_arcs) {
     ArcKey key = key_of(arc);
+    const std::string& timing_type = std::get<2>(key);
     std::string when = liberty::normalise_when(simple_or(*arc.timing, "when", ""));
     std::string name = arc_name(key, when);
 
@@ -230,11 +324,13 @@ MedianResult compare_cell(const Group& written_library, const Group& kit_library
       if (kit_tables.empty())
         throw std::runtime_error("arc " + name + ": the kit arc (when \"" + kit_arc.when + "\") has no " +
                                  child.type + " table");
-      Table written = liberty::table_from_group(child, written_library);
-      Table kit = liberty::table_from_group(*kit_tables.front(), kit_library);
-      compare_table(written, kit, name, child.type, load_shift, result.points, result.outside);
+      Table written = read_table(child, written_library, name, "written");
+      Table kit = read_table(*kit_tables.front(), kit_library, name, "kit");
+      compare_table(written, kit, name, timing_type, child.type, load_shift, result);
       ++tables;
     }
+    if (std::find(written_types.begin(), written_types.end(), timing_type) == written_types.end())
+      written_types.push_back(timing_type);
   }
 
   if (tables == 0) throw std::runtime_error("cell " + cell + ": the written library has no delay or slew table to judge");
@@ -247,6 +343,7 @@ MedianResult compare_cell(const Group& written_library, const Group& kit_library
   std::vector<double> magnitudes;
   for (const auto& point : result.points) magnitudes.push_back(std::fabs(point.error_pct));
   result.median_abs_pct = median(magnitudes);
+  result.by_arc_type = arc_type_medians(result, written_types);
   return result;
 }
 
@@ -279,6 +376,7 @@ GateVerdict median_gate(const MedianResult& r, double limit_pct) {
   std::ostringstream message;
   message << "kit median |error| " << r.median_abs_pct << "% over " << r.points.size() << " points, limit "
           << limit_pct << "%: " << (pass ? "pass" : "fail");
+  if (!r.not_compared.empty()) message << "; " << r.not_compared.size() << " written tables not compared";
 
   // Name the worst point for whoever chases a failure
   auto worst = std::max_element(r.points.begin(), r.points.end(), [](const PointError& a, const PointError& b) {

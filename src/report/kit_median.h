@@ -1,6 +1,7 @@
 // Kit-median gate
 #pragma once
 
+#include <cstddef>
 #include <string>
 #include <vector>
 
@@ -8,13 +9,35 @@
 
 namespace vetrace::report {
 
+// An index the written table lacks, such as index_2 of a 1-D three_state_disable table, is NaN
 struct PointError {
   std::string arc;
   std::string table;
   double index_1, index_2, written, kit, error_pct;
 
-  // Index_2 at which the kit was read, equal to index_2 unless shifted to the same board load
+  // Index_2 at which the kit was read. It equals index_2 unless shifted to the same board load, and for a
+  // written 1-D three_state_disable table it is the kit's lightest index_2.
   double kit_index_2;
+
+  // Timing_type of the arc, e.g. "three_state_enable"
+  std::string timing_type;
+};
+
+// A written table left out of the median, with the reason
+struct NotCompared {
+  std::string arc;
+  std::string timing_type;
+  std::string table;
+  size_t written_points;
+  std::string reason;
+};
+
+// Compared points and their median for one timing_type
+struct ArcTypeMedian {
+  std::string timing_type;
+  size_t points;
+  double median_abs_pct;
+  size_t not_compared_tables;
 };
 
 struct MedianResult {
@@ -24,6 +47,13 @@ struct MedianResult {
 
   // Written points outside the kit's index range, listed and not compared, since the kit has no value there
   std::vector<PointError> outside;
+
+  // Written tables the kit gives no measurement for, e.g. a scalar 0 slew
+  std::vector<NotCompared> not_compared;
+
+  // One entry per written timing_type, in the order combinational, three_state_enable, three_state_disable
+  // and then any other in written order
+  std::vector<ArcTypeMedian> by_arc_type;
 };
 
 MedianResult kit_median(const liberty::Group& written_library, const liberty::Group& kit_library,

@@ -1,0 +1,43 @@
+* Disable: OE_N rising turns two drivers off against pulls
+.lib "{models}" {section}
+.include "{netlist}"
+.temp {temperature}
+.option num_threads=1
+
+* supplies
+vvccd vccd 0 {vccd}
+vvcchib vcchib 0 {vcchib}
+vvddio vddio 0 {vddio}
+vvddio_q vddio_q 0 {vddio}
+vvdda vdda 0 {vdda}
+vvswitch vswitch 0 {vswitch}
+vvssa vssa 0 0
+vvssd vssd 0 0
+vvssio vssio 0 0
+vvssio_q vssio_q 0 0
+
+* static pins of the mode
+{static_sources}
+
+* OE_N, shared by both pads
+voe_n oe_n 0 pwl({oe_n_pwl})
+
+* Each edge has a pad of its own, so both start from the operating point. A pad that is disabled and enabled
+* again inside one run carries an internal node that settles over tens of ns and shortens the next turn-off.
+
+* 1 to Z: OUT high, the kit's three-state pull-down to VSSIO, no load capacitor
+vout_high out_high 0 {vcchib}
+rpull_down pad_high 0 {pull_down_resistance}
+xpad_high amuxbus_a_high amuxbus_b_high analog_en analog_pol analog_sel dm_2 dm_1 dm_0 enable_h enable_inp_h
++ enable_vdda_h enable_vddio enable_vswitch_h hld_h_n hld_ovr ib_mode_sel in_high in_h_high inp_dis oe_n
++ out_high pad_high pad_a_esd_0_h_high pad_a_esd_1_h_high pad_a_noesd_h_high slow tie_hi_esd_high
++ tie_lo_esd_high vccd vcchib vdda vddio vddio_q vssa vssd vssio vssio_q vswitch vtrip_sel {cell}
+
+* 0 to Z: OUT low, the kit's three-state pull-up to VDDIO, no load capacitor
+vout_low out_low 0 0
+rpull_up pad_low vddio {pull_up_resistance}
+xpad_low amuxbus_a_low amuxbus_b_low analog_en analog_pol analog_sel dm_2 dm_1 dm_0 enable_h enable_inp_h
++ enable_vdda_h enable_vddio enable_vswitch_h hld_h_n hld_ovr ib_mode_sel in_low in_h_low inp_dis oe_n
++ out_low pad_low pad_a_esd_0_h_low pad_a_esd_1_h_low pad_a_noesd_h_low slow tie_hi_esd_low
++ tie_lo_esd_low vccd vcchib vdda vddio vddio_q vssa vssd vssio vssio_q vswitch vtrip_sel {cell}
+.end

@@ -3,8 +3,16 @@
 Vetrace characterises the sky130_fd_io pads in ngspice and writes its own Liberty for them. It drives ngspice
 through libngspice, so the device models and the pad netlist are loaded once per corner and every stimulus of
 that corner runs in the same session. This release covers sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30 in
-push-pull mode (DM = 110, SLOW = 0): the OUT to PAD delay and slew, the capacitance of PAD with the driver off and
-of OUT and OE_N, and a float check that PAD follows a 1 kOhm pull to each rail with OE_N high.
+push-pull mode (DM = 110, SLOW = 0) on the CI grid. It writes three PAD arcs and the pin capacitances.
+
+| arc | related pin | timing_type | tables |
+| --- | --- | --- | --- |
+| data | OUT | combinational | delay and slew, 2-D in input transition and total PAD capacitance |
+| enable | OE_N | three_state_enable | delay and slew, 2-D as for data |
+| disable | OE_N | three_state_disable | delay and slew under a 1 kOhm pull, 1-D in input transition |
+
+It also writes the capacitance of PAD with the driver off and of OUT and OE_N, and checks that PAD follows a
+1 kOhm pull to each rail with OE_N high. doc/measurement.rst gives the method of each arc.
 
 ## Commands
 
@@ -24,11 +32,19 @@ The main job writes these files.
 | build/lib/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.lib | Vetrace's Liberty |
 | build/verilog/sky130_fd_io__top_gpiov2.v | a functional model of the characterised mode, for signoff's logic check |
 | build/runs/PAD/CORNER/MODE/ | one folder a worker (wK/) with its session log and results, the merged results, the pin runs (pins.tsv) and the between-point runs |
+| build/check/disable/disable.tsv, hand/hand_disable.tsv | rows of the disable-table gate |
 | build/report/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.md, .csv | every written delay and slew against the kit's table of the same arc and `when`, at equal index (gated) and at equal board load (reported) |
 
-`build/vetrace characterise --workers N --grid ci|full` sets the number of worker processes and the grid.
-`build/vetrace report` runs the kit-median gate alone on the written library, and `build/vetrace bench` times one
-session against a fresh ngspice process per stimulus.
+These commands of `build/vetrace` serve special cases.
+
+| command | what it does |
+| --- | --- |
+| `characterise --workers N --grid ci\|full --arcs data,enable,disable` | the main job with other workers, grid or arcs |
+| `report` | the kit-median gate alone on the written library |
+| `direct --arc A --table T --transition NS [--load PF]` | one table of the written library simulated again at one point, `FAILED: wrong value` and exit 1 beyond 5 percent or 2 ps |
+| `check-disable` | the disable-table gate of CI, every disable table on and off the grid, the hand RC figure and the hand-written deck |
+| `library --workers N` | every mode of the pad (SLOW = 0 and 1) on the full grid into build/library, outside CI |
+| `bench` | one session timed against a fresh ngspice process per stimulus |
 
 ## Sign-off
 
@@ -36,6 +52,10 @@ session against a fresh ngspice process per stimulus.
 `signoff run signoff/vetrace.toml` whole on what it has just built. Its last line is the verdict, and only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is a row of signoff/pending,
 which CI prints. The limits in signoff/vetrace.limits.toml and the rows of signoff/pending are locked.
+
+signoff/vetrace.toml plants one fault. Its build step, tests/faults/output_pmos_length_doubled.sh, doubles L of the
+output driver's pull-up PMOS in a copy of build/netlist, and `build/vetrace direct` on the data arc's cell_rise at
+0.01 ns and 5 pF must then fail with a wrong value.
 
 ## Documents
 
