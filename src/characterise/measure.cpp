@@ -42,6 +42,22 @@ double crossing(const Waveform& wave, double level, Edge edge, double start, con
   throw MeasureError(message.str());
 }
 
+// Last crossing in the edge's direction from start up to limit, the first one if none follows it there
+double last_crossing_before(const Waveform& wave, double level, Edge edge, double start, double limit,
+                            const std::string& name) {
+  double last = crossing(wave, level, edge, start, name);
+  while (true) {
+    double next = 0;
+    try {
+      next = crossing(wave, level, edge, last + 1e-18, name);
+    } catch (const MeasureError&) {
+      return last;
+    }
+    if (next > limit) return last;
+    last = next;
+  }
+}
+
 namespace {
 
 // First strict pass back across level after a crossing, if one lies before stop
@@ -111,17 +127,7 @@ EdgeResult measure_edge(const Waveform& input, const Rails& input_rails, Edge in
   double first_level = output_edge == Edge::rise ? lower : upper;
   double second_level = output_edge == Edge::rise ? upper : lower;
   // the slew may start before the input threshold, so take the last start crossing before the output threshold
-  double first = crossing(output, first_level, output_edge, start, "output slew start");
-  while (true) {
-    double next = 0;
-    try {
-      next = crossing(output, first_level, output_edge, first + 1e-18, "output slew start");
-    } catch (const MeasureError&) {
-      break;
-    }
-    if (next > output_time) break;
-    first = next;
-  }
+  double first = last_crossing_before(output, first_level, output_edge, start, output_time, "output slew start");
   if (first > output_time) throw MeasureError("output slew start lies after the output threshold");
   double second = crossing(output, second_level, output_edge, output_time, "output slew end");
   check_inside(second, stop, "output slew end crossing");
@@ -173,16 +179,7 @@ EdgeResult measure_turn_off(const Waveform& input, const Rails& input_rails, Edg
   double first = crossing(output, first_level, output_edge, start, "output slew start");
   double second = crossing(output, second_level, output_edge, first, "output slew end");
   check_inside(second, stop, "output slew end crossing");
-  while (true) {
-    double next = 0;
-    try {
-      next = crossing(output, first_level, output_edge, first + 1e-18, "output slew start");
-    } catch (const MeasureError&) {
-      break;
-    }
-    if (next > second) break;
-    first = next;
-  }
+  first = last_crossing_before(output, first_level, output_edge, first, second, "output slew start");
   check_no_return(output, second_level, output_edge, second, stop, "slew end level");
 
   EdgeResult result;
