@@ -25,8 +25,8 @@ constexpr double pico = 1e-12;
 constexpr double turn_off_moved_pct = 10;
 
 // Window for one output edge, long enough to settle past the upper slew level
-double edge_window(const Stimulus& stimulus, double ramp) {
-  return 6.0 + 0.3 * stimulus.total_load + 2 * ramp;
+double edge_window(const Mode& mode, const Stimulus& stimulus, double ramp) {
+  return 6.0 + 0.3 * stimulus.total_load + 2 * ramp + mode.extra_window_ns;
 }
 
 std::string static_sources(const Setup& setup) {
@@ -71,7 +71,7 @@ DataTiming data_timing(const Setup& setup, const Stimulus& stimulus) {
   DataTiming timing;
   timing.rise_ramp = ramp_time(stimulus.transition, setup.rise);
   timing.fall_ramp = ramp_time(stimulus.transition, setup.fall);
-  timing.window = edge_window(stimulus, std::max(timing.rise_ramp, timing.fall_ramp));
+  timing.window = edge_window(setup.mode, stimulus, std::max(timing.rise_ramp, timing.fall_ramp));
   timing.edge_start = 1.0;
 
   // start the fall input edge one window after the rise starts
@@ -198,7 +198,7 @@ std::vector<Stimulus> arc_stimuli(ArcKind arc, const Grid& grid, double pad_capa
 SwitchTiming enable_timing(const Setup& setup, const Stimulus& stimulus) {
   double core = setup.corner.vcchib;
   double ramp = ramp_time(stimulus.transition, setup.fall);
-  double window = edge_window(stimulus, ramp);
+  double window = edge_window(setup.mode, stimulus, ramp);
   SwitchTiming timing;
 
   // open the hold, then let OE_N fall once for both pads

@@ -32,6 +32,10 @@ Mode push_pull(bool slow) {
   mode.switch_sdf_cond = std::string("DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b") + (slow ? "1" : "0");
   mode.when = "!OE_N & " + mode.switch_when;
   mode.sdf_cond = "OE_N==1'b0 & " + mode.switch_sdf_cond;
+
+  // A full-grid run with SLOW = 1 and no extra time had PAD still short of 80 percent at the window's end
+  // from 10 to 90 pF, 26 of 68 grid points of the data arc.
+  mode.extra_window_ns = slow ? 40 : 0;
   return mode;
 }
 

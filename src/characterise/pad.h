@@ -35,6 +35,9 @@ struct Mode {
   // OE_N arcs: the same terms without OE_N, their related pin
   std::string switch_when;
   std::string switch_sdf_cond;
+
+  // time added to every edge window, for the slew-limited PAD edges of SLOW = 1
+  double extra_window_ns = 0;
 };
 
 struct Grid {
