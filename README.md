@@ -64,4 +64,8 @@ output driver's pull-up PMOS in a copy of build/netlist, and `build/vetrace dire
 | doc/netlist.rst | netlist preparation and its substitution |
 | doc/measurement.rst | how each arc is measured |
 | doc/design_review.rst | the design review with the test or run that covers each finding |
-| reports/ci_sample.rst | figures of the CI sample and where they come from |
+| reports/ci_sample.rst | figures of the CI sample and of the full library, and where they come from |
+
+Two written libraries are committed as samples, each a copy of a run's output with the run named in its first line.
+lib/tt_tt_025C_1v80_3v30/ holds the CI sample and lib/full/tt_tt_025C_1v80_3v30/ the full library. The unit tests
+read both in OpenSTA.
