@@ -159,3 +159,8 @@ Later changes to the method get the same review. Each row gives the case the cha
      - medium
      - The slew starts at the last start crossing before the slew end.
      - TurnOff.DipThroughSlewStartBeforeTheEdgeIsSkipped
+   * - C8
+     - With SLOW = 1 the full grid failed 26 of 68 data grid points from 10 to 90 pF, PAD short of 80 percent at the window's end.
+     - medium
+     - Every edge window of SLOW = 1 is 40 ns longer.
+     - the full-library run in reports/ci_sample.rst

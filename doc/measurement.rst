@@ -102,7 +102,8 @@ direction. The slew runs from the last crossing of the lower level before that p
 level after it (upper to lower for a fall). Within the edge's window, which for the rise ends where the fall input
 starts, both crossings must fall, and PAD must then stay on its side of the delay level and of the slew end level.
 A glitch through the delay level ahead of the real edge, a droop back across the slew end level, or an edge that ends
-after its window fails the point.
+after its window fails the point. Each edge window is 6 ns, plus 0.3 ns per pF of index_2, plus twice the input
+ramp. With SLOW = 1 it is 40 ns longer, since PAD's edges there are limited by the driver's slew control.
 
 Enable arc
 ----------
@@ -188,7 +189,9 @@ table, the input transition and, except for the disable arc, the total PAD capac
 point, between the first two points and in the middle of the last interval, within the same 5 percent or 2 ps,
 and compares the transitions with the hand RC figure above. It also runs the hand-written deck
 ``decks/check/disable_by_hand.sp`` once with batch ngspice and ``.meas`` lines, and compares its four values with
-the written tables at 0.01 ns within the same bound. It writes ``build/check/disable.tsv`` and exits 1 on a miss.
+the written tables at 0.01 ns within the same bound. It writes ``build/check/disable/disable.tsv`` and
+``build/check/disable/hand/hand_disable.tsv``, and exits 1 on a miss. The hand-written deck needs the prepared
+netlist in ``build/netlist`` and runs for about 2 minutes.
 
 Pin capacitance
 ---------------
