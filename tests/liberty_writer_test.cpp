@@ -191,6 +191,18 @@ int read_in_sta(const CellDescription& description, const std::string& name, con
   return status;
 }
 
+// The four tables of an arc by name
+using Values = std::vector<std::vector<double>>;
+const std::vector<std::pair<std::string, Values TimingTables::*>>& table_members() {
+  static const std::vector<std::pair<std::string, Values TimingTables::*>> tables = {
+      {"cell_rise", &TimingTables::cell_rise},
+      {"rise_transition", &TimingTables::rise_transition},
+      {"cell_fall", &TimingTables::cell_fall},
+      {"fall_transition", &TimingTables::fall_transition},
+  };
+  return tables;
+}
+
 }  // namespace
 
 // Writing and reading back
@@ -291,14 +303,7 @@ TEST(LibertyWriter, TableNotMatchingIndexThrows) {
 
 TEST(LibertyWriter, EmptyTableThrows) {
   // Empty each of the four tables in turn
-  using Values = std::vector<std::vector<double>>;
-  const std::vector<std::pair<std::string, Values TimingTables::*>> tables = {
-      {"cell_rise", &TimingTables::cell_rise},
-      {"rise_transition", &TimingTables::rise_transition},
-      {"cell_fall", &TimingTables::cell_fall},
-      {"fall_transition", &TimingTables::fall_transition},
-  };
-  for (const auto& [name, member] : tables) {
+  for (const auto& [name, member] : table_members()) {
     CellDescription description = gpiov2_cell();
     (description.pad_timing[0].*member).clear();
     std::string message;
@@ -502,14 +507,7 @@ TEST(LibertyWriter, OneDimensionalRowsNotMatchingIndexThrows) {
 
 TEST(LibertyWriter, DisableArcEmptyTableThrows) {
   // Empty each of the disable arc's four tables in turn
-  using Values = std::vector<std::vector<double>>;
-  const std::vector<std::pair<std::string, Values TimingTables::*>> tables = {
-      {"cell_rise", &TimingTables::cell_rise},
-      {"rise_transition", &TimingTables::rise_transition},
-      {"cell_fall", &TimingTables::cell_fall},
-      {"fall_transition", &TimingTables::fall_transition},
-  };
-  for (const auto& [name, member] : tables) {
+  for (const auto& [name, member] : table_members()) {
     CellDescription description = tri_state_cell();
     (description.pad_timing[2].*member).clear();
     std::string message = refusal(description);
