@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 # install the Debian packages the build and tests use
-packages="cmake g++ make libgtest-dev"
+packages="cmake g++ make libgtest-dev bison flex"
 missing=""
 for package in $packages; do
   dpkg -s "$package" > /dev/null 2>&1 || missing="$missing $package"

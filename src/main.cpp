@@ -25,6 +25,7 @@
 #include "netlist/prepare.h"
 #include "report/kit_median.h"
 #include "spice/session.h"
+#include "verilog/specify_command.h"
 
 namespace fs = std::filesystem;
 using namespace vetrace;
@@ -42,6 +43,9 @@ const char* usage = R"(usage: vetrace COMMAND [options]
   direct         re-simulate one table of the written Liberty at one point and compare
   check-disable  re-simulate every disable table on and off the grid, with the hand-calculated RC
   bench          one session against a fresh ngspice process per stimulus
+  specify        paths, timing checks, per-state delays and structural findings of Verilog specify blocks
+                 (vetrace specify [FILE...] [-D NAME[=BODY]] [-I DIR] [--output DIR] [--counts] [--repeat N]; with no FILE,
+                 the kit's sky130_fd_io.v with USE_POWER_PINS defined)
   worker         one worker of characterise (started by characterise)
 
 options:
@@ -894,6 +898,8 @@ int command_bench(const Options& options) {
 }  // namespace
 
 int main(int argc, char** argv) {
+  if (argc > 1 && std::string(argv[1]) == "specify")
+    return verilog::run_specify(std::vector<std::string>(argv + 2, argv + argc), std::cout, std::cerr);
   try {
     Options options = parse_options(argc, argv);
     if (options.command == "netlist") return command_netlist(options);

@@ -1,0 +1,103 @@
+// Verilog parse context
+#pragma once
+
+#include <array>
+#include <map>
+#include <memory>
+#include <string>
+#include <vector>
+
+#include "verilog/model.h"
+#include "verilog/preprocess.h"
+
+namespace vetrace::verilog {
+
+struct Design;
+
+// Line and column span in the preprocessed text, the parser's location type
+struct SourceSpan {
+  struct Point {
+    int line = 1;
+    int column = 1;
+  };
+  Point begin;
+  Point end;
+};
+
+// Argument of a system timing check before its kind gives it a meaning
+struct CheckArgument {
+  bool empty = true;
+  Edge edge = Edge::None;
+  std::string descriptors;
+  ExpressionPointer expression;
+  ExpressionPointer condition;
+  bool triple = false;
+  DelayValue value;
+  Location location;
+};
+
+// Range of a declaration, absent when not written
+struct RangeValue {
+  bool present = false;
+  ExpressionPointer msb;
+  ExpressionPointer lsb;
+};
+
+struct Named {
+  std::string name;
+  Location location;
+};
+
+struct PathDestination {
+  std::vector<PathTerm> terms;
+  char polarity = 0;
+  ExpressionPointer data_source;
+};
+
+// Everything of a path declaration between its parentheses
+struct PathHead {
+  Edge edge = Edge::None;
+  std::vector<PathTerm> sources;
+  char polarity = 0;
+  Connection connection = Connection::Parallel;
+  PathDestination destination;
+};
+
+// Lexer and parser state of one preprocessed file
+struct Context {
+  const SourceText* source = nullptr;
+  void* scanner = nullptr;
+  Design* design = nullptr;
+  SourceSpan span;
+
+  // Directives in force
+  std::string timescale;
+  bool celldefine = false;
+
+  // Module under construction
+  std::unique_ptr<Module> module;
+  std::vector<std::string> header_ports;
+  bool ansi = false;
+  Direction ansi_direction = Direction::Input;
+  bool ansi_has_range = false;
+  int ansi_msb = 0;
+  int ansi_lsb = 0;
+
+  // Parameter and specparam values by minimum, typical and maximum
+  std::array<std::map<std::string, double>, 3> constants;
+
+  // Declaration and instance in progress
+  RangeValue pending_range;
+  std::vector<DelayValue> pending_delay;
+  std::vector<Named> assigned;
+  std::string gate;
+  std::vector<DelayValue> gate_delay;
+
+  Location where(const SourceSpan& span) const;
+  void error(const Location& location, const std::string& message);
+};
+
+// Runs the lexer and the parser over context.source
+void parse_source(Context& context);
+
+}  // namespace vetrace::verilog

@@ -1,0 +1,28 @@
+// Verilog reader
+#pragma once
+
+#include <cstddef>
+#include <string>
+#include <vector>
+
+#include "verilog/model.h"
+#include "verilog/preprocess.h"
+
+namespace vetrace::verilog {
+
+struct Design {
+  std::vector<std::string> files;
+  std::size_t bytes = 0;
+  std::vector<Module> modules;
+
+  // Every error of every file; a design with errors is not to be used
+  std::vector<ParseError> errors;
+
+  const Module* module(const std::string& name) const;
+};
+
+// Preprocesses and parses the files in order under one set of defines
+Design read_files(const std::vector<std::string>& files, const ReadOptions& options);
+Design read_text(const std::string& text, const std::string& name, const ReadOptions& options);
+
+}  // namespace vetrace::verilog
