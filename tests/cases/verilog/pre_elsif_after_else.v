@@ -1,0 +1,5 @@
+`ifdef CORNER_SLOW
+`else
+wire other;
+ `elsif CORNER_FAST
+`endif

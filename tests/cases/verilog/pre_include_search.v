@@ -1,0 +1,1 @@
+`include "pre_leaf.v"

@@ -1,0 +1,2 @@
+// Macros with arguments are refused
+  `define LARGER(a, b) ((a) > (b) ? (a) : (b))

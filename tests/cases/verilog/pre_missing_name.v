@@ -1,0 +1,4 @@
+module pre_missing_name;
+  `ifdef
+  `endif
+endmodule

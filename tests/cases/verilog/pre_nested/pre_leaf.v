@@ -1,0 +1,1 @@
+  wire from_leaf;

@@ -1,0 +1,4 @@
+module pre_open_comment;
+  wire a; /* this comment
+  is never closed
+endmodule

@@ -1,0 +1,2 @@
+// A file that includes itself
+`include "pre_recursive_include.v"

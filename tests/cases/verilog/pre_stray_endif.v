@@ -1,0 +1,3 @@
+`ifdef USE_POWER_PINS
+`endif
+  `endif

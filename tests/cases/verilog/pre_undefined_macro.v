@@ -1,0 +1,2 @@
+`define KNOWN_DELAY 1
+assign y = `KNOWN_DELAY + `UNKNOWN_DELAY;

@@ -1,0 +1,6 @@
+module pre_unterminated_ifdef;
+`ifdef USE_POWER_PINS
+  `ifdef FUNCTIONAL
+  `endif
+  wire power;
+endmodule
