@@ -93,7 +93,7 @@ covers it. A row whose part is not built yet names its row in signoff/pending.
      - ``#slow_delay`` cannot be evaluated; gpio_ovtv2 ships no Liberty.
      - low
      - Non-constant delays reported as such; gpiov2's header serves gpio_ovtv2.
-     - not yet covered (review:R16)
+     - The parser keeps ``#slow_delay`` and marks it not constant (VerilogParser gate-delay test). Its report waits for the mixed-delay rule, and gpio_ovtv2 is not characterised (review:R16).
    * - R17
      - Disable delays checked only against the deck that made them cannot catch a swapped 0Z and 1Z or a wrong OE_N threshold.
      - high
@@ -103,7 +103,7 @@ covers it. A row whose part is not built yet names its row in signoff/pending.
      - The turn-off rule would report ``(OE_N => PAD) = (2, 3, 5)`` as missing its turn-off, though three values give 0Z and 1Z the third value.
      - medium
      - Each delay list is expanded to its six transitions by the Verilog rules first; turn-off is missing only for one or two values. A correct three-value tri-state path is a test case on which the rule stays silent.
-     - not built yet (miss:review2:three_value_turn_off)
+     - The expansion to six transitions is built and tested (VerilogPerState.ExpandsOneToTwelveValues). The rule is not built yet (miss:review2:three_value_turn_off).
    * - R19
      - A swapped rise and fall in a model uniformly slower than the simulation matches neither measured edge, so no swap is reported.
      - medium
@@ -113,7 +113,8 @@ covers it. A row whose part is not built yet names its row in signoff/pending.
 Changes after the review
 ------------------------
 
-Later changes to the method get the same review. Each row gives the case the change guards against.
+Later changes to the method get the same review. Each row gives the case the change guards against. Rows C9 to C13
+come from reading the Verilog front end as built against its grammar, its error paths and the kit's file.
 
 .. list-table::
    :header-rows: 1
@@ -164,3 +165,28 @@ Later changes to the method get the same review. Each row gives the case the cha
      - medium
      - Every edge window of SLOW = 1 is 40 ns longer.
      - the full-library run in reports/ci_sample.rst
+   * - C9
+     - A module that the parser skips after a syntax error, or a block the grammar reads as something else, would drop its paths from the kit's counts without a word.
+     - high
+     - Every error keeps ``vetrace specify`` at exit status 2 with no file written. The kit test counts the specify blocks, paths and timing checks of each module by plain text search of the preprocessed file and compares them with the parsed model.
+     - VerilogKit.EveryModuleWithSpecifyParses; ``vetrace specify`` on the kit in CI
+   * - C10
+     - A condition holding an x or z constant is true by the standard, so evaluating it as false would hide a path in every state.
+     - medium
+     - An x or z constant in a condition is an error at its place.
+     - VerilogExpression.UnknownConstantThrows
+   * - C11
+     - The table of a posedge arc left out a path without an edge between the same bits, which a simulator also applies on that edge, so its least delay could be too large.
+     - medium
+     - The table of a posedge or negedge arc holds the paths without an edge as well.
+     - VerilogPerState.EdgeTableHoldsThePathsWithoutEdge
+   * - C12
+     - A truncated or garbled file could leave a partial CSV beside earlier complete ones.
+     - medium
+     - The command writes nothing until every file has been read and every table built, and writes each file under a temporary name first.
+     - SpecifyCommand tests of a garbled and a missing file
+   * - C13
+     - An error in an included file would be reported at the line of the preprocessed text, which no file has.
+     - low
+     - The preprocessor keeps the file and line of every line it writes, and the lexer's places are mapped back through it.
+     - VerilogPreprocess.IncludeRelativeToIncludingFile; VerilogFrontEnd.ErrorInIncludedFileNamesThatFile

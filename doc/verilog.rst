@@ -1,0 +1,221 @@
+Verilog front end
+=================
+
+``vetrace specify`` reads a pad's Verilog model and tells you, for every input state, which delay a simulator
+applies from each input to each output. It needs no simulation. You use it to see what the kit's specify blocks
+say before they are compared with the measured arcs.
+
+Design
+------
+
+The front end runs in four stages, each in ``src/verilog/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - source
+     - what it does
+   * - preprocessor
+     - preprocess.cpp
+     - resolves ```define``, ```undef``, ```ifdef``, ```ifndef``, ```elsif``, ```else``, ```endif`` and ```include``,
+       expands macros and blanks comments, and keeps the file and line of every line
+   * - lexer and grammar
+     - lexer.l, parser.y, build.cpp
+     - reads module headers, port declarations with widths, gate, assignment and net delays, parameters and the
+       specify block, and skips the rest of a module body by balanced tokens
+   * - path model
+     - path_model.cpp
+     - expands every path to bit-level arcs and every delay list to its six transitions
+   * - per-state delay and rules
+     - per_state.cpp
+     - builds the state table of each arc and applies the structural rules
+
+The lexer also takes ```timescale``, ```celldefine``, ```endcelldefine`` and ```default_nettype``, so each module
+keeps the time unit and cell flag in force where it starts. Delays and limits are printed in that unit.
+
+Running it
+----------
+
+With no file, ``build/vetrace specify`` reads the kit's ``sky130_fd_io.v`` under ``$PDK_ROOT`` with USE_POWER_PINS
+defined and FUNCTIONAL undefined, which selects the variant of each pad that carries its specify block. You can
+also name files and defines yourself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - option
+     - meaning
+   * - ``FILE...``
+     - Verilog files, read in order under one set of defines
+   * - ``-D NAME`` or ``-D NAME=BODY``
+     - a define in force from the first line
+   * - ``-I DIR``
+     - a folder searched for ```include`` after the including file's own folder
+   * - ``--output DIR``
+     - folder of the CSV files, build/specify by default
+   * - ``--counts``
+     - print the count table only
+   * - ``--repeat N``
+     - read the files N times and give the median, least and most reading time, a benchmark
+
+For every module with a specify block the command prints its paths, its timing checks with their limits, the
+per-state delay of each arc and the structural findings. It ends with one count line per module and a line with the
+number of files, bytes, modules, paths, arcs, checks and findings and the time the reading took. It then writes
+these files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - one row per
+   * - modules.csv
+     - module with a specify block, with its counts
+   * - paths.csv
+     - path as written: kind, condition, edge, sources, connection, destinations, data source, values
+   * - arcs.csv
+     - bit-level arc, with its six transitions as min:typ:max
+   * - checks.csv
+     - timing check, with both events as written, reference and data by the check's argument order, limits,
+       notifier, conditions and delayed signals
+   * - states.csv
+     - state of an arc's condition inputs, with the choice, the six transitions and the lines that give them
+   * - findings.csv
+     - structural finding, with its rule, file, line and column
+
+Per-state delay
+---------------
+
+An arc is one source bit, one destination bit and one edge of the source (posedge, negedge or any). Its condition inputs are the bits that
+its paths' conditions read, and a vector read whole counts all its bits. For each state of these inputs, over 0
+and 1, the delay of the arc is chosen in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - the state has
+     - the delay is
+     - choice
+   * - a path without condition, or one whose condition is true
+     - for each transition and each of min, typ and max, the least value among those paths
+     - path
+   * - only an ifnone path
+     - the ifnone path's values
+     - ifnone
+   * - neither
+     - no delay
+     - none
+
+Each delay list becomes six transitions in SDF order by the Verilog rules.
+
+.. list-table::
+   :header-rows: 1
+
+   * - values given
+     - 01
+     - 10
+     - 0Z
+     - Z1
+     - 1Z
+     - Z0
+   * - 1 (d)
+     - d
+     - d
+     - d
+     - d
+     - d
+     - d
+   * - 2 (r, f)
+     - r
+     - f
+     - r
+     - r
+     - f
+     - f
+   * - 3 (r, f, z)
+     - r
+     - f
+     - z
+     - r
+     - z
+     - f
+   * - 6
+     - first
+     - second
+     - third
+     - fourth
+     - fifth
+     - sixth
+   * - 12
+     - first
+     - second
+     - third
+     - fourth
+     - fifth
+     - sixth
+
+Structural rules
+----------------
+
+These rules need no simulation. A finding names the file, line and column of the path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - rule
+     - fires when
+   * - parallel_width
+     - a ``=>`` path joins a source and a destination of different widths; the path gives no arcs
+   * - never_true
+     - no state of a condition's inputs makes the condition true
+   * - ifnone_unconditional
+     - an ifnone path shares a source bit and a destination bit with a path that has no condition
+
+Errors
+------
+
+A file that cannot be read in full stops the command with exit status 2, and no CSV file is written. Each error
+is printed as ``file:line:column: error: message``. These are errors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - example
+   * - a token out of place, or a file that ends inside a module
+     - ``syntax error, unexpected end of file``
+   * - a module defined twice under one set of defines
+     - the message gives both places
+   * - an ```ifdef`` without ```endif``, a stray ```else``, a missing include file, an undefined macro
+     - the place of the directive
+   * - a delay or limit whose name is not a specparam or parameter
+     - the place of the value
+   * - a path with a count of values other than 1, 2, 3, 6 or 12, or a ``=>`` path with a list
+     - the place of the path
+   * - a path or check on a name that is not a port, or a path out of an input or into an output
+     - the place of the name
+   * - a module whose conditions read more than 20 input bits
+     - the state table would have more than 2^20 rows
+   * - an x or z constant in a condition
+     - the place of the constant
+
+Limits of this release
+----------------------
+
+* A condition is evaluated over 0 and 1 only. The standard treats a condition that evaluates to x or z as true,
+  which only an x or z constant can cause here, so such a constant is refused rather than guessed.
+* The table of a posedge or negedge arc holds the paths of that edge and the paths without an edge between the same
+  bits, since a simulator applies both on that edge. The table without an edge holds only the paths without one.
+  The kit's modules have no edge-sensitive paths.
+* Macros with arguments, ```include <file>`` and the timing checks other than $setup, $hold, $setuphold,
+  $width, $period, $recovery, $removal and $recrem are refused with an error.
+* Gate and net delays are recorded with their values. A delay given by a run-time variable, such as the kit's
+  ``#slow_delay``, is kept and marked not constant.
+
+The kit's models
+----------------
+
+The unit test VerilogKit.EveryModuleWithSpecifyParses reads the kit's file and compares, for every module, the
+counts of specify blocks, paths and timing checks with a plain text count of the same blocks. CI runs
+``vetrace specify --counts --repeat 5`` on the kit after the unit tests, which prints the count table and the
+median reading time of five reads.

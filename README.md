@@ -14,10 +14,16 @@ push-pull mode (DM = 110, SLOW = 0) on the CI grid. It writes three PAD arcs and
 It also writes the capacitance of PAD with the driver off and of OUT and OE_N, and checks that PAD follows a
 1 kOhm pull to each rail with OE_N high. doc/measurement.rst gives the method of each arc.
 
+Vetrace also reads the kit's Verilog models with its own preprocessor and flex/bison parser. For every module with a
+specify block, `vetrace specify` gives the bit-level paths, the timing checks with their limits and the delay a
+simulator applies in each state of the condition inputs, and reports the structural faults that need no simulation.
+doc/verilog.rst describes it.
+
 ## Commands
 
 You need the machine's ngspice with libngspice, OpenSTA (`sta`), Yosys, Icarus Verilog, `signoff`, and the sky130A
-kit under `$PDK_ROOT`. Both commands install the Debian packages they miss and build the tool first.
+kit under `$PDK_ROOT`. Both commands install the Debian packages they miss (among them bison and flex for the
+Verilog parser) and build the tool first.
 
 | what | command |
 | --- | --- |
@@ -45,6 +51,7 @@ These commands of `build/vetrace` serve special cases.
 | `check-disable` | the disable-table gate of CI, every disable table on and off the grid, the hand RC figure and the hand-written deck |
 | `library --workers N` | every mode of the pad (SLOW = 0 and 1) on the full grid into build/library, outside CI |
 | `bench` | one session timed against a fresh ngspice process per stimulus |
+| `specify [FILE...] [-D NAME[=BODY]] [-I DIR] [--output DIR] [--counts] [--repeat N]` | paths, timing checks, per-state delays and structural findings of each specify block, CSV in build/specify; with no FILE the kit's sky130_fd_io.v with USE_POWER_PINS defined; exit 2 and no file written when a file cannot be read in full |
 
 ## Sign-off
 
@@ -63,6 +70,7 @@ output driver's pull-up PMOS in a copy of build/netlist, and `build/vetrace dire
 | --- | --- |
 | doc/netlist.rst | netlist preparation and its substitution |
 | doc/measurement.rst | how each arc is measured |
+| doc/verilog.rst | the Verilog front end, the per-state delay and the structural rules |
 | doc/design_review.rst | the design review with the test or run that covers each finding |
 | reports/ci_sample.rst | figures of the CI sample and of the full library, and where they come from |
 
