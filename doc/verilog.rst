@@ -209,6 +209,8 @@ Limits of this release
   The kit's modules have no edge-sensitive paths.
 * Macros with arguments, ```include <file>`` and the timing checks other than $setup, $hold, $setuphold,
   $width, $period, $recovery, $removal and $recrem are refused with an error.
+* Attributes, ``(* ... *)``, are skipped. A specparam given a string, as the standard cells' ``CDS_LIBNAME``, is
+  kept without a value, and using it as a delay is an error.
 * Gate and net delays are recorded with their values. A delay given by a run-time variable, such as the kit's
   ``#slow_delay``, is kept and marked not constant.
 
@@ -216,6 +218,8 @@ The kit's models
 ----------------
 
 The unit test VerilogKit.EveryModuleWithSpecifyParses reads the kit's file and compares, for every module, the
-counts of specify blocks, paths and timing checks with a plain text count of the same blocks. CI runs
+counts of specify blocks, paths and timing checks with a plain text count of the same blocks.
+VerilogKit.StandardCellModelsParse does the same over the whole sky130_fd_sc_hd Verilog with its primitives, a
+wider test of the grammar than the pads give. CI runs
 ``vetrace specify --counts --repeat 5`` on the kit after the unit tests, which prints the count table and the
 median reading time of five reads.

@@ -179,3 +179,41 @@ TEST(VerilogKit, GpioEnablePathOnlyWhereThePadDrives) {
   report("OUT to PAD has no path in all " + std::to_string(disabled) + " states with OE_N high");
   EXPECT_GT(disabled, 0);
 }
+
+TEST(VerilogKit, StandardCellModelsParse) {
+  const char* root = std::getenv("PDK_ROOT");
+  ASSERT_TRUE(root && *root) << "PDK_ROOT is not set, so the kit's Verilog cannot be read";
+  std::string folder = std::string(root) + "/sky130A/libs.ref/sky130_fd_sc_hd/verilog/";
+
+  // Read the standard cells with their primitives, a wider test of the grammar than the pads
+  auto start = std::chrono::steady_clock::now();
+  Design design = read_files({folder + "primitives.v", folder + "sky130_fd_sc_hd.v"}, kit_options());
+  double milliseconds = std::chrono::duration<double, std::milli>(std::chrono::steady_clock::now() - start).count();
+  for (const ParseError& error : design.errors) report("miss: " + std::string(error.what()));
+  EXPECT_TRUE(design.errors.empty());
+
+  std::size_t with_specify = 0;
+  std::size_t paths = 0;
+  std::size_t checks = 0;
+  for (const Module& module : design.modules) {
+    if (!module.has_specify()) continue;
+    ++with_specify;
+    paths += module.paths.size();
+    checks += module.checks.size();
+  }
+  report("sky130_fd_sc_hd: " + std::to_string(design.modules.size()) + " modules, " + std::to_string(with_specify) +
+         " with a specify block, " + std::to_string(paths) + " paths, " + std::to_string(checks) +
+         " timing checks in " + std::to_string(milliseconds) + " ms");
+  EXPECT_GT(with_specify, 0u);
+
+  // Count the blocks by text as for the pads
+  std::map<std::string, Counted> counted = count_by_text(preprocess_file(folder + "sky130_fd_sc_hd.v", kit_options()).text);
+  std::size_t counted_paths = 0;
+  std::size_t counted_checks = 0;
+  for (const auto& [name, entry] : counted) {
+    counted_paths += entry.paths;
+    counted_checks += entry.checks;
+  }
+  EXPECT_EQ(paths, counted_paths);
+  EXPECT_EQ(checks, counted_checks);
+}

@@ -161,6 +161,8 @@ struct TimingCheck {
 
 struct Specparam {
   std::string name;
+
+  // Empty for a string specparam
   std::vector<DelayValue> values;
   Location location;
 };

@@ -47,7 +47,7 @@ static Parser::symbol_type yylex(Context& state) { return verilog_lex(state.scan
 %token TRIPLE_AND "&&&" LOGICAL_AND "&&" LOGICAL_OR "||" CASE_EQUAL "===" CASE_NOT_EQUAL "!=="
 %token EQUAL "==" NOT_EQUAL "!=" LESS_EQUAL "<=" GREATER_EQUAL ">="
 %token ARITHMETIC_LEFT "<<<" ARITHMETIC_RIGHT ">>>" SHIFT_LEFT "<<" SHIFT_RIGHT ">>" POWER "**"
-%token NAND "~&" NOR "~|" PARALLEL "=>" FULL "*>" ARROW "->" PLUS_COLON "+:" MINUS_COLON "-:"
+%token NAND "~&" NOR "~|" PARALLEL "=>" FULL "*>" ARROW "->" PLUS_COLON "+:" MINUS_COLON "-:" PAREN_STAR "(*)"
 
 %type <vetrace::verilog::ExpressionPointer> expression primary
 %type <std::vector<vetrace::verilog::ExpressionPointer>> expression_list
@@ -321,6 +321,7 @@ specparam_assignments
 
 specparam_assignment
   : IDENTIFIER '=' delay_values { add_specparam(state, Named{$1, AT(@1)}, $3); }
+  | IDENTIFIER '=' STRING { add_specparam(state, Named{$1, AT(@1)}, {}); }
   ;
 
 path_declaration
@@ -537,7 +538,7 @@ plain_token
   : head_token
   | XNOR | TRIPLE_AND | LOGICAL_AND | LOGICAL_OR | CASE_EQUAL | CASE_NOT_EQUAL | EQUAL | NOT_EQUAL
   | LESS_EQUAL | GREATER_EQUAL | ARITHMETIC_LEFT | ARITHMETIC_RIGHT | SHIFT_LEFT | SHIFT_RIGHT | POWER
-  | NAND | NOR | PARALLEL | FULL | ARROW | PLUS_COLON | MINUS_COLON
+  | NAND | NOR | PARALLEL | FULL | ARROW | PLUS_COLON | MINUS_COLON | PAREN_STAR
   | '?' | ':' | '=' | '+' | '-' | '*' | '/' | '%' | '!' | '~' | '&' | '|' | '^' | '<' | '>'
   ;
 
