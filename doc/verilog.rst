@@ -209,6 +209,8 @@ Limits of this release
   The kit's modules have no edge-sensitive paths.
 * Macros with arguments, ```include <file>`` and the timing checks other than $setup, $hold, $setuphold,
   $width, $period, $recovery, $removal and $recrem are refused with an error.
+* Parameters declared in a module's ``#( ... )`` header are skipped, so a port range or select index that uses one
+  is an error. Parameters declared in the body are read.
 * Attributes, ``(* ... *)``, are skipped. A specparam given a string, as the standard cells' ``CDS_LIBNAME``, is
   kept without a value, and using it as a delay is an error.
 * Gate and net delays are recorded with their values. A delay given by a run-time variable, such as the kit's

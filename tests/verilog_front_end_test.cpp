@@ -63,3 +63,11 @@ TEST(VerilogFrontEnd, StringSpecparamInADelayFails) {
   report("error: " + std::string(design.errors[0].what()));
   EXPECT_EQ(design.errors[0].location.line, 4);
 }
+
+TEST(VerilogFrontEnd, HeaderParameterInARangeFails) {
+  Design design = read_files({case_path("front_header_parameter.v")}, ReadOptions{});
+  for (const ParseError& error : design.errors) report("error: " + std::string(error.what()));
+  ASSERT_FALSE(design.errors.empty());
+  EXPECT_EQ(design.errors[0].location.line, 2);
+  EXPECT_NE(design.errors[0].message.find("not a constant"), std::string::npos);
+}
