@@ -225,3 +225,51 @@ VerilogKit.StandardCellModelsParse does the same over the whole sky130_fd_sc_hd 
 wider test of the grammar than the pads give. CI runs
 ``vetrace specify --counts --repeat 5`` on the kit after the unit tests, which prints the count table and the
 median reading time of five reads.
+
+The table gives what ``vetrace specify --counts --repeat 5`` printed in a clean-clone CI run on 2 cores, which
+passed all its stages in 1848 s. The kit's file has 593276 bytes and 21 modules under these defines, and 7 of them
+have a specify block. Its reading took 29.0 ms, the median of five reads (least 23.2 ms, most 34.7 ms).
+
+.. list-table::
+   :header-rows: 1
+
+   * - module
+     - paths
+     - bit-level arcs
+     - timing checks
+     - structural findings
+   * - sky130_fd_io__top_amuxsplitv2
+     - 0
+     - 0
+     - 15
+     - 0
+   * - sky130_fd_io__top_gpio_ovtv2
+     - 42
+     - 42
+     - 77
+     - 0
+   * - sky130_fd_io__top_gpiov2
+     - 32
+     - 32
+     - 57
+     - 0
+   * - sky130_fd_io__top_gpiovrefv2
+     - 0
+     - 0
+     - 15
+     - 0
+   * - sky130_fd_io__top_pwrdetv2
+     - 6
+     - 6
+     - 1
+     - 0
+   * - sky130_fd_io__top_sio_macro
+     - 64
+     - 64
+     - 154
+     - 0
+   * - sky130_fd_io__top_xres4v2
+     - 5
+     - 5
+     - 2
+     - 0
