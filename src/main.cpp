@@ -23,6 +23,7 @@
 #include "liberty/table.h"
 #include "liberty/writer.h"
 #include "netlist/prepare.h"
+#include "report/files.h"
 #include "report/kit_median.h"
 #include "spice/session.h"
 #include "verilog/specify_command.h"
@@ -129,17 +130,7 @@ std::string library_path_of(const Options& options) {
   return "build/lib/" + options.corner + "/" + options.pad + ".lib";
 }
 
-void write_file(const std::string& path, const std::string& text) {
-  fs::create_directories(fs::path(path).parent_path());
-  std::string temporary = path + ".partial";
-  {
-    std::ofstream out(temporary);
-    if (!out) throw std::runtime_error("cannot write " + path);
-    out << text;
-    if (!out) throw std::runtime_error("cannot write " + path);
-  }
-  fs::rename(temporary, path);
-}
+void write_file(const std::string& path, const std::string& text) { report::write_whole_file(path, text); }
 
 int command_netlist(const Options& options) {
   auto pad = characterise::find_pad(options.pad);

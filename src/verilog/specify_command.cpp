@@ -5,10 +5,10 @@
 #include <chrono>
 #include <cstdlib>
 #include <filesystem>
-#include <fstream>
 #include <iomanip>
 #include <sstream>
 
+#include "report/files.h"
 #include "verilog/expression.h"
 #include "verilog/path_model.h"
 #include "verilog/per_state.h"
@@ -249,17 +249,6 @@ void print_module(const ModuleResult& result, std::ostream& out, Tables& tables)
   }
 }
 
-void write_text(const fs::path& path, const std::string& text) {
-  fs::create_directories(path.parent_path());
-  fs::path partial = path;
-  partial += ".partial";
-  {
-    std::ofstream file(partial);
-    file << text;
-    if (!file) throw std::runtime_error("cannot write " + path.string());
-  }
-  fs::rename(partial, path);
-}
 
 }  // namespace
 
@@ -346,12 +335,12 @@ int run_specify(const std::vector<std::string>& argument_list, std::ostream& out
   // Write the tables
   try {
     fs::path folder(arguments.output);
-    write_text(folder / "modules.csv", tables.modules);
-    write_text(folder / "paths.csv", tables.paths);
-    write_text(folder / "arcs.csv", tables.arcs);
-    write_text(folder / "checks.csv", tables.checks);
-    write_text(folder / "states.csv", tables.states);
-    write_text(folder / "findings.csv", tables.findings);
+    report::write_whole_file((folder / "modules.csv").string(), tables.modules);
+    report::write_whole_file((folder / "paths.csv").string(), tables.paths);
+    report::write_whole_file((folder / "arcs.csv").string(), tables.arcs);
+    report::write_whole_file((folder / "checks.csv").string(), tables.checks);
+    report::write_whole_file((folder / "states.csv").string(), tables.states);
+    report::write_whole_file((folder / "findings.csv").string(), tables.findings);
     out << "wrote modules, paths, arcs, checks, states and findings CSV in " << folder.string() << "\n";
   } catch (const std::exception& error) {
     errors << "vetrace specify: " << error.what() << "\n";

@@ -1,0 +1,12 @@
+// Whole-file writing
+#pragma once
+
+#include <string>
+
+namespace vetrace::report {
+
+// Writes text under a temporary name beside the path, then renames it, so a reader never sees half a file.
+// Creates the parent folders. Throws std::runtime_error when the file cannot be written.
+void write_whole_file(const std::string& path, const std::string& text);
+
+}  // namespace vetrace::report
