@@ -6,7 +6,11 @@
 #include "characterise/commands.h"
 #include "characterise/options.h"
 #include "check/commands.h"
+#include "check/sdf_gate.h"
+#include "playback/playback.h"
 #include "report/report_command.h"
+#include "sdf/command.h"
+#include "sta/read_command.h"
 #include "verilog/specify_command.h"
 
 using namespace vetrace;
@@ -27,6 +31,13 @@ const char* usage = R"(usage: vetrace COMMAND [options]
   check-disable  re-simulate every disable table on and off the grid, with the hand-calculated RC
   disable-study  the turn-off delay to each share of the PAD swing, with the measured PAD capacitance and with
                  the kit's, against the kit's disable table (--transition NS, default 0.01)
+  sdf            the SDF of the measured and of the released library at the reference point (--transition NS,
+                 default 0.01, --load PF on the board, default 5), in build/sdf (characterise writes them too)
+  check-sdf      every value of both SDF files against one session's direct runs at their reference point
+  read-sta       the measured and the released library with its SDF in OpenSTA (sta/read_all.tcl), no warning
+  cut            the pad's module of the kit's Verilog into build/playback/PAD.v, for Icarus
+  playback       the measured SDF on that cut in Icarus, every mode's enable, disable and data edges against
+                 the measured library
   bench          one session against a fresh ngspice process per stimulus
   specify        paths, timing checks, per-state delays and structural findings of Verilog specify blocks
                  (vetrace specify [FILE...] [-D NAME[=BODY]] [-I DIR] [--output DIR] [--counts] [--repeat N]; with no FILE,
@@ -109,6 +120,18 @@ int main(int argc, char** argv) {
     if (options.command == "worker") return characterise::command_worker(options);
     if (options.command == "report") return report::command_report(options);
     if (options.command == "bench") return characterise::command_bench(options);
+    if (options.command == "sdf") return sdf::command_sdf(options);
+    if (options.command == "check-sdf") return check::command_check_sdf(options);
+    if (options.command == "read-sta") return sta::command_read_sta(options);
+    if (options.command == "cut") {
+      playback::cut(playback::default_setup(options.pad, options.corner), std::cout);
+      return 0;
+    }
+    if (options.command == "playback") {
+      auto setup = playback::default_setup(options.pad, options.corner);
+      setup.cut = false;
+      return playback::run_playback(setup, std::cout);
+    }
     std::cerr << usage;
     return 2;
   } catch (const std::exception& error) {

@@ -5,6 +5,7 @@
 #include <filesystem>
 #include <fstream>
 #include <iostream>
+#include <iomanip>
 #include <optional>
 #include <sstream>
 #include <string>
@@ -17,6 +18,7 @@ using vetrace::check::HandMeasurements;
 using vetrace::check::HandResult;
 using vetrace::check::HandRow;
 using vetrace::check::WrittenDisable;
+using vetrace::check::append_sdf_slots;
 using vetrace::check::compare_hand_disable;
 using vetrace::check::hand_cell;
 using vetrace::check::hand_deck;
@@ -279,6 +281,41 @@ TEST(HandDisable, SwappedSlotsFail) {
 
   EXPECT_FALSE(result.pass());
   for (const HandRow& row : result.rows) EXPECT_FALSE(row.pass) << row.slot;
+}
+
+// SDF turn-off slots at the hand point, six-value entry with 0Z and 1Z as given
+vetrace::sdf::File hand_sdf(double transition_ns, double zero_to_z, double one_to_z) {
+  std::ostringstream text;
+  text << "(DELAYFILE\n (SDFVERSION \"3.0\")\n (DESIGN \"pad_ring\")\n (VOLTAGE 1.8:1.8:1.8)\n"
+       << " (PROCESS \"tt\")\n (TEMPERATURE 25:25:25)\n"
+       << " // reference point: input transition " << transition_ns << " ns, PAD load 5 pF external, 5.6 pF total\n"
+       << " (TIMESCALE 1ns)\n (CELL (CELLTYPE \"" << hand_cell << "\") (INSTANCE gpiov2) (DELAY (ABSOLUTE\n"
+       << "  (IOPATH OE_N PAD () () (" << std::fixed << std::setprecision(3) << zero_to_z << ") (2.827) ("
+       << one_to_z << ") (3.124))\n)))\n)\n";
+  return vetrace::sdf::parse_text(text.str(), "hand.sdf");
+}
+
+TEST(HandDisable, SdfSlotsJudgedLikeTables) {
+  report("SDF 0Z and 1Z slots against the captured output, then swapped");
+  HandMeasurements hand = captured();
+  HandResult result = compare_hand_disable(hand, written_of(read_case("hand_disable.lib")));
+  append_sdf_slots(result, hand, hand_sdf(0.01, 1.487, 1.255), hand_cell);
+  ASSERT_EQ(result.rows.size(), 6u);
+  EXPECT_EQ(result.rows[4].slot, "0Z SDF slot");
+  EXPECT_TRUE(result.rows[4].pass);
+  EXPECT_TRUE(result.rows[5].pass);
+
+  HandResult swapped = compare_hand_disable(hand, written_of(read_case("hand_disable.lib")));
+  append_sdf_slots(swapped, hand, hand_sdf(0.01, 1.255, 1.487), hand_cell);
+  EXPECT_FALSE(swapped.rows[4].pass);
+  EXPECT_FALSE(swapped.rows[5].pass);
+}
+
+TEST(HandDisable, SdfAtAnotherPointThrows) {
+  HandMeasurements hand = captured();
+  HandResult result = compare_hand_disable(hand, written_of(read_case("hand_disable.lib")));
+  EXPECT_THROW(append_sdf_slots(result, hand, hand_sdf(0.1, 1.487, 1.255), hand_cell), HandError);
+  EXPECT_THROW(append_sdf_slots(result, hand, hand_sdf(0.01, 1.487, 1.255), "nokit_pad"), HandError);
 }
 
 TEST(HandDisable, PrintsAndWritesRows) {

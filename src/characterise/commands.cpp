@@ -22,6 +22,7 @@
 #include "liberty/writer.h"
 #include "netlist/prepare.h"
 #include "report/files.h"
+#include "sdf/command.h"
 #include "report/kit_median.h"
 
 namespace fs = std::filesystem;
@@ -477,13 +478,28 @@ int characterise_modes(Options options, const std::vector<std::string>& modes, c
 
 }  // namespace
 
+// SDF of each library written, at the reference point of --transition and --load
+int write_sdf_files(const Options& options, const RunFiles& files) {
+  int status = 0;
+  for (const auto& library : {files.measured, files.released}) {
+    if (!fs::exists(library)) {
+      std::cout << "characterise: no library " << library << ", so no SDF from it\n";
+      status = 1;
+      continue;
+    }
+    sdf::write_pad_sdf(library, options.pad, sdf::reference_transition(options), sdf::reference_load(options));
+  }
+  return status;
+}
+
 int command_characterise(const Options& options) {
   RunFiles files;
   files.released = library_path_of(options);
   files.measured = measured_library_path(options.pad, options.corner);
   files.missing = fs::path(files.released).replace_extension(".missing").string();
   files.model = "build/verilog/" + options.pad + ".v";
-  return characterise_modes(options, {options.mode}, files);
+  int status = characterise_modes(options, {options.mode}, files);
+  return write_sdf_files(options, files) == 0 ? status : 1;
 }
 
 // Every mode of the pad on the full grid, outside CI
@@ -496,7 +512,8 @@ int command_library(Options options) {
                                            : options.library;
   files.measured = "build/library/measured/" + options.corner + "/" + options.pad + ".lib";
   files.missing = fs::path(files.released).replace_extension(".missing").string();
-  return characterise_modes(options, modes, files);
+  int status = characterise_modes(options, modes, files);
+  return write_sdf_files(options, files) == 0 ? status : 1;
 }
 
 // One session over a fixed list against one fresh ngspice process per stimulus

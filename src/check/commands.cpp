@@ -15,6 +15,7 @@
 #include "liberty/table.h"
 #include "report/files.h"
 #include "report/kit_median.h"
+#include "sdf/command.h"
 #include "spice/session.h"
 
 namespace fs = std::filesystem;
@@ -185,8 +186,8 @@ int command_check_disable(const characterise::Options& options) {
   std::cout << "check-disable: hand-written deck " << hand_deck << "\n" << std::flush;
   bool hand_pass = false;
   try {
-    hand_pass = run_hand_disable(run.setup.project_root, run.library_path, run.setup.pad.cell,
-                                        folder + "/hand") == 0;
+    hand_pass = run_hand_disable(run.setup.project_root, run.library_path, run.setup.pad.cell, folder + "/hand",
+                                 sdf::sdf_path_of(run.library_path)) == 0;
   } catch (const HandError& error) {
     std::cout << "check-disable: hand-written deck could not run: " << error.what() << "\n";
   }

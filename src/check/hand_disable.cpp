@@ -19,6 +19,7 @@
 #include <sstream>
 
 #include "liberty/table.h"
+#include "report/files.h"
 
 namespace vetrace::check {
 
@@ -180,20 +181,6 @@ double table_at(const liberty::Group& timing, const liberty::Group& library, con
   return table.lookup(transition_ns, 0);
 }
 
-// Finds an executable on PATH, "" if none
-std::string find_on_path(const std::string& program) {
-  const char* path = std::getenv("PATH");
-  if (!path) return "";
-  std::istringstream folders(path);
-  std::string folder;
-  while (std::getline(folders, folder, ':')) {
-    if (folder.empty()) continue;
-    std::string candidate = folder + "/" + program;
-    if (access(candidate.c_str(), X_OK) == 0) return candidate;
-  }
-  return "";
-}
-
 std::string quoted_path(const fs::path& path) {
   std::string text = path.string();
   if (text.find('"') != std::string::npos) throw HandError("path holds a double quote: " + text);
@@ -286,6 +273,14 @@ WrittenDisable written_disable(const liberty::Group& library, const std::string&
   return written;
 }
 
+void judge_hand_row(HandRow& row) {
+  // take 5 % or 2 ps, whichever is wider
+  double difference = row.written_ns - row.hand_ns;
+  row.error_pct = 100 * difference / row.hand_ns;
+  double bound = std::max(hand_bound_pct / 100 * std::fabs(row.hand_ns), hand_bound_ns);
+  row.pass = std::isfinite(difference) && std::fabs(difference) <= bound;
+}
+
 HandResult compare_hand_disable(const HandMeasurements& hand, const WrittenDisable& written, double transition_ns) {
   HandResult result;
   result.transition_ns = transition_ns;
@@ -298,14 +293,39 @@ HandResult compare_hand_disable(const HandMeasurements& hand, const WrittenDisab
       {"1Z transition", "fall_transition", hand.transition_1z, written.fall_transition},
   };
 
-  // Judge each row within 5 % or 2 ps, whichever is wider
-  for (HandRow& row : result.rows) {
-    double difference = row.written_ns - row.hand_ns;
-    row.error_pct = 100 * difference / row.hand_ns;
-    double bound = std::max(hand_bound_pct / 100 * std::fabs(row.hand_ns), hand_bound_ns);
-    row.pass = std::isfinite(difference) && std::fabs(difference) <= bound;
-  }
+  for (HandRow& row : result.rows) judge_hand_row(row);
   return result;
+}
+
+void append_sdf_slots(HandResult& result, const HandMeasurements& hand, const sdf::File& file,
+                      const std::string& cell) {
+  if (std::fabs(file.reference.transition_ns - result.transition_ns) > 1e-12) {
+    throw HandError("the SDF's reference transition is " + std::to_string(file.reference.transition_ns) +
+                    " ns, not the hand point's " + std::to_string(result.transition_ns) + " ns");
+  }
+
+  // find the one six-value entry from OE_N
+  const sdf::IoPath* entry = nullptr;
+  for (const auto& sdf_cell : file.cells) {
+    if (sdf_cell.cell_type != cell) continue;
+    for (const auto& path : sdf_cell.paths) {
+      if (path.source != "OE_N" || path.destination != "PAD" || path.values.size() != sdf::tri_state_slots) continue;
+      if (entry) throw HandError("the SDF has more than one six-value OE_N to PAD entry");
+      entry = &path;
+    }
+  }
+  if (!entry) throw HandError("the SDF has no six-value OE_N to PAD entry");
+  if (!entry->values[sdf::zero_to_z] || !entry->values[sdf::one_to_z]) {
+    throw HandError("the SDF's 0Z or 1Z slot is empty");
+  }
+
+  // judge the two turn-off slots as the tables
+  HandRow zero{"0Z SDF slot", "SDF 0Z", hand.delay_0z, *entry->values[sdf::zero_to_z]};
+  HandRow one{"1Z SDF slot", "SDF 1Z", hand.delay_1z, *entry->values[sdf::one_to_z]};
+  judge_hand_row(zero);
+  judge_hand_row(one);
+  result.rows.push_back(zero);
+  result.rows.push_back(one);
 }
 
 bool print_hand_rows(const HandResult& result, std::ostream& out) {
@@ -357,7 +377,7 @@ HandMeasurements run_hand_deck(const std::string& project_root, const std::strin
   if (!pdk_root || !*pdk_root) throw HandError("PDK_ROOT is not set");
   fs::path models = fs::path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice";
   if (!fs::is_regular_file(models)) throw HandError("models " + models.string() + " are missing");
-  std::string ngspice = find_on_path("ngspice");
+  std::string ngspice = report::find_on_path("ngspice");
   if (ngspice.empty()) throw HandError("ngspice is not on PATH");
 
   // Copy the deck and write its models file beside it
@@ -421,7 +441,7 @@ HandMeasurements run_hand_deck(const std::string& project_root, const std::strin
 }
 
 int run_hand_disable(const std::string& project_root, const std::string& library_path, const std::string& cell,
-                     const std::string& run_folder) {
+                     const std::string& run_folder, const std::string& sdf_path) {
   if (cell != hand_cell) throw HandError(std::string(hand_deck) + " is written for " + hand_cell + ", not " + cell);
 
   // Read the written tables first, since the deck takes minutes
@@ -433,10 +453,20 @@ int run_hand_disable(const std::string& project_root, const std::string& library
     throw HandError(error.what());
   }
   WrittenDisable written = written_disable(library, cell, hand_transition_ns);
+  sdf::File sdf_file;
+  if (!sdf_path.empty()) {
+    std::cout << "hand disable: reading " << sdf_path << std::endl;
+    try {
+      sdf_file = sdf::parse_file(sdf_path);
+    } catch (const std::exception& error) {
+      throw HandError(error.what());
+    }
+  }
 
   // Run the deck and judge the four slots
   HandMeasurements hand = run_hand_deck(project_root, cell, run_folder);
   HandResult result = compare_hand_disable(hand, written, hand_transition_ns);
+  if (!sdf_path.empty()) append_sdf_slots(result, hand, sdf_file, cell);
   bool pass = print_hand_rows(result, std::cout);
   std::string tsv = (fs::path(run_folder) / tsv_file).string();
   write_hand_tsv(result, tsv);

@@ -7,6 +7,7 @@
 #include <vector>
 
 #include "liberty/reader.h"
+#include "sdf/sdf.h"
 
 namespace vetrace::check {
 
@@ -63,6 +64,14 @@ WrittenDisable written_disable(const liberty::Group& library, const std::string&
 HandResult compare_hand_disable(const HandMeasurements& hand, const WrittenDisable& written,
                                 double transition_ns = hand_transition_ns);
 
+// Judges one row within 5 percent or 2 ps of the hand figure
+void judge_hand_row(HandRow& row);
+
+// Adds the SDF's 0Z and 1Z slots of the one six-value OE_N entry of `cell` as two more rows. Throws HandError when
+// the SDF's reference transition is not the hand point's, or the entry or a slot is missing.
+void append_sdf_slots(HandResult& result, const HandMeasurements& hand, const sdf::File& file,
+                      const std::string& cell);
+
 // Prints each row as it is judged and returns whether all pass
 bool print_hand_rows(const HandResult& result, std::ostream& out);
 
@@ -73,8 +82,9 @@ void write_hand_tsv(const HandResult& result, const std::string& path);
 HandMeasurements run_hand_deck(const std::string& project_root, const std::string& cell,
                                const std::string& run_folder);
 
-// Whole check: 0 when all four rows pass, 1 when one misses; throws HandError on anything that cannot run
+// Whole check: 0 when all rows pass, 1 when one misses; throws HandError on anything that cannot run. With an
+// SDF path the SDF's 0Z and 1Z slots are judged too.
 int run_hand_disable(const std::string& project_root, const std::string& library_path, const std::string& cell,
-                     const std::string& run_folder);
+                     const std::string& run_folder, const std::string& sdf_path = "");
 
 }  // namespace vetrace::check

@@ -1,8 +1,12 @@
-// Whole-file writing
+// Files and programs
 #include "report/files.h"
+
+#include <unistd.h>
 
 #include <filesystem>
 #include <fstream>
+#include <cstdlib>
+#include <sstream>
 #include <stdexcept>
 
 namespace fs = std::filesystem;
@@ -28,6 +32,22 @@ void write_whole_file(const std::string& path, const std::string& text) {
     fs::remove(temporary, ignored);
     throw;
   }
+}
+
+std::string find_on_path(const std::string& program) {
+  if (program.find('/') != std::string::npos) return access(program.c_str(), X_OK) == 0 ? program : "";
+  const char* path = std::getenv("PATH");
+  if (!path) return "";
+
+  // take the first folder that holds it
+  std::istringstream folders(path);
+  std::string folder;
+  while (std::getline(folders, folder, ':')) {
+    if (folder.empty()) continue;
+    std::string candidate = folder + "/" + program;
+    if (access(candidate.c_str(), X_OK) == 0) return candidate;
+  }
+  return "";
 }
 
 }  // namespace vetrace::report

@@ -1,0 +1,81 @@
+// Icarus playback of the written SDF
+#pragma once
+
+#include <array>
+#include <ostream>
+#include <string>
+#include <vector>
+
+#include "playback/log.h"
+#include "playback/mode.h"
+
+namespace vetrace::playback {
+
+// Pad, files and folders of one playback; paths are relative to the working folder unless absolute
+struct PlaybackSetup {
+  std::string cell = "sky130_fd_io__top_gpiov2";
+  std::string corner = "tt_tt_025C_1v80_3v30";
+  std::string project_root = ".";  // holds playback/tb_<cell>.v
+  std::string kit_verilog;         // blank for sdf::kit_verilog_path()
+  std::string cut_path;            // build/playback/<cell>.v
+  std::string sdf_path;            // build/sdf/measured/<corner>/<cell>.sdf, the SDF of the measured library
+  std::string library_path;        // build/measured/<corner>/<cell>.lib
+  std::string run_folder;          // build/playback/<corner>, one folder a mode under it
+  bool cut = true;                 // false plays the existing cut as it stands
+  std::string pending_path = "signoff/pending";
+};
+
+// Setup with the build's paths for a pad and corner
+PlaybackSetup default_setup(const std::string& cell, const std::string& corner);
+
+// Levels the testbench ties the static pins to, as the characterisation holds them
+struct StaticLevel {
+  const char* pin;
+  int level;
+};
+constexpr std::array<StaticLevel, 13> testbench_static_levels = {{
+    {"ENABLE_H", 1}, {"HLD_H_N", 1}, {"ENABLE_VDDA_H", 1}, {"ENABLE_INP_H", 0}, {"ENABLE_VSWITCH_H", 0},
+    {"ENABLE_VDDIO", 1}, {"INP_DIS", 0}, {"HLD_OVR", 0}, {"IB_MODE_SEL", 0}, {"VTRIP_SEL", 0},
+    {"ANALOG_EN", 0}, {"ANALOG_POL", 0}, {"ANALOG_SEL", 0},
+}};
+
+// Testbench for one mode: fills @DM@, @SLOW@, @MODE@ and @SLICE@. Throws PlaybackError when a placeholder is
+// missing or left, when a static pin of the template differs from testbench_static_levels, or when the mode fixes
+// a pin the testbench does not hold at that level.
+std::string fill_testbench(const std::string& template_text, const Mode& mode, const std::string& slice_path);
+
+// Writes the cut of the kit module to setup.cut_path
+void cut(const PlaybackSetup& setup, std::ostream& progress);
+
+// Result of one mode
+struct ModeResult {
+  Mode mode;
+  std::array<double, 6> measured{};
+  Judgement judgement;
+  std::string error;  // a step that could not run, blank otherwise
+  bool pass() const { return error.empty() && judgement.pass(); }
+};
+
+enum class Outcome { pass, fail, not_elaborated };
+
+struct PlaybackResult {
+  Outcome outcome = Outcome::fail;
+  std::string icarus_error;  // iverilog's errors when it cannot elaborate the cut
+  std::vector<ModeResult> modes;
+};
+
+// Plays every mode of the measured library on the existing cut. Throws PlaybackError when the cut, the SDF, the
+// library or the template is missing or unreadable.
+PlaybackResult play(const PlaybackSetup& setup, std::ostream& progress);
+
+// Row of signoff/pending that lists a pad whose kit model Icarus cannot elaborate, "miss:playback:CELL"
+std::string miss_key(const std::string& cell);
+
+// Whether the pending list holds that row; PlaybackError when the list cannot be read
+bool listed_miss(const std::string& pending_path, const std::string& cell);
+
+// Cuts when setup.cut is set, then plays; 0 when every edge of every mode lands on its measured value, or when
+// Icarus cannot elaborate the cut and the pad is a listed miss
+int run_playback(const PlaybackSetup& setup, std::ostream& progress);
+
+}  // namespace vetrace::playback

@@ -1,0 +1,221 @@
+// SDF writer, reader and gate tests
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <stdexcept>
+#include <string>
+
+#include "check/sdf_gate.h"
+#include "liberty/reader.h"
+#include "sdf/check.h"
+#include "sdf/command.h"
+#include "sdf/conditions.h"
+#include "sdf/sdf.h"
+#include "sdf/writer.h"
+#include "verilog/reader.h"
+
+using namespace vetrace;
+
+namespace {
+
+const std::string cases = std::string(VETRACE_TEST_DIR) + "/cases/";
+
+std::string read_whole(const std::string& path) {
+  std::ifstream in(path);
+  std::stringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+// Replace the first occurrence, which must be there
+std::string replaced(std::string text, const std::string& from, const std::string& to) {
+  size_t at = text.find(from);
+  if (at == std::string::npos) throw std::logic_error("no '" + from + "' in the case");
+  return text.replace(at, from.size(), to);
+}
+
+verilog::Design case_design(const std::string& text) {
+  verilog::Design design = verilog::read_text(text, cases + "sdf_pad.v", verilog::ReadOptions{});
+  if (!design.errors.empty()) throw std::runtime_error(design.errors.front().what());
+  return design;
+}
+
+sdf::WriteRequest case_request() {
+  sdf::WriteRequest request;
+  request.cell = "sdf_pad";
+  request.instance = "pad";
+  request.transition_ns = 0.01;
+  request.external_load_pf = 5;
+  return request;
+}
+
+sdf::File case_file(const std::string& liberty_text) {
+  verilog::Design design = verilog::read_files({cases + "sdf_pad.v"}, verilog::ReadOptions{});
+  if (!design.errors.empty()) throw std::runtime_error(design.errors.front().what());
+  sdf::KitPaths kit(*design.module("sdf_pad"));
+  return sdf::build_file(liberty::parse_text(liberty_text, "sdf_pad.lib"), case_request(), kit);
+}
+
+}  // namespace
+
+TEST(SdfWriter, SlotOrderMatchesHandWrittenFile) {
+  std::cout << "sdf: writing the case against tests/cases/sdf_pad_expected.sdf\n";
+  sdf::File file = case_file(read_whole(cases + "sdf_pad.lib"));
+  EXPECT_EQ(sdf::write_text(file), read_whole(cases + "sdf_pad_expected.sdf"));
+}
+
+TEST(SdfWriter, DataRiseReadOffTheGridAtTotalLoad) {
+  // 1/3 of the way in transition and half way in load: 1.5 and 1.95 blended at 1/3
+  sdf::File file = case_file(read_whole(cases + "sdf_pad.lib"));
+  ASSERT_EQ(file.cells.size(), 1u);
+  EXPECT_NEAR(*file.cells[0].paths[0].values[sdf::rise], 1.650, 1e-12);
+  EXPECT_DOUBLE_EQ(file.reference.total_load_pf, 6);
+}
+
+TEST(SdfWriter, ReleasedLibraryLeavesDisableSlotsEmpty) {
+  std::string text = read_whole(cases + "sdf_pad.lib");
+  size_t start = text.find("      timing () {\n        related_pin : \"OE_N\";\n        timing_type : three_state_disable");
+  size_t end = text.find("    }\n  }\n}", start);
+  ASSERT_NE(start, std::string::npos);
+  text.erase(start, end - start);
+  sdf::File file = case_file(text);
+  const auto& values = file.cells[0].paths[1].values;
+  EXPECT_FALSE(values[sdf::zero_to_z]);
+  EXPECT_FALSE(values[sdf::one_to_z]);
+  EXPECT_DOUBLE_EQ(*values[sdf::z_to_one], 4.444);
+  EXPECT_DOUBLE_EQ(*values[sdf::z_to_zero], 6.666);
+}
+
+TEST(SdfWriter, MissingTableFails) {
+  std::string text = replaced(read_whole(cases + "sdf_pad.lib"),
+                              "        cell_fall (delay_2x2) {\n          values (\"2.222, 2.222\", \"2.222, 2.222\");\n        }\n",
+                              "");
+  EXPECT_THROW(case_file(text), std::runtime_error);
+}
+
+TEST(SdfWriter, ArcWithoutKitPathFails) {
+  std::string text = replaced(read_whole(cases + "sdf_pad.lib"), "when : \"!OE_N & MODE\";", "when : \"OE_N & MODE\";");
+  EXPECT_THROW(case_file(text), std::runtime_error);
+}
+
+TEST(SdfWriter, SdfCondOtherThanKitConditionFails) {
+  std::string text =
+      replaced(read_whole(cases + "sdf_pad.lib"), "sdf_cond : \"OE_N==1'b0 & MODE==1'b1\";", "sdf_cond : \"MODE==1'b1 & OE_N==1'b0\";");
+  EXPECT_THROW(case_file(text), std::runtime_error);
+}
+
+TEST(SdfConditions, SourceTextHasItsBlanksCollapsed) {
+  verilog::Design design = verilog::read_files({cases + "sdf_pad.v"}, verilog::ReadOptions{});
+  ASSERT_TRUE(design.errors.empty());
+  sdf::KitPaths kit(*design.module("sdf_pad"));
+  EXPECT_EQ(kit.condition("OUT", "PAD", "!OE_N & MODE"), "OE_N==1'b0 & MODE==1'b1");
+  EXPECT_EQ(kit.condition("OUT", "PAD", "!OE_N & !MODE"), "OE_N==1'b0 & MODE==1'b0");
+}
+
+TEST(SdfConditions, TwoHoldingPathsFail) {
+  verilog::Design design = case_design(replaced(read_whole(cases + "sdf_pad.v"), "if (MODE==1'b0) (OE_N", "if (MODE==1'b1 | OE_N==1'b1) (OE_N"));
+  sdf::KitPaths kit(*design.module("sdf_pad"));
+  EXPECT_THROW(kit.condition("OE_N", "PAD", "MODE & !OE_N"), std::runtime_error);
+}
+
+TEST(SdfConditions, BitLeftOpenByWhenFails) {
+  verilog::Design design = verilog::read_files({cases + "sdf_pad.v"}, verilog::ReadOptions{});
+  sdf::KitPaths kit(*design.module("sdf_pad"));
+  EXPECT_THROW(kit.condition("OUT", "PAD", "MODE"), std::runtime_error);
+}
+
+TEST(SdfReader, ReadsWhatTheWriterWrites) {
+  sdf::File file = sdf::parse_file(cases + "sdf_pad_expected.sdf");
+  EXPECT_EQ(sdf::write_text(file), read_whole(cases + "sdf_pad_expected.sdf"));
+  EXPECT_DOUBLE_EQ(file.reference.transition_ns, 0.01);
+  EXPECT_DOUBLE_EQ(file.reference.external_load_pf, 5);
+  EXPECT_NEAR(file.resolution_ns(), 0.001, 1e-15);
+  EXPECT_EQ(file.cells[0].paths[0].condition, "OE_N==1'b0 & MODE==1'b1");
+}
+
+TEST(SdfReader, GarbledFilesFail) {
+  std::string text = read_whole(cases + "sdf_pad_expected.sdf");
+  std::cout << "sdf: six garbled copies of the expected file\n";
+  EXPECT_THROW(sdf::parse_text(replaced(text, "  // reference point", "  // nothing"), "x.sdf"), sdf::ParseError);
+  EXPECT_THROW(sdf::parse_text(replaced(text, "input transition 0.01 ns", "input transition fast ns"), "x.sdf"),
+               sdf::ParseError);
+  EXPECT_THROW(sdf::parse_text(replaced(text, "(2.222)", "(2.22)"), "x.sdf"), sdf::ParseError);
+  EXPECT_THROW(sdf::parse_text(replaced(text, "(4.444) (5.555)", "(4.444)"), "x.sdf"), sdf::ParseError);
+  EXPECT_THROW(sdf::parse_text(text.substr(0, text.size() - 3), "x.sdf"), sdf::ParseError);
+  EXPECT_THROW(sdf::parse_text(replaced(text, "(TIMESCALE 1ns)", "(TIMESCALE 3ns)"), "x.sdf"), sdf::ParseError);
+  EXPECT_THROW(sdf::parse_file(cases + "no_such.sdf"), sdf::ParseError);
+}
+
+TEST(SdfSlots, EveryValueNamesItsArc) {
+  liberty::Group library = liberty::parse_file(cases + "sdf_pad.lib");
+  sdf::SlotMatch match = sdf::match_slots(sdf::parse_file(cases + "sdf_pad_expected.sdf"), library, "sdf_pad");
+  EXPECT_TRUE(match.failures.empty());
+  ASSERT_EQ(match.values.size(), 6u);
+  EXPECT_EQ(match.values[2].label, "OE_N->PAD 0Z");
+  EXPECT_EQ(match.values[2].timing_type, "three_state_disable");
+  EXPECT_EQ(match.values[2].table, "cell_rise");
+  EXPECT_EQ(match.values[3].timing_type, "three_state_enable");
+}
+
+TEST(SdfSlots, MissingArcValueFails) {
+  liberty::Group library = liberty::parse_file(cases + "sdf_pad.lib");
+  std::string text = replaced(read_whole(cases + "sdf_pad_expected.sdf"),
+                              "        (COND OE_N==1'b0 & MODE==1'b1 (IOPATH OUT PAD (1.650) (2.222)))\n", "");
+  sdf::SlotMatch match = sdf::match_slots(sdf::parse_text(text, "x.sdf"), library, "sdf_pad");
+  EXPECT_EQ(match.failures.size(), 2u);
+}
+
+TEST(SdfSlots, TurnOffInTheRiseSlotFails) {
+  // the disable arc taken out of the library, its value left in 0Z and Z1 emptied
+  std::string library_text = read_whole(cases + "sdf_pad.lib");
+  size_t start = library_text.find("      timing () {\n        related_pin : \"OE_N\";\n        timing_type : three_state_disable");
+  library_text.erase(start, library_text.find("    }\n  }\n}", start) - start);
+  std::string text = replaced(read_whole(cases + "sdf_pad_expected.sdf"), "(3.333) (4.444) (5.555)", "(4.444) () ()");
+  sdf::SlotMatch match =
+      sdf::match_slots(sdf::parse_text(text, "x.sdf"), liberty::parse_text(library_text, "y.lib"), "sdf_pad");
+  ASSERT_EQ(match.failures.size(), 2u);
+  EXPECT_NE(match.failures[0].find("wrong value, OE_N->PAD 0Z holds 4.444"), std::string::npos);
+}
+
+TEST(SdfGate, JustPastFivePercentFails) {
+  sdf::SlotMatch match;
+  match.values.push_back({"OUT->PAD rise", "combinational", "", "cell_rise", 1.051});
+  match.values.push_back({"OUT->PAD fall", "combinational", "", "cell_fall", 1.049});
+  auto rows = check::compare_sdf_values("x.sdf", match,
+                                        {{check::direct_key("combinational", "cell_rise"), 1.0},
+                                         {check::direct_key("combinational", "cell_fall"), 1.0}});
+  ASSERT_EQ(rows.size(), 2u);
+  EXPECT_FALSE(rows[0].pass);
+  EXPECT_TRUE(rows[1].pass);
+  EXPECT_NEAR(rows[0].error_pct, 5.1, 1e-9);
+}
+
+TEST(SdfGate, TwoPicosecondsHoldForSmallValues) {
+  sdf::SlotMatch match;
+  match.values.push_back({"a", "combinational", "", "cell_rise", 0.0219});
+  match.values.push_back({"b", "combinational", "", "cell_fall", 0.0179});
+  auto rows = check::compare_sdf_values("x.sdf", match,
+                                        {{check::direct_key("combinational", "cell_rise"), 0.020},
+                                         {check::direct_key("combinational", "cell_fall"), 0.020}});
+  EXPECT_TRUE(rows[0].pass);
+  EXPECT_FALSE(rows[1].pass);
+}
+
+TEST(SdfGate, ValueWithoutDirectRunFails) {
+  sdf::SlotMatch match;
+  match.values.push_back({"OE_N->PAD 0Z", "three_state_disable", "", "cell_rise", 1.486});
+  auto rows = check::compare_sdf_values("x.sdf", match, {{check::direct_key("three_state_enable", "cell_rise"), 1.486}});
+  ASSERT_EQ(rows.size(), 1u);
+  EXPECT_FALSE(rows[0].pass);
+}
+
+TEST(SdfPaths, FilesSitBesideTheirLibraries) {
+  EXPECT_EQ(sdf::instance_name("sky130_fd_io__top_gpiov2"), "gpiov2");
+  EXPECT_EQ(sdf::sdf_path_of("build/lib/tt/p.lib"), "build/sdf/tt/p.sdf");
+  EXPECT_EQ(sdf::sdf_path_of("build/measured/tt/p.lib"), "build/sdf/measured/tt/p.sdf");
+  EXPECT_EQ(sdf::sdf_path_of("build/library/tt/p.lib"), "build/library/sdf/tt/p.sdf");
+  EXPECT_EQ(sdf::sdf_path_of("build/library/measured/tt/p.lib"), "build/library/sdf/measured/tt/p.sdf");
+}
