@@ -82,13 +82,18 @@ covers it. A row whose part is not built yet names its row in signoff/pending.
    * - R14
      - OpenSTA does not pair an sdf_cond that ends in a blank.
      - medium
-     - sdf_cond is written with blanks normalised.
-     - LibertyWriter tests; SDF pairing not built yet (review:R14)
+     - sdf_cond and the SDF's COND are both the kit condition's source text with runs of blanks made one and none at
+       either end. The SDF writer stops when the two differ.
+     - SdfWriter.SdfCondOtherThanKitConditionFails; StaReadRun.SdfCondWithTrailingBlankDoesNotPair, where OpenSTA
+       prints Warning 191 and leaves the OUT arc unannotated; ``vetrace read-sta`` in CI
    * - R15
      - Icarus drops COND and rejects a COND with a bit select; sio_macro does not elaborate.
      - medium
-     - Playback slice without COND; a listed miss for a pad that does not elaborate.
-     - not yet covered (review:R15)
+     - The playback slice writes each entry whose COND holds in the mode without COND and drops the others. A pad
+       whose cut Icarus cannot elaborate passes the playback only with a ``miss:playback:PAD`` row in signoff/pending,
+       and the command prints the Icarus error.
+     - PlaybackSlice tests; PlaybackIcarus.LandsEveryEdgeOfTheKitModel, which also plays a cut that does not
+       elaborate with and without its row; ``vetrace playback`` in CI
    * - R16
      - ``#slow_delay`` cannot be evaluated; gpio_ovtv2 ships no Liberty.
      - low
@@ -98,7 +103,8 @@ covers it. A row whose part is not built yet names its row in signoff/pending.
      - Disable delays checked only against the deck that made them cannot catch a swapped 0Z and 1Z or a wrong OE_N threshold.
      - high
      - At one point per disable edge, the written Liberty and SDF slots are compared with a separate hand-written deck that shares no template or measurement code, with explicit initial PAD level, pull and crossings.
-     - HandDisable tests; the hand-written deck in ``vetrace check-disable`` in CI, for the Liberty slots. The SDF slots wait for the SDF writer (spec:sdf:writer).
+     - HandDisable tests, among them SdfSlotsJudgedLikeTables; the hand-written deck in ``vetrace check-disable`` in
+       CI, for the Liberty tables and for the 0Z and 1Z slots of the measured SDF
    * - R18
      - The turn-off rule would report ``(OE_N => PAD) = (2, 3, 5)`` as missing its turn-off, though three values give 0Z and 1Z the third value.
      - medium
@@ -116,7 +122,8 @@ Changes after the review
 Later changes to the method get the same review. Each row gives the case the change guards against. Rows C9 to C13
 come from reading the Verilog front end as built against its grammar, its error paths and the kit's file. Rows C14
 to C23 come from the repairs of the second review, which re-ran CI and hand-written decks and fed hand-written inputs
-to the parser.
+to the parser. Rows C24 to C28 come from the SDF writer, the OpenSTA read and the Icarus playback, each seen in a run
+of the tool it names.
 
 .. list-table::
    :header-rows: 1
@@ -242,3 +249,37 @@ to the parser.
      - low
      - The guide and the deck's comment give 0.44 ns, and a test reads vt and vh from the deck.
      - SwitchStimuli.HoldOpensWhereTheDeckSwitchTurnsOff
+   * - C24
+     - Icarus 13 took a value of 1 under ``(TIMESCALE 1ps)`` as 1 ns in the kit's model of ``timescale 1ns / 1ps``,
+       so PAD moved 1000 times late.
+     - high
+     - The SDF is written with ``(TIMESCALE 1ns)`` and three decimals, so one value means the same in OpenSTA and
+       Icarus.
+     - SdfWriter.SlotOrderMatchesHandWrittenFile; ``vetrace playback`` in CI, where a file in ps would put each edge
+       1000 times late
+   * - C25
+     - OpenSTA annotated nothing and warned of nothing for ``(INSTANCE)`` read with ``read_sdf -path``, and gave
+       Warning 172 for ``(INSTANCE *)``. Icarus also ignores the wildcard.
+     - high
+     - The SDF names the instance gpiov2, as sta/pad_ring.v and the playback testbench do. The OpenSTA read fails when
+       it annotates no arc or other arcs than the SDF asks for.
+     - StaReadRun.WildcardInstanceFails; StaReadLog tests; ``vetrace read-sta`` in CI
+   * - C26
+     - The released SDF has empty turn-off slots while the disable arc is left out, so a gate or a playback of it alone
+       would never judge a turn-off value.
+     - high
+     - An SDF is written beside the measured library too. ``vetrace check-sdf`` judges every value of both files and
+       ``vetrace playback`` plays the measured one.
+     - SdfWriter.ReleasedLibraryLeavesDisableSlotsEmpty; ``vetrace check-sdf`` and ``vetrace playback`` in CI
+   * - C27
+     - A fault in the sources built in the copied build folder would compile the original tree, which the copied
+       CMake cache names.
+     - medium
+     - tests/faults/rebuild_vetrace.sh configures the copy afresh in build/fault, builds vetrace there and writes the
+       SDF with it.
+     - signoff's faults check, turn_off_swapped_with_rise
+   * - C28
+     - Icarus refused ``(VOLTAGE 1.8::1.8)`` with "Chosen value not defined", since it takes the typical value.
+     - low
+     - VOLTAGE and TEMPERATURE are written as full triples.
+     - SdfReader.ReadsWhatTheWriterWrites; ``vetrace playback`` in CI

@@ -2,7 +2,7 @@ SDF, OpenSTA read and Icarus playback
 =====================================
 
 Vetrace writes one SDF for each pad and corner from the same tables as its Liberty. You read it in OpenSTA beside
-the Liberty, or annotate it onto the kit's own Verilog model in a simulator. Three gates prove it. The SDF gate
+the Liberty, or annotate it onto the kit's own Verilog model in a simulator. Three gates check it. The SDF gate
 simulates every written value again, the OpenSTA read takes every Liberty and SDF with no warning, and the Icarus
 playback shows each PAD edge of the kit's model landing on the measured value.
 
@@ -119,8 +119,65 @@ build/sta/SET/read_all.log and is parsed.
 Icarus playback
 ---------------
 
-Icarus Verilog 13 with ``-gspecify`` plays the measured SDF back on the kit's own gpiov2 model. See the section of
-the same name below the faults for the steps.
+Icarus Verilog 13 with ``-gspecify`` plays the measured SDF back on the kit's own gpiov2 model. You run two
+commands.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - what it does
+   * - ``vetrace cut``
+     - reads the kit's sky130_fd_io.v with USE_POWER_PINS defined through Vetrace's preprocessor and writes the pad's
+       module alone, with its ``timescale``, to build/playback/PAD.v. The whole kit file does not elaborate in Icarus.
+   * - ``vetrace playback``
+     - plays every characterised mode on that cut and judges each PAD edge. It never cuts again, so a changed cut is
+       played as it stands.
+
+The modes are the ``when`` strings of the three_state_enable arcs in the measured library, DM = 110 and SLOW = 0 in
+CI. For each mode the command writes these files to build/playback/CORNER/DMxxx_SLOWx/.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - slice.sdf
+     - the measured SDF with each entry whose COND holds in the mode written without COND, and the others dropped.
+       A COND that reads OE_N or OUT holds when some level of them makes it true.
+   * - tb.v
+     - playback/tb_PAD.v with the mode's DM and SLOW and the slice filled in. The static pins sit at their
+       characterised levels.
+   * - iverilog.log, vvp.log
+     - the output of ``iverilog -gspecify`` on tb.v and the cut, and of ``vvp``
+
+The testbench moves OE_N and OUT 100 ns apart through six edges, Z0, 01, 1Z, Z1, 10 and 0Z, and prints every input
+change and every PAD change. An edge passes when its delay equals the measured library's value at the reference
+point, rounded to the SDF's 1 ps. So it passes when the two differ by less than 0.5 ps.
+
+The run fails on a missing edge, an extra PAD change, a PAD at x, a log line that it cannot read, an SDF error or
+warning of vvp, or an iverilog line other than "Choosing typ expression" and "Timing checks are not supported". Icarus
+runs no timing checks, so no timing limit is ever judged from its output.
+
+Icarus 13 differs from OpenSTA in ways that shape the slice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Icarus 13
+     - so Vetrace
+   * - drops an IOPATH that carries a COND, and says so only with ``-sdf-verbose``
+     - writes the slice without COND
+   * - rejects the whole SDF when a COND holds a bit select such as DM[2]
+     - writes the slice without COND
+   * - puts an IOPATH without COND on every conditional path between the same pins
+     - keeps only the entries that hold in the mode, so the path that holds gets its own value
+   * - took a value of 1 under ``(TIMESCALE 1ps)`` as 1 ns, in a model of ``timescale 1ns / 1ps``
+     - writes every SDF in ns (finding C24)
+
+If Icarus cannot elaborate a pad's cut, the playback prints the Icarus error and fails, unless signoff/pending holds
+the row ``miss:playback:PAD`` with that error. The design review found sky130_fd_io__top_sio_macro to be such a pad
+(finding R15). It is not characterised in this release, so no such row stands.
 
 Planted faults
 --------------

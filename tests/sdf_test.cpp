@@ -2,11 +2,14 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
+#include <vector>
 
 #include "check/sdf_gate.h"
 #include "liberty/reader.h"
@@ -138,7 +141,7 @@ TEST(SdfReader, ReadsWhatTheWriterWrites) {
 
 TEST(SdfReader, GarbledFilesFail) {
   std::string text = read_whole(cases + "sdf_pad_expected.sdf");
-  std::cout << "sdf: six garbled copies of the expected file\n";
+  std::cout << "sdf: seven garbled copies of the expected file\n";
   EXPECT_THROW(sdf::parse_text(replaced(text, "  // reference point", "  // nothing"), "x.sdf"), sdf::ParseError);
   EXPECT_THROW(sdf::parse_text(replaced(text, "input transition 0.01 ns", "input transition fast ns"), "x.sdf"),
                sdf::ParseError);
@@ -146,7 +149,9 @@ TEST(SdfReader, GarbledFilesFail) {
   EXPECT_THROW(sdf::parse_text(replaced(text, "(4.444) (5.555)", "(4.444)"), "x.sdf"), sdf::ParseError);
   EXPECT_THROW(sdf::parse_text(text.substr(0, text.size() - 3), "x.sdf"), sdf::ParseError);
   EXPECT_THROW(sdf::parse_text(replaced(text, "(TIMESCALE 1ns)", "(TIMESCALE 3ns)"), "x.sdf"), sdf::ParseError);
+  EXPECT_THROW(sdf::parse_text(replaced(text, "(2.222)", "(2.222e0)"), "x.sdf"), sdf::ParseError);
   EXPECT_THROW(sdf::parse_file(cases + "no_such.sdf"), sdf::ParseError);
+  EXPECT_NO_THROW(sdf::parse_text(replaced(text, "PAD load 5 pF", "PAD load 5e-05 pF"), "x.sdf"));
 }
 
 TEST(SdfSlots, EveryValueNamesItsArc) {
@@ -218,4 +223,38 @@ TEST(SdfPaths, FilesSitBesideTheirLibraries) {
   EXPECT_EQ(sdf::sdf_path_of("build/measured/tt/p.lib"), "build/sdf/measured/tt/p.sdf");
   EXPECT_EQ(sdf::sdf_path_of("build/library/tt/p.lib"), "build/library/sdf/tt/p.sdf");
   EXPECT_EQ(sdf::sdf_path_of("build/library/measured/tt/p.lib"), "build/library/sdf/measured/tt/p.sdf");
+}
+
+// Committed SDF samples: each matches its committed library slot for slot and is what the writer gives again
+TEST(SdfSamples, CommittedFilesMatchTheirLibraries) {
+  ASSERT_TRUE(std::getenv("PDK_ROOT")) << "the writer reads the kit's Verilog under PDK_ROOT";
+  const std::string root = std::string(VETRACE_TEST_DIR) + "/../";
+  const std::string pad = "sky130_fd_io__top_gpiov2";
+  const std::string corner = "tt_tt_025C_1v80_3v30";
+  const std::vector<std::pair<std::string, std::string>> samples = {
+      {"lib/sdf/" + corner, "lib/" + corner},
+      {"lib/sdf/measured/" + corner, "lib/measured/" + corner},
+      {"lib/full/sdf/" + corner, "lib/full/" + corner},
+      {"lib/measured/full/sdf/" + corner, "lib/measured/full/" + corner},
+  };
+  verilog::Design design = verilog::read_files({sdf::kit_verilog_path()}, sdf::kit_read_options());
+  ASSERT_TRUE(design.errors.empty());
+  sdf::KitPaths kit(*design.module(pad));
+  for (const auto& [sdf_folder, library_folder] : samples) {
+    std::string sdf_path = root + sdf_folder + "/" + pad + ".sdf";
+    std::cout << "sdf: sample " << sdf_folder << " against " << library_folder << "\n";
+    liberty::Group library = liberty::parse_file(root + library_folder + "/" + pad + ".lib");
+    sdf::File file = sdf::parse_file(sdf_path);
+    sdf::SlotMatch match = sdf::match_slots(file, library, pad);
+    EXPECT_TRUE(match.failures.empty()) << sdf_folder << ": " << (match.failures.empty() ? "" : match.failures[0]);
+
+    // write it again from the library, past the two comment lines of the sample
+    sdf::WriteRequest request;
+    request.cell = pad;
+    request.instance = sdf::instance_name(pad);
+    std::string text = read_whole(sdf_path);
+    size_t body = text.find("(DELAYFILE");
+    ASSERT_NE(body, std::string::npos);
+    EXPECT_EQ(sdf::write_text(sdf::build_file(library, request, kit)), text.substr(body)) << sdf_folder;
+  }
 }

@@ -215,10 +215,15 @@ std::string Reader::quoted(const std::string& what) {
 }
 
 double Reader::number(const std::string& text, int line, int* decimals) {
-  static const std::regex number_pattern(R"(-?[0-9]+(\.([0-9]+))?)");
+  static const std::regex number_pattern(R"(-?[0-9]+(\.([0-9]+))?([eE][-+]?[0-9]+)?)");
   std::smatch match;
   if (!std::regex_match(text, match, number_pattern)) fail("not a number: '" + text + "'", line);
-  if (decimals) *decimals = match[2].matched ? static_cast<int>(match[2].length()) : 0;
+
+  // count the decimals of a delay value, which is never written with an exponent
+  if (decimals) {
+    if (match[3].matched) fail("delay value " + text + " has an exponent", line);
+    *decimals = match[2].matched ? static_cast<int>(match[2].length()) : 0;
+  }
   return std::stod(text);
 }
 

@@ -1,6 +1,6 @@
 # Vetrace
 
-Vetrace characterises the sky130_fd_io pads in ngspice and writes its own Liberty for them. It drives ngspice
+Vetrace characterises the sky130_fd_io pads in ngspice and writes its own Liberty and SDF for them. It drives ngspice
 through libngspice, so the device models and the pad netlist are loaded once per corner and every stimulus of
 that corner runs in the same session. This release covers sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30 in
 push-pull mode (DM = 110, SLOW = 0) on the CI grid. It writes three PAD arcs and the pin capacitances.
@@ -13,6 +13,10 @@ push-pull mode (DM = 110, SLOW = 0) on the CI grid. It writes three PAD arcs and
 
 It also writes the capacitance of PAD with the driver off and of OUT and OE_N, and checks that PAD follows a
 1 kOhm pull to each rail with OE_N high. doc/measurement.rst gives the method of each arc.
+
+Beside each library it writes an SDF at a reference point, 0.01 ns input transition and 5 pF on the board. Every SDF
+value is simulated again, OpenSTA reads every Liberty and SDF with no warning, and Icarus plays the SDF back on the
+kit's own gpiov2 model. doc/sdf.rst describes the three.
 
 Every measured arc goes into the measured library. Only the arc types whose median error against the kit's Liberty
 is within the 25 percent limit go into the released library, which is the one OpenSTA, signoff and the functional
@@ -43,6 +47,8 @@ The main job writes these files.
 | build/measured/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.lib | the measured library, every arc that passed its between points |
 | build/lib/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.lib | the released library, the arc types that pass the kit-median gate |
 | build/lib/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.missing | each arc or arc type left out, with its reason and measured error |
+| build/sdf/measured/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.sdf | the SDF of the measured library |
+| build/sdf/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.sdf | the SDF of the released library |
 | build/verilog/sky130_fd_io__top_gpiov2.v | a functional model of the characterised mode, for signoff's logic check |
 | build/runs/PAD/CORNER/MODE/ | one folder a worker (wK/) with its session log and results, the merged results, the pin runs (pins.tsv) and the between-point runs |
 | build/check/disable/disable.tsv, hand/hand_disable.tsv | rows of the disable-table gate |
@@ -57,6 +63,11 @@ These commands of `build/vetrace` serve special cases.
 | `direct --arc A --table T --transition NS [--load PF]` | one table of the written library simulated again at one point, `FAILED: wrong value` and exit 1 beyond 5 percent or 2 ps |
 | `check-disable` | the disable-table gate of CI on the measured library, every disable table on and off the grid, the hand RC figure and the hand-written deck |
 | `disable-study [--transition NS]` | the turn-off delay to each share of the PAD swing, with the measured and with the kit's PAD capacitance, against the kit's disable table, in build/study/disable |
+| `sdf [--transition NS] [--load PF]` | both SDF files again from the libraries in build, at another reference point if given |
+| `check-sdf` | every value of both SDF files against one session's runs at the reference point, rows in build/check/sdf/sdf.tsv |
+| `read-sta` | the measured and the released library with its SDF in OpenSTA, logs in build/sta/SET/read_all.log |
+| `cut` | the pad's module of the kit's Verilog into build/playback/PAD.v, for Icarus |
+| `playback` | the measured SDF on that cut in Icarus, each mode's six PAD edges against the measured library, runs in build/playback/CORNER/ |
 | `library --workers N` | every mode of the pad (SLOW = 0 and 1) on the full grid into build/library, outside CI |
 | `bench` | one session timed against a fresh ngspice process per stimulus |
 | `specify [FILE...] [-D NAME[=BODY]] [-I DIR] [--output DIR] [--counts] [--repeat N]` | paths, timing checks, per-state delays and structural findings of each specify block, CSV in build/specify; with no FILE the kit's sky130_fd_io.v with USE_POWER_PINS defined; exit 2 and no file written when a file cannot be read in full |
@@ -68,9 +79,14 @@ These commands of `build/vetrace` serve special cases.
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is a row of signoff/pending,
 which CI prints. The limits in signoff/vetrace.limits.toml and the rows of signoff/pending are locked.
 
-signoff/vetrace.toml plants one fault. Its build step, tests/faults/output_pmos_length_doubled.sh, doubles L of the
-output driver's pull-up PMOS in a copy of build/netlist, and `build/vetrace direct` on the data arc's cell_rise at
-0.01 ns and 5 pF must then fail with a wrong value.
+signoff/vetrace.toml plants three faults, each in a copy of the project and its build, and each must make its
+command print a wrong value.
+
+| fault | planted by | command |
+| --- | --- | --- |
+| output_pmos_length_doubled | tests/faults/output_pmos_length_doubled.sh doubles L of the output driver's pull-up PMOS in build/netlist | `build/vetrace direct` on the data arc's cell_rise at 0.01 ns and 5 pF |
+| turn_off_swapped_with_rise | tests/faults/turn_off_swapped_with_rise.patch in the SDF writer, rebuilt and run by tests/faults/rebuild_vetrace.sh | `build/vetrace playback` |
+| inverted_enable_condition | tests/faults/inverted_enable_condition.patch in the cut build/playback/sky130_fd_io__top_gpiov2.v | `build/vetrace playback` |
 
 ## Documents
 
@@ -78,6 +94,7 @@ output driver's pull-up PMOS in a copy of build/netlist, and `build/vetrace dire
 | --- | --- |
 | doc/netlist.rst | netlist preparation and its substitution |
 | doc/measurement.rst | how each arc is measured |
+| doc/sdf.rst | the SDF, its gate against direct runs, the OpenSTA read and the Icarus playback |
 | doc/verilog.rst | the Verilog front end, the per-state delay and the structural rules |
 | doc/design_review.rst | the design review with the test or run that covers each finding |
 | reports/ci_sample.rst | figures of the CI sample and of the full library, and where they come from |
@@ -90,5 +107,8 @@ Written libraries are committed as samples, each a copy of a run's output with t
 | lib/measured/tt_tt_025C_1v80_3v30/ | the CI sample, measured |
 | lib/full/tt_tt_025C_1v80_3v30/ | the full library, released |
 | lib/measured/full/tt_tt_025C_1v80_3v30/ | the full library, measured |
+| lib/sdf/tt_tt_025C_1v80_3v30/, lib/sdf/measured/tt_tt_025C_1v80_3v30/ | the SDF of the CI sample, released and measured |
+| lib/full/sdf/tt_tt_025C_1v80_3v30/, lib/measured/full/sdf/tt_tt_025C_1v80_3v30/ | the SDF of the full library, released and measured, with both SLOW modes |
 
-The unit tests read each of them in OpenSTA.
+The unit tests read each of them in OpenSTA, each SDF onto sta/pad_ring.v with its library, and write each SDF
+again from its library.
