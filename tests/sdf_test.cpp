@@ -237,7 +237,7 @@ TEST(SdfSamples, CommittedFilesMatchTheirLibraries) {
       {"lib/full/sdf/" + corner, "lib/full/" + corner},
       {"lib/measured/full/sdf/" + corner, "lib/measured/full/" + corner},
   };
-  verilog::Design design = verilog::read_files({sdf::kit_verilog_path()}, sdf::kit_read_options());
+  verilog::Design design = verilog::read_files({verilog::kit_verilog_path()}, verilog::kit_read_options());
   ASSERT_TRUE(design.errors.empty());
   sdf::KitPaths kit(*design.module(pad));
   for (const auto& [sdf_folder, library_folder] : samples) {

@@ -5,7 +5,6 @@
 #include <cstddef>
 
 #include "report/files.h"
-#include "sdf/conditions.h"
 #include "verilog/reader.h"
 
 namespace vetrace::playback {
@@ -141,7 +140,7 @@ std::string module_text(const std::string& preprocessed, const std::string& modu
 }
 
 void cut_module(const std::string& kit_file, const std::string& module, const std::string& cut_path) {
-  verilog::ReadOptions options = sdf::kit_read_options();
+  verilog::ReadOptions options = verilog::kit_read_options();
 
   // Take the module's timescale from the project's own reading of the kit
   verilog::Design design = verilog::read_files({kit_file}, options);

@@ -15,7 +15,7 @@ struct PlaybackError : std::runtime_error {
 // skipped. Throws PlaybackError when the module is absent, unfinished or defined twice.
 std::string module_text(const std::string& preprocessed, const std::string& module, const std::string& source_name);
 
-// Cuts `module` out of the kit file, read as sdf::kit_read_options gives, and writes its `timescale` and text to
+// Cuts `module` out of the kit file, read as verilog::kit_read_options gives, and writes its `timescale` and text to
 // cut_path
 void cut_module(const std::string& kit_file, const std::string& module, const std::string& cut_path);
 

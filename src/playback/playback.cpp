@@ -19,7 +19,6 @@
 #include "playback/slice.h"
 #include "report/files.h"
 #include "sdf/command.h"
-#include "sdf/conditions.h"
 #include "sdf/sdf.h"
 #include "verilog/reader.h"
 
@@ -235,7 +234,7 @@ std::string fill_testbench(const std::string& template_text, const Mode& mode, c
 }
 
 void cut(const PlaybackSetup& setup, std::ostream& progress) {
-  std::string kit = setup.kit_verilog.empty() ? sdf::kit_verilog_path() : setup.kit_verilog;
+  std::string kit = setup.kit_verilog.empty() ? verilog::kit_verilog_path() : setup.kit_verilog;
   progress << "playback: cut " << setup.cell << " from the kit Verilog to " << setup.cut_path << std::endl;
   cut_module(kit, setup.cell, setup.cut_path);
 }

@@ -16,7 +16,7 @@ struct PlaybackSetup {
   std::string cell = "sky130_fd_io__top_gpiov2";
   std::string corner = "tt_tt_025C_1v80_3v30";
   std::string project_root = ".";  // holds playback/tb_<cell>.v
-  std::string kit_verilog;         // blank for sdf::kit_verilog_path()
+  std::string kit_verilog;         // blank for verilog::kit_verilog_path()
   std::string cut_path;            // build/playback/<cell>.v
   std::string sdf_path;            // build/sdf/measured/<corner>/<cell>.sdf, the SDF of the measured library
   std::string library_path;        // build/measured/<corner>/<cell>.lib

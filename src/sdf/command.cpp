@@ -37,7 +37,7 @@ std::string write_pad_sdf(const std::string& library_path, const std::string& ce
                           double external_load_pf) {
   // read the library and the kit's module
   liberty::Group library = liberty::parse_file(library_path);
-  verilog::Design design = verilog::read_files({kit_verilog_path()}, kit_read_options());
+  verilog::Design design = verilog::read_files({verilog::kit_verilog_path()}, verilog::kit_read_options());
   if (!design.errors.empty()) throw std::runtime_error(std::string("the kit's Verilog does not read: ") + design.errors.front().what());
   const verilog::Module* module = design.module(cell);
   if (!module) throw std::runtime_error("the kit's Verilog has no module " + cell);

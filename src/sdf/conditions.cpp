@@ -1,7 +1,6 @@
 // Kit path conditions for COND
 #include "sdf/conditions.h"
 
-#include <cstdlib>
 #include <fstream>
 #include <map>
 #include <stdexcept>
@@ -11,18 +10,6 @@
 #include "verilog/expression.h"
 
 namespace vetrace::sdf {
-
-std::string kit_verilog_path() {
-  const char* root = std::getenv("PDK_ROOT");
-  if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set");
-  return std::string(root) + "/sky130A/libs.ref/sky130_fd_io/verilog/sky130_fd_io.v";
-}
-
-verilog::ReadOptions kit_read_options() {
-  verilog::ReadOptions options;
-  options.defines["USE_POWER_PINS"] = "";
-  return options;
-}
 
 namespace {
 

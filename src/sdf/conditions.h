@@ -9,10 +9,6 @@
 
 namespace vetrace::sdf {
 
-// The kit's Verilog of the sky130_fd_io pads, read with USE_POWER_PINS defined and FUNCTIONAL undefined
-std::string kit_verilog_path();
-verilog::ReadOptions kit_read_options();
-
 // Condition of a conditional path as written in its source, blanks collapsed to one and none at either end.
 // Throws verilog::ParseError when the source cannot be read there or its text is not the parsed condition.
 std::string condition_source_text(const verilog::Path& path);

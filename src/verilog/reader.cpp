@@ -1,6 +1,9 @@
 // Verilog reader
 #include "verilog/reader.h"
 
+#include <cstdlib>
+#include <stdexcept>
+
 #include <algorithm>
 #include <filesystem>
 
@@ -19,6 +22,18 @@ Location Context::where(const SourceSpan& at) const {
 
 void Context::error(const Location& location, const std::string& message) {
   design->errors.emplace_back(location, message);
+}
+
+std::string kit_verilog_path() {
+  const char* root = std::getenv("PDK_ROOT");
+  if (!root || !*root) throw std::runtime_error("PDK_ROOT is not set");
+  return std::string(root) + "/sky130A/libs.ref/sky130_fd_io/verilog/sky130_fd_io.v";
+}
+
+ReadOptions kit_read_options() {
+  ReadOptions options;
+  options.defines["USE_POWER_PINS"] = "";
+  return options;
 }
 
 const Module* Design::module(const std::string& name) const {

@@ -29,4 +29,9 @@ struct Design {
 Design read_files(const std::vector<std::string>& files, const ReadOptions& options);
 Design read_text(const std::string& text, const std::string& name, const ReadOptions& options);
 
+// The kit's Verilog of the sky130_fd_io pads under $PDK_ROOT, read with USE_POWER_PINS defined and FUNCTIONAL
+// undefined, the variant with the specify blocks. The path throws std::runtime_error when PDK_ROOT is not set.
+std::string kit_verilog_path();
+ReadOptions kit_read_options();
+
 }  // namespace vetrace::verilog

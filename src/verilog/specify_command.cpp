@@ -63,8 +63,8 @@ Arguments parse_arguments(const std::vector<std::string>& arguments) {
   if (parsed.files.empty()) {
     const char* root = std::getenv("PDK_ROOT");
     if (!root || !*root) throw std::runtime_error("no Verilog file given and PDK_ROOT is not set");
-    parsed.files.push_back(std::string(root) + "/sky130A/libs.ref/sky130_fd_io/verilog/sky130_fd_io.v");
-    parsed.read.defines["USE_POWER_PINS"] = "";
+    parsed.files.push_back(kit_verilog_path());
+    for (const auto& [name, body] : kit_read_options().defines) parsed.read.defines[name] = body;
   }
   return parsed;
 }
