@@ -4,7 +4,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 # install the Debian packages the build and tests use
-packages="cmake g++ make libgtest-dev bison flex"
+packages="cmake g++ make libgtest-dev bison flex gnuplot-nox"
 missing=""
 for package in $packages; do
   dpkg -s "$package" > /dev/null 2>&1 || missing="$missing $package"
@@ -16,7 +16,7 @@ if [ -n "$missing" ]; then
 fi
 
 # check the machine's tools and kit
-for tool in ngspice sta yosys iverilog signoff; do
+for tool in ngspice sta yosys iverilog signoff gnuplot; do
   command -v "$tool" > /dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io" ] || {

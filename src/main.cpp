@@ -7,6 +7,7 @@
 #include "characterise/options.h"
 #include "check/commands.h"
 #include "check/sdf_gate.h"
+#include "findings/cases.h"
 #include "playback/playback.h"
 #include "report/report_command.h"
 #include "sdf/command.h"
@@ -26,7 +27,10 @@ const char* usage = R"(usage: vetrace COMMAND [options]
   library        the same for every mode of the pad on the full grid, in build/library
   netlist        write build/netlist/PAD.sp from the kit's SPICE
   report         kit-median gate of the measured Liberty against the kit's, whole and per timing_type, and
-                 the release of the types that pass
+                 the release of the types that pass; then the per-state comparison of the measured arcs with the
+                 kit's Verilog and Liberty at the SDF reference point, the rules, and the error histogram
+  rules          the rule cases of a folder against their expected findings (vetrace rules [FOLDER]
+                 [--pending FILE], default tests/cases/rules and signoff/pending)
   direct         re-simulate one table of the written Liberty at one point and compare
   check-disable  re-simulate every disable table on and off the grid, with the hand-calculated RC
   disable-study  the turn-off delay to each share of the PAD swing, with the measured PAD capacitance and with
@@ -109,6 +113,8 @@ Options parse_options(int argc, char** argv) {
 int main(int argc, char** argv) {
   if (argc > 1 && std::string(argv[1]) == "specify")
     return verilog::run_specify(std::vector<std::string>(argv + 2, argv + argc), std::cout, std::cerr);
+  if (argc > 1 && std::string(argv[1]) == "rules")
+    return findings::command_rules(std::vector<std::string>(argv + 2, argv + argc), std::cout, std::cerr);
   try {
     Options options = parse_options(argc, argv);
     if (options.command == "netlist") return characterise::command_netlist(options);

@@ -1,6 +1,7 @@
 // Liberty reader
 #include "liberty/reader.h"
 
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
@@ -495,6 +496,126 @@ std::set<std::string> when_literals(const std::string& when) {
     if (++i == tokens.size()) reject("trailing '&'");
   }
   return literals;
+}
+
+namespace {
+
+std::vector<std::string> function_tokens(const std::string& function) {
+  std::vector<std::string> tokens;
+  std::string word;
+  auto flush = [&] {
+    if (!word.empty()) tokens.push_back(word);
+    word.clear();
+  };
+  for (char c : function) {
+    if (std::isspace(static_cast<unsigned char>(c))) {
+      flush();
+    } else if (std::string("&|^*+!()'").find(c) != std::string::npos) {
+      flush();
+      tokens.emplace_back(1, c);
+    } else {
+      word += c;
+    }
+  }
+  flush();
+  return tokens;
+}
+
+// Recursive descent over the tokens: OR of ANDs of XORs of negated operands
+class FunctionReader {
+ public:
+  FunctionReader(const std::string& function, const std::map<std::string, int>* values)
+      : function_(function), tokens_(function_tokens(function)), values_(values) {}
+
+  bool read() {
+    if (tokens_.empty()) fail("it is empty");
+    bool value = either();
+    if (at_ < tokens_.size()) fail("unexpected '" + tokens_[at_] + "'");
+    return value;
+  }
+  const std::vector<std::string>& names() const { return names_; }
+
+ private:
+  [[noreturn]] void fail(const std::string& why) const {
+    throw ParseError("function \"" + function_ + "\" cannot be read: " + why);
+  }
+  bool next_is(const char* token) const { return at_ < tokens_.size() && tokens_[at_] == token; }
+  bool starts_operand() const {
+    return at_ < tokens_.size() && (tokens_[at_] == "!" || tokens_[at_] == "(" || !is_operator(tokens_[at_])) &&
+           tokens_[at_] != "'";
+  }
+
+  bool either() {
+    bool value = both();
+    while (next_is("|") || next_is("+")) {
+      ++at_;
+      value = both() || value;
+    }
+    return value;
+  }
+  bool both() {
+    bool value = exclusive();
+    while (next_is("&") || next_is("*") || starts_operand()) {
+      if (!starts_operand()) ++at_;
+      value = exclusive() && value;
+    }
+    return value;
+  }
+  bool exclusive() {
+    bool value = negated();
+    while (next_is("^")) {
+      ++at_;
+      value = negated() != value;
+    }
+    return value;
+  }
+  bool negated() {
+    if (next_is("!")) {
+      ++at_;
+      return !negated();
+    }
+    bool value = operand();
+    while (next_is("'")) {
+      ++at_;
+      value = !value;
+    }
+    return value;
+  }
+  bool operand() {
+    if (at_ >= tokens_.size()) fail("an operand is missing at its end");
+    std::string token = tokens_[at_++];
+    if (token == "(") {
+      bool value = either();
+      if (!next_is(")")) fail("a parenthesis is not closed");
+      ++at_;
+      return value;
+    }
+    if (is_operator(token) || token == "'") fail("unexpected '" + token + "'");
+    if (token == "0" || token == "1") return token == "1";
+    if (std::find(names_.begin(), names_.end(), token) == names_.end()) names_.push_back(token);
+    if (!values_) return false;
+    auto value = values_->find(token);
+    if (value == values_->end()) fail(token + " has no value");
+    return value->second != 0;
+  }
+
+  std::string function_;
+  std::vector<std::string> tokens_;
+  const std::map<std::string, int>* values_;
+  std::size_t at_ = 0;
+  std::vector<std::string> names_;
+};
+
+}  // namespace
+
+bool evaluate_function(const std::string& function, const std::map<std::string, int>& values) {
+  return FunctionReader(function, &values).read();
+}
+
+std::vector<std::string> function_names(const std::string& function) {
+  FunctionReader reader(function, nullptr);
+  reader.read();
+  return reader.names();
 }
 
 }  // namespace vetrace::liberty

@@ -1,6 +1,7 @@
 // Liberty reader
 #pragma once
 
+#include <map>
 #include <set>
 #include <stdexcept>
 #include <string>
@@ -52,5 +53,13 @@ double parse_number(const std::string& text, const std::string& what);
 
 std::string normalise_when(const std::string& when);
 std::set<std::string> when_literals(const std::string& when);
+
+// Value of a Liberty function such as a three_state, with each name it reads set to 0 or 1. It takes ! and a
+// trailing ' for NOT, ^ for XOR, & and * and two operands side by side for AND, | and + for OR, in that order of
+// binding, with parentheses and the constants 0 and 1. ParseError on a garbled function or a name left unset.
+bool evaluate_function(const std::string& function, const std::map<std::string, int>& values);
+
+// Names a Liberty function reads, in first-use order, bus bits such as DM[2] included
+std::vector<std::string> function_names(const std::string& function);
 
 }  // namespace vetrace::liberty

@@ -1,14 +1,6 @@
 // Icarus playback of the written SDF
 #include "playback/playback.h"
 
-#include <fcntl.h>
-#include <signal.h>
-#include <sys/wait.h>
-#include <unistd.h>
-
-#include <cerrno>
-#include <cstdlib>
-#include <cstring>
 #include <filesystem>
 #include <fstream>
 #include <regex>
@@ -48,58 +40,6 @@ std::vector<std::string> lines_of(const std::string& text) {
   std::string line;
   while (std::getline(stream, line)) lines.push_back(line);
   return lines;
-}
-
-struct ProgramRun {
-  int exit_code = -1;  // -1 after a signal
-  std::string how;     // "exit 1", "signal 11"
-  std::string output;
-};
-
-// Runs a program with stdout and stderr in log_path and waits for it
-ProgramRun run_program(const std::string& program, const std::vector<std::string>& arguments,
-                       const std::string& log_path) {
-  std::string executable = report::find_on_path(program);
-  if (executable.empty()) throw PlaybackError(program + " is not on PATH");
-
-  // Open the log before the fork, so a failure is reported here
-  int log_descriptor = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-  if (log_descriptor < 0) throw PlaybackError("cannot write " + log_path + ": " + std::strerror(errno));
-  std::vector<char*> argv;
-  argv.push_back(const_cast<char*>(program.c_str()));
-  for (const std::string& argument : arguments) argv.push_back(const_cast<char*>(argument.c_str()));
-  argv.push_back(nullptr);
-
-  pid_t child = fork();
-  if (child < 0) {
-    close(log_descriptor);
-    throw PlaybackError("fork failed for " + program);
-  }
-  if (child == 0) {
-    int null_input = open("/dev/null", O_RDONLY);
-    if (null_input < 0) _exit(126);
-    dup2(null_input, STDIN_FILENO);
-    dup2(log_descriptor, STDOUT_FILENO);
-    dup2(log_descriptor, STDERR_FILENO);
-    execv(executable.c_str(), argv.data());
-    _exit(127);
-  }
-  close(log_descriptor);
-
-  // wait for the run, which the testbench's $finish ends at a fixed simulated time
-  ProgramRun run;
-  int status = 0;
-  while (waitpid(child, &status, 0) < 0) {
-    if (errno != EINTR) throw PlaybackError("waiting for " + program + " failed: " + std::strerror(errno));
-  }
-  run.output = read_whole(log_path);
-  if (WIFEXITED(status)) {
-    run.exit_code = WEXITSTATUS(status);
-    run.how = "exit " + std::to_string(run.exit_code);
-  } else {
-    run.how = "signal " + std::to_string(WIFSIGNALED(status) ? WTERMSIG(status) : 0);
-  }
-  return run;
 }
 
 // iverilog's warnings on the kit model that are expected; Icarus runs no timing checks
@@ -158,8 +98,8 @@ void play_mode(const PlaybackSetup& setup, const sdf::File& written, const liber
   report::write_whole_file(testbench, fill_testbench(template_text, mode, slice_path));
   progress << prefix << "iverilog -gspecify -o " << compiled << " " << testbench << " " << setup.cut_path
            << std::endl;
-  ProgramRun compile =
-      run_program("iverilog", {"-gspecify", "-o", compiled, testbench, setup.cut_path}, folder + "/iverilog.log");
+  report::ProgramRun compile = report::run_program(
+      "iverilog", {"-gspecify", "-o", compiled, testbench, setup.cut_path}, folder + "/iverilog.log");
   std::string unexpected = unexpected_iverilog_lines(compile.output, 20);
   if (compile.exit_code != 0) {
     playback.outcome = Outcome::not_elaborated;
@@ -168,10 +108,10 @@ void play_mode(const PlaybackSetup& setup, const sdf::File& written, const liber
   }
   if (!unexpected.empty()) throw PlaybackError("iverilog printed more than its expected warnings:\n" + unexpected);
 
-  // Run it and read the log back
+  // Run it to the testbench's $finish, at a fixed simulated time, and read the log back
   progress << prefix << "vvp " << compiled << std::endl;
   std::string log_path = folder + "/vvp.log";
-  ProgramRun simulation = run_program("vvp", {compiled}, log_path);
+  report::ProgramRun simulation = report::run_program("vvp", {compiled}, log_path);
   if (simulation.exit_code != 0) {
     throw PlaybackError("vvp failed (" + simulation.how + "), see " + log_path + ":\n" +
                         unexpected_iverilog_lines(simulation.output, 10));

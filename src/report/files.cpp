@@ -1,11 +1,15 @@
 // Files and programs
 #include "report/files.h"
 
+#include <fcntl.h>
+#include <sys/wait.h>
 #include <unistd.h>
 
+#include <cerrno>
+#include <cstdlib>
+#include <cstring>
 #include <filesystem>
 #include <fstream>
-#include <cstdlib>
 #include <sstream>
 #include <stdexcept>
 
@@ -48,6 +52,60 @@ std::string find_on_path(const std::string& program) {
     if (access(candidate.c_str(), X_OK) == 0) return candidate;
   }
   return "";
+}
+
+ProgramRun run_program(const std::string& program, const std::vector<std::string>& arguments,
+                       const std::string& log_path) {
+  std::string executable = find_on_path(program);
+  if (executable.empty()) throw std::runtime_error(program + " is not on PATH");
+
+  // Open the log before the fork, so a failure is reported here. Close-on-exec keeps it out of programs that other
+  // threads start, and dup2 clears the flag on the copies the child keeps.
+  int log_descriptor = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_CLOEXEC, 0644);
+  if (log_descriptor < 0) throw std::runtime_error("cannot write " + log_path + ": " + std::strerror(errno));
+  std::vector<char*> argv;
+  argv.push_back(const_cast<char*>(program.c_str()));
+  for (const std::string& argument : arguments) argv.push_back(const_cast<char*>(argument.c_str()));
+  argv.push_back(nullptr);
+
+  pid_t child = fork();
+  if (child < 0) {
+    close(log_descriptor);
+    throw std::runtime_error("fork failed for " + program);
+  }
+  if (child == 0) {
+    int null_input = open("/dev/null", O_RDONLY);
+    if (null_input < 0) _exit(126);
+    dup2(null_input, STDIN_FILENO);
+    dup2(log_descriptor, STDOUT_FILENO);
+    dup2(log_descriptor, STDERR_FILENO);
+    execv(executable.c_str(), argv.data());
+    _exit(127);
+  }
+  close(log_descriptor);
+
+  // Wait with no time-out, since limits in this project are counts and never seconds
+  int status = 0;
+  while (waitpid(child, &status, 0) < 0) {
+    if (errno != EINTR) throw std::runtime_error("waiting for " + program + " failed: " + std::strerror(errno));
+  }
+
+  // Read the log back
+  ProgramRun run;
+  std::ifstream log(log_path, std::ios::binary);
+  if (!log) throw std::runtime_error("cannot read " + log_path);
+  std::ostringstream output;
+  output << log.rdbuf();
+  run.output = output.str();
+
+  // Name the exit
+  if (WIFEXITED(status)) {
+    run.exit_code = WEXITSTATUS(status);
+    run.how = "exit " + std::to_string(run.exit_code);
+  } else {
+    run.how = "signal " + std::to_string(WIFSIGNALED(status) ? WTERMSIG(status) : 0);
+  }
+  return run;
 }
 
 }  // namespace vetrace::report

@@ -2,6 +2,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 namespace vetrace::report {
 
@@ -11,5 +12,18 @@ void write_whole_file(const std::string& path, const std::string& text);
 
 // Executable of a program: a path with a slash as it is, else the first match on PATH; "" when there is none
 std::string find_on_path(const std::string& program);
+
+// Exit of one program run
+struct ProgramRun {
+  int exit_code = -1;  // -1 after a signal
+  std::string how;     // "exit 1", "signal 11"
+  std::string output;  // the whole log
+};
+
+// Runs a program found by find_on_path with stdin from /dev/null and stdout and stderr in log_path, waits for it with
+// no time-out and reads the log back. Throws std::runtime_error when the program is not on PATH, the log cannot be
+// written or read, or the fork or the wait fails. A nonzero exit or a signal is returned, not thrown.
+ProgramRun run_program(const std::string& program, const std::vector<std::string>& arguments,
+                       const std::string& log_path);
 
 }  // namespace vetrace::report

@@ -15,6 +15,8 @@
 #include "report/files.h"
 #include "report/kit_median.h"
 #include "report/release.h"
+#include "findings/report.h"
+#include "sdf/command.h"
 
 namespace fs = std::filesystem;
 
@@ -66,7 +68,7 @@ int command_report(const characterise::Options& options) {
     }
   }
   std::string base = "build/report/" + options.pad + "_" + options.corner;
-  write_whole_file(base + ".csv", csv.str());
+  write_whole_file(base + "_points.csv", csv.str());
 
   // summary of both alignments
   std::ostringstream md;
@@ -172,6 +174,13 @@ int command_report(const characterise::Options& options) {
     if (problems.empty()) md << "Each type that passes is released and each type left out has its pending row.\n";
     for (const auto& problem : problems) md << "- FAILED: " << problem << "\n";
   }
+  // Add the per-state comparison, the rules and the histogram
+  findings::ReferencePoint point;
+  point.transition_ns = sdf::reference_transition(options);
+  point.external_load_pf = sdf::reference_load(options);
+  point.total_load_pf = point.external_load_pf + board.pad.written;
+  md << findings::write_pad_findings(base, options.pad, written, kit, result, point, std::cout);
+
   write_whole_file(base + ".md", md.str());
   std::cout << md.str();
   if (!verdict.pass) std::cerr << "kit median gate: " << verdict.message << "\n";

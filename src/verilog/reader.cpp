@@ -83,4 +83,11 @@ Design read_text(const std::string& text, const std::string& name, const ReadOpt
   return design;
 }
 
+std::string shown_path(const std::string& file) {
+  const char* root = std::getenv("PDK_ROOT");
+  std::string prefix = root && *root ? std::string(root) + "/" : "";
+  if (!prefix.empty() && file.compare(0, prefix.size(), prefix) == 0) return "$PDK_ROOT/" + file.substr(prefix.size());
+  return file;
+}
+
 }  // namespace vetrace::verilog

@@ -32,6 +32,9 @@ Design read_text(const std::string& text, const std::string& name, const ReadOpt
 // The kit's Verilog of the sky130_fd_io pads under $PDK_ROOT, read with USE_POWER_PINS defined and FUNCTIONAL
 // undefined, the variant with the specify blocks. The path throws std::runtime_error when PDK_ROOT is not set.
 std::string kit_verilog_path();
+
+// File name with the kit's root written as $PDK_ROOT, so that printed places do not depend on the machine
+std::string shown_path(const std::string& file);
 ReadOptions kit_read_options();
 
 }  // namespace vetrace::verilog

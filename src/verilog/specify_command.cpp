@@ -69,13 +69,7 @@ Arguments parse_arguments(const std::vector<std::string>& arguments) {
   return parsed;
 }
 
-// File name with the kit's root written as $PDK_ROOT, so that printed places do not depend on the machine
-std::string shown(const std::string& file) {
-  const char* root = std::getenv("PDK_ROOT");
-  std::string prefix = root && *root ? std::string(root) + "/" : "";
-  if (!prefix.empty() && file.compare(0, prefix.size(), prefix) == 0) return "$PDK_ROOT/" + file.substr(prefix.size());
-  return file;
-}
+std::string shown(const std::string& file) { return shown_path(file); }
 
 std::string shown(const Location& location) {
   Location copy = location;

@@ -1,0 +1,9 @@
+// Six values each in its own slot
+`timescale 1ns/1ps
+module turn_off_right_slot (EN, Y);
+  input EN;
+  output Y;
+  specify
+    (EN => Y) = (1.0, 1.0, 2.0, 5.0, 2.2, 6.0);
+  endspecify
+endmodule
