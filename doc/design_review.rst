@@ -77,8 +77,11 @@ covers it. A row whose part is not built yet names its row in signoff/pending.
    * - R13
      - Turn-off and order rules fire on correct kit code.
      - medium
-     - Turn-off required only where a path can reach Z; order judged against the Liberty's constraint arcs.
-     - not yet covered, rules not built (review:R13)
+     - Turn-off required only where a path can reach Z, by a measured three-state arc or a three_state that turns
+       with the source in a state the path's condition allows. Order judged against the Liberty's constraint arcs,
+       and a check the module states both ways in the same kind of check is no swap.
+     - FindingsKit.GpioBlockKeepsTurnOffAndOrderRulesSilent, on the kit's 32 paths and 53 setup and hold checks;
+       the cases turn_off_excluded and setup_both_directions; ``vetrace report`` in CI
    * - R14
      - OpenSTA does not pair an sdf_cond that ends in a blank.
      - medium
@@ -98,7 +101,9 @@ covers it. A row whose part is not built yet names its row in signoff/pending.
      - ``#slow_delay`` cannot be evaluated; gpio_ovtv2 ships no Liberty.
      - low
      - Non-constant delays reported as such; gpiov2's header serves gpio_ovtv2.
-     - The parser keeps ``#slow_delay`` and marks it not constant (VerilogParser gate-delay test). Its report waits for the mixed-delay rule, and gpio_ovtv2 is not characterised (review:R16).
+     - The mixed_delays rule reports each of the six ``bufif1 #slow_delay`` gates on PAD as not constant, and the
+       Verilog view notes them (case mixed_variable; ``vetrace report`` in CI). gpio_ovtv2 is not characterised, so
+       its thresholds are not taken yet (review:R16).
    * - R17
      - Disable delays checked only against the deck that made them cannot catch a swapped 0Z and 1Z or a wrong OE_N threshold.
      - high
@@ -109,12 +114,14 @@ covers it. A row whose part is not built yet names its row in signoff/pending.
      - The turn-off rule would report ``(OE_N => PAD) = (2, 3, 5)`` as missing its turn-off, though three values give 0Z and 1Z the third value.
      - medium
      - Each delay list is expanded to its six transitions by the Verilog rules first; turn-off is missing only for one or two values. A correct three-value tri-state path is a test case on which the rule stays silent.
-     - The expansion to six transitions is built and tested (VerilogPerState.ExpandsOneToTwelveValues). The rule is not built yet (miss:review2:three_value_turn_off).
+     - The case turn_off_three_value, on which turn_off_missing and turn_off_slot stay silent;
+       VerilogPerState.ExpandsOneToTwelveValues
    * - R19
      - A swapped rise and fall in a model uniformly slower than the simulation matches neither measured edge, so no swap is reported.
      - medium
      - One common scale factor is fitted between the Verilog pairs and the measured pairs, and a swap is reported when the exchanged assignment fits clearly better. A swapped pair uniformly slower than the measurement is a test case.
-     - not built yet (miss:review2:scaled_rise_fall_swap)
+     - The cases rise_fall_swapped and rise_fall_straight; FindingsRiseFall tests, among them a case 1 percent past
+       and 1 percent short of the 10 percent margin and unequal values in both orders
 
 Changes after the review
 ------------------------
@@ -123,7 +130,9 @@ Later changes to the method get the same review. Each row gives the case the cha
 come from reading the Verilog front end as built against its grammar, its error paths and the kit's file. Rows C14
 to C23 come from the repairs of the second review, which re-ran CI and hand-written decks and fed hand-written inputs
 to the parser. Rows C24 to C28 come from the SDF writer, the OpenSTA read and the Icarus playback, each seen in a run
-of the tool it names.
+of the tool it names. Rows C29 to C32 come from building the findings report. C29 was seen in the first run of
+``vetrace report``, C30 in a hand calculation of the case turn_off_measured, and C31 and C32 by reasoning over the
+rules as written. Each now has the case or test it names.
 
 .. list-table::
    :header-rows: 1
@@ -283,3 +292,29 @@ of the tool it names.
      - low
      - VOLTAGE and TEMPERATURE are written as full triples.
      - SdfReader.ReadsWhatTheWriterWrites; ``vetrace playback`` in CI
+   * - C29
+     - The kit-median points give the written delay against the kit's, while the findings give each view against the
+       measurement, so one histogram would have put the kit's errors with the wrong sign.
+     - medium
+     - The histogram takes the kit's error against the measurement at every point.
+     - FindingsReport.KitErrorsInTheHistogramAreAgainstTheMeasurement
+   * - C30
+     - A two-value enable path fired turn_off_slot beside turn_off_missing, since exchanging 0Z and Z0 fitted its
+       expanded values 17 percent better.
+     - low
+     - turn_off_slot does not judge a path of one or two values, which turn_off_missing judges.
+     - the case turn_off_measured, which expects turn_off_missing alone
+   * - C31
+     - A swapped ``$setup`` beside its own ``$hold`` counted as a check stated in both directions, since ``$hold``
+       names its pins in the other order, so the planted fault passed.
+     - high
+     - A check stated both ways needs the same kind of check with the pins exchanged.
+     - the case setup_swapped; FindingsSetupHold.OrderAgainstTheLibertyAndBothDirections; the
+       setup_arguments_swapped [[fault]]
+   * - C32
+     - A three_state that names the source was taken as a path that can reach Z, also where the path's condition
+       keeps the output driven.
+     - medium
+     - The three_state is evaluated with the source low and high in every state of its names and the condition's
+       inputs, and counts only where the condition holds and the three_state turns.
+     - the cases turn_off_excluded and turn_off_allowed; LibertyFunction tests

@@ -332,8 +332,9 @@ and not compared. A kit arc whose ``when`` is not a conjunction of literals cann
 it is listed in the report as not compared.
 
 The report in ``build/report/PAD_CORNER.md`` gives both medians, per table and per timing_type too, and both PAD
-capacitances. Written points outside the kit's index range are listed and not compared, since the kit has no value
-there.
+capacitances, and ``build/report/PAD_CORNER_points.csv`` gives every compared point. Written points outside the
+kit's index range are listed and not compared, since the kit has no value there. The same report goes on with the
+per-state comparison and the rules of doc/findings.rst.
 
 Failures
 --------

@@ -164,7 +164,8 @@ Each delay list becomes six transitions in SDF order by the Verilog rules.
 Structural rules
 ----------------
 
-These rules need no simulation. A finding names the file, line and column of the path.
+These rules need no simulation. A finding names the file, line and column of the path. The rules that need a
+measurement or a Liberty are in doc/findings.rst.
 
 .. list-table::
    :header-rows: 1

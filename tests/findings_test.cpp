@@ -350,7 +350,9 @@ TEST(FindingsKit, GpioBlockKeepsTurnOffAndOrderRulesSilent) {
       ++order;
       EXPECT_EQ(judgement.verdict, Verdict::silent) << judgement.message;
     }
-    if (judgement.rule == turn_off_slot) EXPECT_NE(judgement.verdict, Verdict::fires) << judgement.message;
+    if (judgement.rule == turn_off_slot) {
+      EXPECT_NE(judgement.verdict, Verdict::fires) << judgement.message;
+    }
   }
 
   // The kit's 32 paths and 53 setup and hold checks
@@ -385,7 +387,9 @@ TEST(FindingsKit, ViewsAtTheReferencePointAgainstHandFigures) {
 
   // The disable meets the kit at its lightest load, 1.12721 pF
   for (const ComparisonRow& row : findings.rows)
-    if (row.measured.timing_type == "three_state_disable") EXPECT_DOUBLE_EQ(row.kit.index_2, 1.12721);
+    if (row.measured.timing_type == "three_state_disable") {
+      EXPECT_DOUBLE_EQ(row.kit.index_2, 1.12721);
+    }
 }
 
 TEST(FindingsKit, FullSampleGivesOneRowEachStateAndFewerUnmeasured) {
@@ -403,7 +407,9 @@ TEST(FindingsKit, FullSampleGivesOneRowEachStateAndFewerUnmeasured) {
     if (row.measured.source == "OUT") lines.insert(row.verilog.line);
   EXPECT_EQ(lines, (std::set<int>{4836, 4837}));
   for (const Unmeasured& list : findings.unmeasured)
-    if (list.source == "OUT") EXPECT_EQ(list.states.size(), 10u);
+    if (list.source == "OUT") {
+      EXPECT_EQ(list.states.size(), 10u);
+    }
 }
 
 TEST(FindingsKit, MissingKitArcOrMeasurementFails) {
@@ -469,4 +475,23 @@ TEST(LibertyFunction, GarbledOrUnsetFails) {
   for (const char* garbled : {"", "(A", "A)", "A &", "& A", "!", "A | | A", "'A"})
     EXPECT_THROW(liberty::evaluate_function(garbled, values), liberty::ParseError) << garbled;
   EXPECT_THROW(liberty::evaluate_function("A & B", values), liberty::ParseError);
+}
+
+TEST(FindingsTurnOff, BestExchangeNamedWhicheverPairItIs) {
+  std::cout << "findings: 0Z and Z1 exchanged, then 1Z and Z0 exchanged\n";
+  std::vector<MeasuredArc> arcs = {measured("EN", "Y", "0Z", 2.0), measured("EN", "Y", "Z1", 5.0),
+                                   measured("EN", "Y", "1Z", 2.2), measured("EN", "Y", "Z0", 6.0)};
+  for (auto [values, pair] : {std::pair{"(1.0, 1.0, 5.0, 2.0, 2.2, 6.0)", "0Z and Z1 exchanged"},
+                              std::pair{"(1.0, 1.0, 2.0, 5.0, 6.0, 2.2)", "1Z and Z0 exchanged"}}) {
+    ReadModule read = read_module(enable_module(values));
+    ModuleView view = view_of(read.module());
+    bool found = false;
+    for (const Judgement& judgement : judge_turn_off(view, arcs, {})) {
+      if (judgement.rule != turn_off_slot) continue;
+      found = true;
+      EXPECT_EQ(judgement.verdict, Verdict::fires) << values;
+      EXPECT_NE(judgement.message.find(pair), std::string::npos) << judgement.message;
+    }
+    EXPECT_TRUE(found) << values;
+  }
 }

@@ -144,13 +144,7 @@ std::string quoted_lines(const std::vector<std::string>& lines) {
   return text;
 }
 
-std::vector<std::string> lines_of(const std::string& text) {
-  std::vector<std::string> lines;
-  std::istringstream stream(text);
-  std::string line;
-  while (std::getline(stream, line)) lines.push_back(line);
-  return lines;
-}
+using report::lines_of;
 
 std::string data_text(const Histogram& histogram) {
   std::ostringstream data;

@@ -31,18 +31,7 @@ std::string percent(double value) {
   return text.str();
 }
 
-std::string csv_field(const std::string& text) {
-  if (text.find_first_of(",\"\n") == std::string::npos) return text;
-  std::string quoted = "\"";
-  for (char c : text) quoted += c == '"' ? std::string("\"\"") : std::string(1, c);
-  return quoted + "\"";
-}
-
-std::string csv_row(const std::vector<std::string>& fields) {
-  std::string row;
-  for (std::size_t k = 0; k < fields.size(); ++k) row += (k ? "," : "") + csv_field(fields[k]);
-  return row + "\n";
-}
+using report::csv_row;
 
 std::string cell_text(std::string text) {
   for (std::size_t at = text.find('|'); at != std::string::npos; at = text.find('|', at + 2)) text.replace(at, 1, "\\|");

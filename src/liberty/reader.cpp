@@ -282,17 +282,18 @@ bool is_operator(const std::string& token) {
   return is_binary(token) || token == "!" || token == "(" || token == ")";
 }
 
-std::vector<std::string> when_tokens(const std::string& when) {
+// Words and one-character operators of a when or a function, blanks dropped
+std::vector<std::string> split_tokens(const std::string& text, const std::string& operators) {
   std::vector<std::string> tokens;
   std::string word;
   auto flush = [&] {
     if (!word.empty()) tokens.push_back(word);
     word.clear();
   };
-  for (char c : when) {
+  for (char c : text) {
     if (std::isspace(static_cast<unsigned char>(c))) {
       flush();
-    } else if (std::string("&|^*+!()").find(c) != std::string::npos) {
+    } else if (operators.find(c) != std::string::npos) {
       flush();
       tokens.emplace_back(1, c);
     } else {
@@ -302,6 +303,8 @@ std::vector<std::string> when_tokens(const std::string& when) {
   flush();
   return tokens;
 }
+
+std::vector<std::string> when_tokens(const std::string& when) { return split_tokens(when, "&|^*+!()"); }
 
 // Index of the parenthesis closing the one at `open`
 size_t closing_paren(const std::vector<std::string>& tokens, size_t open, const std::string& when) {
@@ -500,32 +503,11 @@ std::set<std::string> when_literals(const std::string& when) {
 
 namespace {
 
-std::vector<std::string> function_tokens(const std::string& function) {
-  std::vector<std::string> tokens;
-  std::string word;
-  auto flush = [&] {
-    if (!word.empty()) tokens.push_back(word);
-    word.clear();
-  };
-  for (char c : function) {
-    if (std::isspace(static_cast<unsigned char>(c))) {
-      flush();
-    } else if (std::string("&|^*+!()'").find(c) != std::string::npos) {
-      flush();
-      tokens.emplace_back(1, c);
-    } else {
-      word += c;
-    }
-  }
-  flush();
-  return tokens;
-}
-
 // Recursive descent over the tokens: OR of ANDs of XORs of negated operands
 class FunctionReader {
  public:
   FunctionReader(const std::string& function, const std::map<std::string, int>* values)
-      : function_(function), tokens_(function_tokens(function)), values_(values) {}
+      : function_(function), tokens_(split_tokens(function, "&|^*+!()'")), values_(values) {}
 
   bool read() {
     if (tokens_.empty()) fail("it is empty");

@@ -34,13 +34,7 @@ std::string read_whole(const std::string& path) {
   return text.str();
 }
 
-std::vector<std::string> lines_of(const std::string& text) {
-  std::vector<std::string> lines;
-  std::istringstream stream(text);
-  std::string line;
-  while (std::getline(stream, line)) lines.push_back(line);
-  return lines;
-}
+using report::lines_of;
 
 // iverilog's warnings on the kit model that are expected; Icarus runs no timing checks
 bool expected_iverilog_line(const std::string& line) {

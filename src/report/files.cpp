@@ -108,4 +108,23 @@ ProgramRun run_program(const std::string& program, const std::vector<std::string
   return run;
 }
 
+std::vector<std::string> lines_of(const std::string& text) {
+  std::vector<std::string> lines;
+  std::istringstream stream(text);
+  std::string line;
+  while (std::getline(stream, line)) lines.push_back(line);
+  return lines;
+}
+
+std::string csv_row(const std::vector<std::string>& fields) {
+  std::string row;
+  for (std::size_t k = 0; k < fields.size(); ++k) {
+    const std::string& field = fields[k];
+    std::string quoted = "\"";
+    for (char c : field) quoted += c == '"' ? std::string("\"\"") : std::string(1, c);
+    row += (k ? "," : "") + (field.find_first_of(",\"\n") == std::string::npos ? field : quoted + "\"");
+  }
+  return row + "\n";
+}
+
 }  // namespace vetrace::report

@@ -13,6 +13,12 @@ void write_whole_file(const std::string& path, const std::string& text);
 // Executable of a program: a path with a slash as it is, else the first match on PATH; "" when there is none
 std::string find_on_path(const std::string& program);
 
+// Lines of a text without their line ends
+std::vector<std::string> lines_of(const std::string& text);
+
+// One CSV row with its line end, a field holding a comma, quote or line end quoted
+std::string csv_row(const std::vector<std::string>& fields);
+
 // Exit of one program run
 struct ProgramRun {
   int exit_code = -1;  // -1 after a signal

@@ -28,15 +28,21 @@ specify block, `vetrace specify` gives the bit-level paths, the timing checks wi
 simulator applies in each state of the condition inputs, and reports the structural faults that need no simulation.
 doc/verilog.rst describes it.
 
+The findings report joins the three views of each measured arc at the SDF reference point: the measurement, the
+delay the kit's Verilog applies in the arc's state, and the kit's Liberty table. It applies the rules that need a
+measurement or a Liberty (rise and fall swapped, turn-off missing or in the wrong slot, setup and hold in the wrong
+order, distributed and path delays mixed) and plots the errors with gnuplot. doc/findings.rst describes it, and
+reports/findings_gpiov2_tt.md gives it for the CI sample.
+
 ## Commands
 
 You need the machine's ngspice with libngspice, OpenSTA (`sta`), Yosys, Icarus Verilog, `signoff`, and the sky130A
 kit under `$PDK_ROOT`. Both commands install the Debian packages they miss (among them bison and flex for the
-Verilog parser) and build the tool first.
+Verilog parser and gnuplot for the histogram) and build the tool first.
 
 | what | command |
 | --- | --- |
-| main job: gpiov2 at tt on the CI grid, then the kit-median gate | `bash scripts/characterise.sh` |
+| main job: gpiov2 at tt on the CI grid, then the kit-median gate and the findings report | `bash scripts/characterise.sh` |
 | unit tests | `bash scripts/test.sh` |
 
 The main job writes these files.
@@ -52,14 +58,17 @@ The main job writes these files.
 | build/verilog/sky130_fd_io__top_gpiov2.v | a functional model of the characterised mode, for signoff's logic check |
 | build/runs/PAD/CORNER/MODE/ | one folder a worker (wK/) with its session log and results, the merged results, the pin runs (pins.tsv) and the between-point runs |
 | build/check/disable/disable.tsv, hand/hand_disable.tsv | rows of the disable-table gate |
-| build/report/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.md, .csv | every measured delay and slew against the kit's table of the same arc and `when`, at equal index (gated, whole and per timing_type) and at equal board load (reported), and the check of the release against signoff/pending |
+| build/report/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.md | the kit-median gate at equal index (whole and per timing_type) and at equal board load (reported), the check of the release against signoff/pending, and the findings report |
+| build/report/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30_points.csv | every measured delay and slew point against the kit's table of the same arc and `when` |
+| build/report/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.csv, _findings.csv, _histogram.png | the three views of each arc and state, every judgement of the rules, and the error histogram |
 
 These commands of `build/vetrace` serve special cases.
 
 | command | what it does |
 | --- | --- |
 | `characterise --workers N --grid ci\|full --arcs data,enable,disable` | the main job with other workers, grid or arcs |
-| `report [--library L] [--released R] [--pending P]` | the kit-median gate alone, on the measured library by default |
+| `report [--library L] [--released R] [--pending P]` | the kit-median gate and the findings report alone, on the measured library by default |
+| `rules [FOLDER] [--pending P]` | the rule cases of tests/cases/rules against their expected findings, exit 1 on a miss that signoff/pending does not list |
 | `direct --arc A --table T --transition NS [--load PF]` | one table of the written library simulated again at one point, `FAILED: wrong value` and exit 1 beyond 5 percent or 2 ps |
 | `check-disable` | the disable-table gate of CI on the measured library, every disable table on and off the grid, the hand RC figure and the hand-written deck |
 | `disable-study [--transition NS]` | the turn-off delay to each share of the PAD swing, with the measured and with the kit's PAD capacitance, against the kit's disable table, in build/study/disable |
@@ -79,14 +88,15 @@ These commands of `build/vetrace` serve special cases.
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is a row of signoff/pending,
 which CI prints. The limits in signoff/vetrace.limits.toml and the rows of signoff/pending are locked.
 
-signoff/vetrace.toml plants three faults, each in a copy of the project and its build, and each must make its
-command print a wrong value.
+signoff/vetrace.toml plants four faults, each in a copy of the project and its build, and each must make its
+command fail and print what it found wrong.
 
 | fault | planted by | command |
 | --- | --- | --- |
 | output_pmos_length_doubled | tests/faults/output_pmos_length_doubled.sh doubles L of the output driver's pull-up PMOS in build/netlist | `build/vetrace direct` on the data arc's cell_rise at 0.01 ns and 5 pF |
 | turn_off_swapped_with_rise | tests/faults/turn_off_swapped_with_rise.patch in the SDF writer, rebuilt and run by tests/faults/rebuild_vetrace.sh | `build/vetrace playback` |
 | inverted_enable_condition | tests/faults/inverted_enable_condition.patch in the cut build/playback/sky130_fd_io__top_gpiov2.v | `build/vetrace playback` |
+| setup_arguments_swapped | tests/faults/setup_arguments_swapped.patch in the rule case tests/cases/rules/setup_order.v | `build/vetrace rules` |
 
 ## Documents
 
@@ -96,8 +106,10 @@ command print a wrong value.
 | doc/measurement.rst | how each arc is measured |
 | doc/sdf.rst | the SDF, its gate against direct runs, the OpenSTA read and the Icarus playback |
 | doc/verilog.rst | the Verilog front end, the per-state delay and the structural rules |
+| doc/findings.rst | the per-state comparison with the measurement and the kit's Liberty, the measured rules and the histogram |
 | doc/design_review.rst | the design review with the test or run that covers each finding |
 | reports/ci_sample.rst | figures of the CI sample and of the full library, and where they come from |
+| reports/findings_gpiov2_tt.md | the findings report of the CI sample, from a named CI run |
 
 Written libraries are committed as samples, each a copy of a run's output with the run named in its first line.
 
