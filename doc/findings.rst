@@ -68,6 +68,8 @@ multiplied by the module's time unit from its ```timescale``. A module without o
      - a path whose condition holds gives the delay
    * - ifnone
      - only the ifnone path gives it
+   * - gate
+     - no path applies, and a constant gate, assignment or net delay on the destination gives the delay
    * - none
      - no path applies, so the row has no Verilog error
    * - open

@@ -495,3 +495,20 @@ TEST(FindingsTurnOff, BestExchangeNamedWhicheverPairItIs) {
     EXPECT_TRUE(found) << values;
   }
 }
+
+TEST(FindingsVerilogView, GateAloneGivesTheDelayWhereNoPathHolds) {
+  std::cout << "findings: a constant assign delay where no conditional path holds\n";
+  ReadModule read = read_module(
+      "`timescale 1ns/1ps\nmodule m (A, S, Y);\n  input A, S;\n  output Y;\n  assign #3 Y = A & S;\n  specify\n"
+      "    if (S) (A => Y) = 1.0;\n  endspecify\nendmodule\n");
+  ModuleView view = view_of(read.module());
+  MeasuredArc arc = measured("A", "Y", "01", 3.0);
+  arc.state = {{"S", 0}};
+  VerilogDelay delay = verilog_delay(view, arc);
+  EXPECT_EQ(delay.choice, "gate");
+  EXPECT_DOUBLE_EQ(delay.value_ns, 3.0);
+  arc.state.clear();
+  delay = verilog_delay(view, arc);
+  EXPECT_EQ(delay.choice, "open");
+  EXPECT_FALSE(delay.has_value());
+}

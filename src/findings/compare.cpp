@@ -147,13 +147,17 @@ VerilogDelay verilog_delay(const ModuleView& view, const MeasuredArc& arc) {
       delay.notes.push_back(where + " is not constant, and a simulator applies the larger");
       continue;
     }
+    if (delay.choice == "open") {
+      delay.notes.push_back(where + " is constant, but the path it meets is not known");
+      continue;
+    }
     double gate_ns = gate_six(gate->values, gate->location)[arc.slot].typical * view.unit_ns;
     if (delay.has_value() && gate_ns <= delay.value_ns) {
       delay.notes.push_back(where + " is not larger than the path");
       continue;
     }
     delay.notes.push_back(where + " is larger and applies");
-    if (!delay.has_value()) delay.choice = "path";
+    if (!delay.has_value()) delay.choice = "gate";
     delay.value_ns = gate_ns;
     delay.line = gate->location.line;
     delay.value_count = gate->values.size();

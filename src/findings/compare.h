@@ -36,8 +36,8 @@ std::string distributed_name(const verilog::DistributedDelay& delay);
 
 // Delay the Verilog applies to one measured arc in its state
 struct VerilogDelay {
-  // path: a path whose condition holds; ifnone: only the ifnone path; none: no path; open: the state leaves a
-  // condition input unset and the rows it allows differ
+  // path: a path whose condition holds; ifnone: only the ifnone path; gate: no path, a constant gate delay; none:
+  // no path; open: the state leaves a condition input unset
   std::string choice = "none";
   double value_ns = 0;
   int line = 0;
@@ -50,7 +50,7 @@ struct VerilogDelay {
 
   // Why a value is missing, and what drives the destination beside the path, such as a gate delay
   std::vector<std::string> notes;
-  bool has_value() const { return choice == "path" || choice == "ifnone"; }
+  bool has_value() const { return choice == "path" || choice == "ifnone" || choice == "gate"; }
 };
 
 VerilogDelay verilog_delay(const ModuleView& view, const MeasuredArc& arc);
