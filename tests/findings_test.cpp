@@ -337,6 +337,8 @@ TEST(FindingsKit, GpioBlockKeepsTurnOffAndOrderRulesSilent) {
   liberty::Group kit = liberty::parse_file(kit_liberty());
   liberty::Group sample = liberty::parse_file(samples + "/" + corner + "/" + cell + ".lib");
   ReferencePoint point;
+  point.transition_ns = 0.01;
+  point.external_load_pf = 5;
   point.total_load_pf = 5 + report::pad_capacitance(sample, cell, "sample");
   PadFindings findings = pad_findings(*module, sample, kit, cell, point);
 
@@ -367,6 +369,8 @@ TEST(FindingsKit, ViewsAtTheReferencePointAgainstHandFigures) {
   liberty::Group kit = liberty::parse_file(kit_liberty());
   liberty::Group sample = liberty::parse_file(samples + "/" + corner + "/" + cell + ".lib");
   ReferencePoint point;
+  point.transition_ns = 0.01;
+  point.external_load_pf = 5;
   point.total_load_pf = 5 + report::pad_capacitance(sample, cell, "sample");
   PadFindings findings = pad_findings(*design.module(cell), sample, kit, cell, point);
   ASSERT_EQ(findings.rows.size(), 6u);
@@ -399,6 +403,8 @@ TEST(FindingsKit, FullSampleGivesOneRowEachStateAndFewerUnmeasured) {
   liberty::Group kit = liberty::parse_file(kit_liberty());
   liberty::Group sample = liberty::parse_file(samples + "/full/" + corner + "/" + cell + ".lib");
   ReferencePoint point;
+  point.transition_ns = 0.01;
+  point.external_load_pf = 5;
   point.total_load_pf = 5 + report::pad_capacitance(sample, cell, "sample");
   PadFindings findings = pad_findings(*design.module(cell), sample, kit, cell, point);
   ASSERT_EQ(findings.rows.size(), 12u);
@@ -419,6 +425,8 @@ TEST(FindingsKit, MissingKitArcOrMeasurementFails) {
   std::string sample_path = samples + "/" + corner + "/" + cell + ".lib";
   liberty::Group sample = liberty::parse_file(sample_path);
   ReferencePoint point;
+  point.transition_ns = 0.01;
+  point.external_load_pf = 5;
   point.total_load_pf = 5.63468;
 
   // Rename the kit's combinational arcs of OUT, so the kit gives no table for them

@@ -6,15 +6,12 @@
 #include <vector>
 
 #include "liberty/reader.h"
+#include "sdf/sdf.h"
 
 namespace vetrace::findings {
 
-// Point at which every view is read: the SDF reference point, PAD capacitance added for the total
-struct ReferencePoint {
-  double transition_ns = 0.01;
-  double external_load_pf = 5;
-  double total_load_pf = 0;
-};
+// Point at which every view is read, the SDF's reference point
+using ReferencePoint = sdf::ReferencePoint;
 
 // One measured delay of one arc and state
 struct MeasuredArc {
