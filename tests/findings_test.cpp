@@ -87,6 +87,28 @@ std::string enable_module(const std::string& values) {
          ";\n  endspecify\nendmodule\n";
 }
 
+// Findings of the kit's gpiov2 views against a committed sample at the SDF reference point
+struct SampleFindings {
+  verilog::Design design;
+  liberty::Group kit;
+  liberty::Group sample;
+  ReferencePoint point;
+  PadFindings findings;
+};
+
+SampleFindings sample_findings(const std::string& sample_path) {
+  SampleFindings read;
+  read.design = verilog::read_files({verilog::kit_verilog_path()}, verilog::kit_read_options());
+  if (!read.design.errors.empty() || !read.design.module(cell)) throw std::runtime_error("the kit's Verilog does not read");
+  read.kit = liberty::parse_file(kit_liberty());
+  read.sample = liberty::parse_file(sample_path);
+  read.point.transition_ns = 0.01;
+  read.point.external_load_pf = 5;
+  read.point.total_load_pf = 5 + report::pad_capacitance(read.sample, cell, "sample");
+  read.findings = pad_findings(*read.design.module(cell), read.sample, read.kit, cell, read.point);
+  return read;
+}
+
 }  // namespace
 
 TEST(FindingsFit, ScaledMisfitIgnoresACommonScale) {
@@ -330,17 +352,7 @@ TEST(FindingsMeasured, SlotsOfEachArcType) {
 TEST(FindingsKit, GpioBlockKeepsTurnOffAndOrderRulesSilent) {
   std::cout << "findings: the kit's gpiov2 specify block with the kit's Liberty and the CI sample\n";
   ASSERT_FALSE(kit_liberty().empty()) << "PDK_ROOT is not set; the kit's gpiov2 views are needed";
-  verilog::Design design = verilog::read_files({verilog::kit_verilog_path()}, verilog::kit_read_options());
-  ASSERT_TRUE(design.errors.empty());
-  const verilog::Module* module = design.module(cell);
-  ASSERT_NE(module, nullptr);
-  liberty::Group kit = liberty::parse_file(kit_liberty());
-  liberty::Group sample = liberty::parse_file(samples + "/" + corner + "/" + cell + ".lib");
-  ReferencePoint point;
-  point.transition_ns = 0.01;
-  point.external_load_pf = 5;
-  point.total_load_pf = 5 + report::pad_capacitance(sample, cell, "sample");
-  PadFindings findings = pad_findings(*module, sample, kit, cell, point);
+  PadFindings findings = sample_findings(samples + "/" + corner + "/" + cell + ".lib").findings;
 
   std::size_t turn_off = 0, order = 0;
   for (const Judgement& judgement : findings.judgements) {
@@ -365,14 +377,9 @@ TEST(FindingsKit, GpioBlockKeepsTurnOffAndOrderRulesSilent) {
 TEST(FindingsKit, ViewsAtTheReferencePointAgainstHandFigures) {
   std::cout << "findings: the CI sample's OUT rise against the kit's table read by hand\n";
   ASSERT_FALSE(kit_liberty().empty()) << "PDK_ROOT is not set; the kit's gpiov2 views are needed";
-  verilog::Design design = verilog::read_files({verilog::kit_verilog_path()}, verilog::kit_read_options());
-  liberty::Group kit = liberty::parse_file(kit_liberty());
-  liberty::Group sample = liberty::parse_file(samples + "/" + corner + "/" + cell + ".lib");
-  ReferencePoint point;
-  point.transition_ns = 0.01;
-  point.external_load_pf = 5;
-  point.total_load_pf = 5 + report::pad_capacitance(sample, cell, "sample");
-  PadFindings findings = pad_findings(*design.module(cell), sample, kit, cell, point);
+  SampleFindings read = sample_findings(samples + "/" + corner + "/" + cell + ".lib");
+  const ReferencePoint& point = read.point;
+  const PadFindings& findings = read.findings;
   ASSERT_EQ(findings.rows.size(), 6u);
 
   // The kit's OUT rise of DM 110, SLOW 0 at 0.01 ns lies on its first row, between 3.46242 and 15.5797 pF, where
@@ -399,14 +406,7 @@ TEST(FindingsKit, ViewsAtTheReferencePointAgainstHandFigures) {
 TEST(FindingsKit, FullSampleGivesOneRowEachStateAndFewerUnmeasured) {
   std::cout << "findings: the full-library sample with SLOW 0 and 1\n";
   ASSERT_FALSE(kit_liberty().empty()) << "PDK_ROOT is not set; the kit's gpiov2 views are needed";
-  verilog::Design design = verilog::read_files({verilog::kit_verilog_path()}, verilog::kit_read_options());
-  liberty::Group kit = liberty::parse_file(kit_liberty());
-  liberty::Group sample = liberty::parse_file(samples + "/full/" + corner + "/" + cell + ".lib");
-  ReferencePoint point;
-  point.transition_ns = 0.01;
-  point.external_load_pf = 5;
-  point.total_load_pf = 5 + report::pad_capacitance(sample, cell, "sample");
-  PadFindings findings = pad_findings(*design.module(cell), sample, kit, cell, point);
+  PadFindings findings = sample_findings(samples + "/full/" + corner + "/" + cell + ".lib").findings;
   ASSERT_EQ(findings.rows.size(), 12u);
   std::set<int> lines;
   for (const ComparisonRow& row : findings.rows)

@@ -46,25 +46,30 @@ const std::string* simple_of(const liberty::Group& group, const std::string& nam
   return value;
 }
 
-// Pins of a cell, also those inside a bus
-void collect_pins(const liberty::Group& group, std::vector<const liberty::Group*>& pins) {
+void collect_pins(const liberty::Group& group, bool with_buses, std::vector<const liberty::Group*>& pins) {
   for (const liberty::Group& child : group.children) {
     if (child.type == "pin") pins.push_back(&child);
-    if (child.type == "bus" || child.type == "bundle") collect_pins(child, pins);
+    if (child.type != "bus" && child.type != "bundle") continue;
+    if (with_buses) pins.push_back(&child);
+    collect_pins(child, with_buses, pins);
   }
 }
 
 }  // namespace
 
-std::vector<MeasuredArc> measured_arcs(const liberty::Group& library, const std::string& cell_name,
-                                       const ReferencePoint& point) {
+std::vector<const liberty::Group*> cell_pins(const liberty::Group& library, const std::string& cell_name,
+                                             bool with_buses) {
   const liberty::Group* cell = library.find_child("cell", cell_name);
   if (!cell) throw std::runtime_error(library.where() + "no cell " + cell_name);
   std::vector<const liberty::Group*> pins;
-  collect_pins(*cell, pins);
+  collect_pins(*cell, with_buses, pins);
+  return pins;
+}
 
+std::vector<MeasuredArc> measured_arcs(const liberty::Group& library, const std::string& cell_name,
+                                       const ReferencePoint& point) {
   std::vector<MeasuredArc> arcs;
-  for (const liberty::Group* pin : pins) {
+  for (const liberty::Group* pin : cell_pins(library, cell_name)) {
     if (pin->args.empty()) throw std::runtime_error(pin->where() + "pin without a name");
     for (const liberty::Group* timing : pin->children_of("timing")) {
       const std::string* type = timing->find_simple("timing_type");
@@ -102,7 +107,9 @@ std::vector<MeasuredArc> measured_arcs(const liberty::Group& library, const std:
       }
     }
   }
-  if (arcs.empty()) throw std::runtime_error(cell->where() + "cell " + cell_name + " has no measured delay arc");
+  if (arcs.empty())
+    throw std::runtime_error(library.find_child("cell", cell_name)->where() + "cell " + cell_name +
+                             " has no measured delay arc");
   return arcs;
 }
 

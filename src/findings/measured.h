@@ -52,6 +52,11 @@ int slot_named(const std::string& name);
 // Signal values of a when that is a conjunction of literals; throws liberty::ParseError otherwise
 std::map<std::string, int> state_of_when(const std::string& when);
 
+// The cell's pins, those inside a bus or bundle too, and with_buses also the bus and bundle groups. Throws
+// std::runtime_error when the library has no such cell.
+std::vector<const liberty::Group*> cell_pins(const liberty::Group& library, const std::string& cell,
+                                             bool with_buses = false);
+
 // Every cell_rise and cell_fall of the combinational, three_state_enable and three_state_disable arcs of the
 // cell's pins, read at the point. A 1-D table is read in transition alone. Throws std::runtime_error when the
 // cell is missing, has no such arc, or an arc lacks a related_pin or a delay table.

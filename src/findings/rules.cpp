@@ -146,21 +146,13 @@ std::vector<Judgement> judge_rise_fall(const ModuleView& view, const std::vector
 }
 
 std::vector<ThreeState> three_state_functions(const liberty::Group& library, const std::string& cell_name) {
-  const liberty::Group* cell = library.find_child("cell", cell_name);
-  if (!cell) throw std::runtime_error(library.where() + "no cell " + cell_name);
   std::vector<ThreeState> functions;
-  auto add = [&](const liberty::Group& pin) {
-    const std::string* function = pin.find_simple("three_state");
-    if (!function) return;
-    if (pin.args.empty()) throw std::runtime_error(pin.where() + "pin without a name");
+  for (const liberty::Group* pin : cell_pins(library, cell_name)) {
+    const std::string* function = pin->find_simple("three_state");
+    if (!function) continue;
+    if (pin->args.empty()) throw std::runtime_error(pin->where() + "pin without a name");
     liberty::function_names(*function);
-    functions.push_back({pin.args.front(), *function, pin.source, pin.line});
-  };
-  for (const liberty::Group& child : cell->children) {
-    if (child.type == "pin") add(child);
-    if (child.type == "bus")
-      for (const liberty::Group& bit : child.children)
-        if (bit.type == "pin") add(bit);
+    functions.push_back({pin->args.front(), *function, pin->source, pin->line});
   }
   return functions;
 }
@@ -325,12 +317,10 @@ std::vector<Judgement> judge_turn_off(const ModuleView& view, const std::vector<
 }
 
 std::vector<ConstraintArc> constraint_arcs(const liberty::Group& library, const std::string& cell_name) {
-  const liberty::Group* cell = library.find_child("cell", cell_name);
-  if (!cell) throw std::runtime_error(library.where() + "no cell " + cell_name);
   std::vector<ConstraintArc> arcs;
-  auto collect = [&](const liberty::Group& pin) {
-    if (pin.args.empty()) throw std::runtime_error(pin.where() + pin.type + " without a name");
-    for (const liberty::Group* timing : pin.children_of("timing")) {
+  for (const liberty::Group* pin : cell_pins(library, cell_name, true)) {
+    if (pin->args.empty()) throw std::runtime_error(pin->where() + pin->type + " without a name");
+    for (const liberty::Group* timing : pin->children_of("timing")) {
       const std::string* type = timing->find_simple("timing_type");
       if (!type) continue;
       bool constraint = false;
@@ -342,16 +332,9 @@ std::vector<ConstraintArc> constraint_arcs(const liberty::Group& library, const 
       std::istringstream names(*related);
       int count = 0;
       for (std::string name; names >> name; ++count)
-        arcs.push_back({pin.args.front(), name, *type, timing->source, timing->line});
+        arcs.push_back({pin->args.front(), name, *type, timing->source, timing->line});
       if (!count) throw std::runtime_error(timing->where() + *type + " arc with an empty related_pin");
     }
-  };
-  for (const liberty::Group& child : cell->children) {
-    if (child.type == "pin") collect(child);
-    if (child.type != "bus") continue;
-    collect(child);
-    for (const liberty::Group& bit : child.children)
-      if (bit.type == "pin") collect(bit);
   }
   return arcs;
 }
