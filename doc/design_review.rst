@@ -48,7 +48,7 @@ covers it. A row whose part is not built yet names its row in signoff/pending.
      - An external-load index counts the PAD capacitance twice in OpenSTA.
      - medium
      - index_2 is total PAD-net capacitance, simulated with index_2 less the PAD capacitance. signoff attaches index_2 as an external capacitor, so its arcs items that fail are 'tool:' rows.
-     - vetrace characterise (stimulus list); the CI stage "enable arc at signoff's points", which runs ``vetrace direct`` at signoff's enable points with the load in all
+     - vetrace characterise (stimulus list); the CI stage "enable arc at signoff's points", which runs ``vetrace direct`` at signoff's enable points with the load in all; StaLoadRun.TotalIsLoadPlusPadCapacitance, where OpenSTA's report_dcalc prints total_output_net_capacitance as ``set_load`` plus the written PAD capacitance at 0.01, 1.85 and 5 pF
    * - R8
      - signoff's reference check does not judge sky130_fd_io cells.
      - high
@@ -92,11 +92,11 @@ covers it. A row whose part is not built yet names its row in signoff/pending.
    * - R15
      - Icarus drops COND and rejects a COND with a bit select; sio_macro does not elaborate.
      - medium
-     - The playback slice writes each entry whose COND holds in the mode without COND and drops the others. A pad
-       whose cut Icarus cannot elaborate passes the playback only with a ``miss:playback:PAD`` row in signoff/pending,
-       and the command prints the Icarus error.
-     - PlaybackSlice tests; PlaybackIcarus.LandsEveryEdgeOfTheKitModel, which also plays a cut that does not
-       elaborate with and without its row; ``vetrace playback`` in CI
+     - The playback slice writes each entry whose COND holds in the mode without COND and drops the others. A mode
+       whose cut Icarus cannot elaborate, with errors in the cut alone, passes the playback only with a
+       ``miss:playback:PAD`` row in signoff/pending that holds each of Icarus's messages (C36).
+     - PlaybackSlice tests; PlaybackIcarus tests, which play a cut that does not elaborate with and without its row;
+       ``vetrace playback`` in CI
    * - R16
      - ``#slow_delay`` cannot be evaluated; gpio_ovtv2 ships no Liberty.
      - low
@@ -132,7 +132,10 @@ to C23 come from the repairs of the second review, which re-ran CI and hand-writ
 to the parser. Rows C24 to C28 come from the SDF writer, the OpenSTA read and the Icarus playback, each seen in a run
 of the tool it names. Rows C29 to C32 come from building the findings report. C29 was seen in the first run of
 ``vetrace report``, C30 in a hand calculation of the case turn_off_measured, and C31 and C32 by reasoning over the
-rules as written. Each now has the case or test it names.
+rules as written. Rows C33 to C41 come from the third review, which ran Icarus 13 and OpenSTA on hand-written
+inputs and a random mutation draw of the readers under the address and undefined-behaviour sanitizers. Each now has
+the case or test it names. The five new rule cases of C33 and C34 were run on a build of the commit before the fix
+and gave none of their expected findings there.
 
 .. list-table::
    :header-rows: 1
@@ -318,3 +321,69 @@ rules as written. Each now has the case or test it names.
      - The three_state is evaluated with the source low and high in every state of its names and the condition's
        inputs, and counts only where the condition holds and the three_state turns.
      - the cases turn_off_excluded and turn_off_allowed; LibertyFunction tests
+   * - C33
+     - A parameter or specparam in a path condition was taken as a free input, so ``if (P)`` with P = 0 was
+       tabulated as 0 and 1, gave no never_true finding, and the swapped ifnone pair went unreported. Icarus 13
+       applies the ifnone delay.
+     - high
+     - A parameter or specparam in a condition takes its declared value, keeping a sized literal's width.
+     - the cases parameter_condition, specparam_condition and parameter_and_input;
+       FindingsConstants tests, one of which runs the three cases in Icarus 13
+   * - C34
+     - A gate delay ahead of the destination was not seen. With ``and #(2,3)`` feeding a ``buf`` onto z, Icarus 13
+       applies 2 ns and 3 ns while the Verilog view stayed at the path's 1 ns and mixed_delays was silent.
+     - high
+     - Each gate and continuous assignment is recorded with the names it reads. The view sums the constant delays on
+       the largest chain from source to destination, the edge following each gate, and takes the larger of that and
+       the path (IEEE 1364-2005 section 14.4). mixed_delays fires on each delay on such a chain.
+     - the cases gate_upstream and gate_upstream_path_larger; FindingsRoute tests, one of which holds the view
+       against Icarus 13 on both cases and on an inverting chain
+   * - C35
+     - A swapped ``$hold`` cited the Liberty's setup_rising arc.
+     - low
+     - A check cites the constraint arc of its own kind, and says so when the Liberty has only the other kind.
+     - FindingsSetupHold.EachCheckCitesTheArcOfItsOwnKind, with the Liberty's arcs in both orders
+   * - C36
+     - With one bad line in the testbench template and a ``miss:playback`` row, the playback passed as a listed
+       miss, never compared the row with the error, and stopped at the first mode.
+     - high
+     - A failure is the cut's only when every error line names the cut, the row must hold each of Icarus's
+       messages, every mode is played or listed, and a row no mode needs fails.
+     - PlaybackIcarusOutput, PlaybackMissRow and PlaybackIcarus tests, among them ATestbenchErrorFailsWithTheRowPresent
+       and TheSecondModePlaysAfterTheFirstFails
+   * - C37
+     - ``vetrace check-sdf`` held every value against runs in one mode, so the two-mode full library failed its
+       correct SLOW = 1 values (3.814 ns against 2.826 ns, 35 percent) and would pass SLOW = 0 values under a
+       ``SLOW==1'b1`` COND.
+     - high
+     - Each value takes the mode its COND holds, which its arc's ``when`` must name too, and is held against the run
+       of that mode.
+     - SdfGateModes tests on the committed full library, with the two modes' runs in both orders; a check-sdf run on
+       lib/full outside CI, 20 of 20 values within 5 percent or 2 ps in 584 s
+   * - C38
+     - After ``vetrace sdf --transition 0.75 --load 10`` the report still joined the views at 0.01 ns and 5.63468 pF
+       under the heading of the SDF's point.
+     - medium
+     - The report reads the point from the SDF beside the measured library and refuses options or a total that
+       disagree with it.
+     - ReportReference tests, among them CommandReadsThePointOfItsSdf
+   * - C39
+     - Deep Liberty groups, deep parentheses in a Liberty function and numbers of 100000 digits in an SDF overflowed
+       the stack (exit 139), through ``vetrace report`` and ``vetrace read-sta`` too.
+     - high
+     - Groups and parentheses are bounded at 256 levels with an error naming file and line. SDF numbers and the
+       reference comment are read without std::regex. OpenSTA report lines past 1000 characters are refused before
+       any regex.
+     - LibertyNesting, LibertyFunction, SdfNumbers and SdfReference tests, each at the bound and one past it;
+       StaReadLog.LongArcLineFailsWithoutARegex
+   * - C40
+     - A Liberty function error named no file or line.
+     - low
+     - The function reader takes the place of its pin group and puts it in front of every error.
+     - LibertyFunction.OpenParenthesisNamesFileAndLine
+   * - C41
+     - ``1e999`` in the reference comment, in VOLTAGE or as a 400-digit delay escaped as the bare message ``stod``.
+     - medium
+     - SDF numbers out of a double's range fail with file and line. Options read their numbers with a located message
+       and refuse a negative transition or load.
+     - SdfNumbers tests on the committed cases in tests/cases/readers

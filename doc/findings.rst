@@ -18,8 +18,11 @@ pad and corner, ``vetrace report`` joins three views of every measured delay at 
      - the kit's Liberty table of the same pin, related pin, timing_type and ``when``, at the same point and with
        the same index meaning
 
-The reference point is the SDF's, 0.01 ns input transition and 5 pF on the board. index_2 is the total PAD-net
-capacitance, so the measured PAD capacitance is added to the board load, as in the kit's tables. A disable table is
+The reference point is read from the SDF beside the measured library, build/sdf/measured/CORNER/PAD.sdf. It is
+0.01 ns input transition and 5 pF on the board unless ``vetrace sdf`` was given others. The report refuses a
+``--transition`` or ``--load`` that differs from the SDF's point, and an SDF whose total load is not its board load
+plus the written PAD capacitance. index_2 is the total PAD-net capacitance, so the measured PAD capacitance is added
+to the board load, as in the kit's tables. A disable table is
 measured without a load and is one-dimensional, so the kit's disable table is read at its lightest index_2. Each
 error is the view's delay less the measured delay, in percent of the measured delay.
 
@@ -69,15 +72,21 @@ multiplied by the module's time unit from its ```timescale``. A module without o
    * - ifnone
      - only the ifnone path gives it
    * - gate
-     - no path applies, and a constant gate, assignment or net delay on the destination gives the delay
+     - no path applies, and the constant gate, assignment or net delays along the nets give the delay
    * - none
      - no path applies, so the row has no Verilog error
    * - open
      - the ``when`` does not set an input that a condition reads, so the row has no Verilog error
 
-A gate, assignment or net delay that drives the destination of a specify path is judged by the mixed-delay rule.
-When it is constant, the Verilog view takes the larger of it and the path. When it is not constant, as the kit's
-``#slow_delay``, the view keeps the path delay and the row carries a note that a larger delay may apply.
+A simulator applies the larger of a path's delay and the distributed delays along it, IEEE 1364-2005 section 14.4.
+The view follows the gates and continuous assignments from the path's source to its destination and sums their
+constant delays, and the net delays of the nets between, taking the largest chain. The edge follows each gate.
+buf, and, or and the data input of bufif keep it. not, nand, nor and the data input of notif turn it. Any other
+input, a three-state control among them, takes the larger of rise and fall. The view takes the larger of that sum
+and the path. A delay on the chain that is not constant, as the kit's ``#slow_delay``, is not summed, and the row
+carries a note that a larger delay may apply. Where no chain of gates joins the source to the destination, as when a
+module instance lies between, a constant delay on the destination itself is taken as lying on the path. Instances
+of modules and user primitives are not followed.
 
 Rules
 -----
@@ -107,10 +116,12 @@ Markdown, and every judgement in the findings CSV.
      - A ``$setup``, ``$hold`` or ``$setuphold`` names as its reference the pin that the Liberty's constraint arc
        constrains, and as its data that arc's related pin, and no arc of the Liberty states it the other way (finding
        R13). A check that the module also states with the pins exchanged, in a check of the same kind, is not a
-       swap. A check that no constraint arc relates is not judged.
+       swap. A check that no constraint arc relates is not judged. The finding cites the arc of the check's own
+       kind, setup for ``$setup`` and hold for ``$hold``, and says so when the Liberty has only the other kind.
    * - mixed_delays
-     - A gate, assignment or net delay drives the destination of a specify path. The finding says a simulator applies
-       the larger of the two, and says when the delay is a run-time variable and so not constant (finding R16).
+     - A gate, assignment or net delay drives the destination of a specify path, or lies on the gates between a
+       path's source and destination. The finding says a simulator applies the larger of the path and the delays
+       along it, and says when the delay is a run-time variable and so not constant (finding R16).
 
 "Clearly better" is one margin for both fits. The misfit of an assignment is the root mean square of the log ratios
 of the Verilog values to the measured ones, about the common scale that makes it least. An exchange fires when it
@@ -135,7 +146,9 @@ them. A measured line is ``SOURCE DESTINATION SLOT VALUE_NS [NAME=0|1 ...]``, wi
      - fires on
      - silent on
    * - rise_fall_swapped
-     - rise_fall_swapped, the finding R19 pair a third slower and swapped
+     - rise_fall_swapped, the finding R19 pair a third slower and swapped; parameter_condition, specparam_condition
+       and parameter_and_input, where a constant at 0 leaves the ifnone pair; gate_upstream, where a gate ahead of
+       the destination gives the larger pair; gate_upstream_path_larger, where the path's pair is the larger
      - rise_fall_straight, push_pull
    * - turn_off_missing
      - turn_off_missing (Liberty three_state), turn_off_measured (measured disable), turn_off_allowed
@@ -147,7 +160,7 @@ them. A measured line is ``SOURCE DESTINATION SLOT VALUE_NS [NAME=0|1 ...]``, wi
      - setup_swapped
      - setup_order, setup_both_directions
    * - mixed_delays
-     - mixed_constant, mixed_variable
+     - mixed_constant, mixed_variable, gate_upstream, gate_upstream_path_larger
      - every other case
 
 ``build/vetrace rules`` runs every case of tests/cases/rules and exits 1 when a case gives other findings than it

@@ -86,8 +86,12 @@ SDF against direct runs
 
 ``vetrace check-sdf`` reads both SDF files back and matches every filled slot with its arc and table in the library
 it was written from. A filled slot without its arc, an arc without its filled slot and a filled 01 or 10 of a
-six-value entry fail. It then runs each arc once at the reference point in one ngspice session and holds every
-value within 5 percent or 2 ps of the run. Rows go to build/check/sdf/sdf.tsv.
+six-value entry fail. Each value belongs to the one mode whose switch condition its COND holds, and the ``when``
+of its arc must name the same mode. A value of no mode, of two modes, or whose COND and ``when`` disagree fails.
+The command then runs each mode and arc kind that some value needs once at the reference point, in one ngspice
+session, and holds every value within 5 percent or 2 ps of the run in its own mode. Rows go to
+build/check/sdf/sdf.tsv with their mode. ``--measured`` and ``--library`` name other measured and released
+libraries, so the two-mode full library in lib/full can be checked the same way.
 
 ``vetrace check-disable`` judges the measured SDF's 0Z and 1Z slots once more against the hand-written disable deck
 at 0.01 ns, within the same bound (finding R17).
@@ -149,7 +153,7 @@ CI. For each mode the command writes these files to build/playback/CORNER/DMxxx_
      - playback/tb_PAD.v with the mode's DM and SLOW and the slice filled in. The static pins sit at their
        characterised levels.
    * - iverilog.log, vvp.log
-     - the output of ``iverilog -gspecify`` on tb.v and the cut, and of ``vvp``
+     - the output of ``iverilog -gspecify`` on the cut and tb.v, in that order, and of ``vvp``
 
 The testbench moves OE_N and OUT 100 ns apart through six edges, Z0, 01, 1Z, Z1, 10 and 0Z, and prints every input
 change and every PAD change. An edge passes when its delay equals the measured library's value at the reference
@@ -175,9 +179,12 @@ Icarus 13 differs from OpenSTA in ways that shape the slice.
    * - took a value of 1 under ``(TIMESCALE 1ps)`` as 1 ns, in a model of ``timescale 1ns / 1ps``
      - writes every SDF in ns (finding C24)
 
-If Icarus cannot elaborate a pad's cut, the playback prints the Icarus error and fails, unless signoff/pending holds
-the row ``miss:playback:PAD`` with that error. The design review found sky130_fd_io__top_sio_macro to be such a pad
-(finding R15). It is not characterised in this release, so no such row stands.
+Every mode is played or reported with its own error. A mode whose iverilog run fails counts as a failure of the
+cut only when every error line names the cut and no other file. Such a mode passes only while signoff/pending holds
+one row ``miss:playback:PAD`` whose reason holds each of Icarus's messages, the text after ``FILE:LINE:``. An error
+in tb.v or any other file fails the mode whatever the row says. A row that no mode needs fails the playback, so the
+row is dropped once the pad plays. The design review found sky130_fd_io__top_sio_macro to be a pad whose cut Icarus
+cannot elaborate (finding R15). It is not characterised in this release, so no such row stands.
 
 Planted faults
 --------------

@@ -113,6 +113,12 @@ nonzero. So ``if (s) (a => y) = 4;`` with a two-bit ``s`` applies 4 when ``s`` i
 it is 00 or 10, as Icarus Verilog 13 does with ``-gspecify``. A condition such as ``s & 2'b10`` is never true and
 gets the never_true finding.
 
+A parameter or specparam in a condition takes its declared value and is no input of the table. With
+``parameter P = 0``, ``if (P)`` and ``if (P & s)`` are never true, get the never_true finding and leave the ifnone
+delay, as Icarus Verilog 13 applies it. A sized parameter keeps its width, so ``~P`` with ``P = 1'b1`` is 0. A
+parameter whose value is not a whole number, or has no value, is an error where the condition names it. The value
+is the one the module declares. An override from an instance or a defparam is not seen.
+
 Each delay list becomes six transitions in SDF order by the Verilog rules.
 
 .. list-table::
@@ -276,6 +282,9 @@ These are the other limits of this release.
   kept without a value, and using it as a delay is an error.
 * Gate and net delays are recorded with their values. A delay given by a run-time variable, such as the kit's
   ``#slow_delay``, is kept and marked not constant.
+* Each gate and continuous assignment is recorded as a driver with the names it reads, delayed or not, so the
+  findings can follow a path's nets. A gate's inputs are numbered by the commas between its terminals, so a
+  concatenation inside a terminal counts its own commas. Instances of modules and user primitives are not drivers.
 
 The kit's models
 ----------------

@@ -1,9 +1,13 @@
 // Vetrace command line
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
 #include <iostream>
 #include <string>
 #include <vector>
 
 #include "characterise/commands.h"
+#include "characterise/deck.h"
 #include "characterise/options.h"
 #include "check/commands.h"
 #include "check/sdf_gate.h"
@@ -37,7 +41,8 @@ const char* usage = R"(usage: vetrace COMMAND [options]
                  the kit's, against the kit's disable table (--transition NS, default 0.01)
   sdf            the SDF of the measured and of the released library at the reference point (--transition NS,
                  default 0.01, --load PF on the board, default 5), in build/sdf (characterise writes them too)
-  check-sdf      every value of both SDF files against one session's direct runs at their reference point
+  check-sdf      every value of both SDF files against one session's direct runs at their reference point, each
+                 in the mode of its own COND (--measured PATH and --library PATH name the two libraries)
   read-sta       the measured and the released library with its SDF in OpenSTA (sta/read_all.tcl), no warning
   cut            the pad's module of the kit's Verilog into build/playback/PAD.v, for Icarus
   playback       the measured SDF on that cut in Icarus, every mode's enable, disable and data edges against
@@ -60,12 +65,35 @@ options:
                    report (default build/measured/CORNER/PAD.lib, every measured arc)
   --released PATH  report: the released Liberty whose arc types are checked, default build/lib/CORNER/PAD.lib
                    when --library is not given
+  --measured PATH  check-sdf: the measured Liberty whose SDF is checked, default build/measured/CORNER/PAD.lib.
+                   The released one is --library, default build/lib/CORNER/PAD.lib
   --pending PATH   report: the pending list that names each arc type left out, default signoff/pending
   --arc NAME       direct: data, enable or disable
   --table NAME     direct: cell_rise, rise_transition, cell_fall, fall_transition or all
-  --transition NS  direct: index_1 point
-  --load PF        direct: index_2 point, total PAD capacitance (not for disable)
+  --transition NS  direct: index_1 point; sdf: the reference transition; report: must equal the SDF's
+  --load PF        direct: index_2 point, total PAD capacitance (not for disable); sdf: the board load of the
+                   reference point; report: must equal the SDF's board load
 )";
+
+// Finite number of an option, above `least` or at it when `least_allowed`
+double number_option(const std::string& key, const std::string& value, double least, bool least_allowed) {
+  char* end = nullptr;
+  errno = 0;
+  double number = std::strtod(value.c_str(), &end);
+  if (value.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(number))
+    throw std::runtime_error(key + " needs a number, not \"" + value + "\"");
+  if (number < least || (number == least && !least_allowed))
+    throw std::runtime_error(key + " " + value + " must be " + (least_allowed ? "at least " : "more than ") +
+                             characterise::format_number(least));
+  return number;
+}
+
+// Whole count of an option, 0 or more
+int count_option(const std::string& key, const std::string& value) {
+  if (value.empty() || value.size() > 9 || value.find_first_not_of("0123456789") != std::string::npos)
+    throw std::runtime_error(key + " needs a whole number, not \"" + value + "\"");
+  return std::stoi(value);
+}
 
 Options parse_options(int argc, char** argv) {
   Options options;
@@ -91,17 +119,18 @@ Options parse_options(int argc, char** argv) {
     }
     else if (key == "--library") options.library = value;
     else if (key == "--released") options.released = value;
+    else if (key == "--measured") options.measured = value;
     else if (key == "--pending") options.pending = value;
     else if (key == "--arc") options.arc = value;
     else if (key == "--arcs") options.arcs = value;
     else if (key == "--table") options.table = value;
-    else if (key == "--transition") options.transition = std::stod(value);
-    else if (key == "--load") options.load = std::stod(value);
-    else if (key == "--workers") options.workers = std::stoi(value);
-    else if (key == "--worker") options.worker = std::stoi(value);
-    else if (key == "--pad-capacitance") options.pad_capacitance = std::stod(value);
-    else if (key == "--limit") options.limit = std::stod(value);
-    else if (key == "--stimuli") options.stimuli = std::stoi(value);
+    else if (key == "--transition") options.transition = number_option(key, value, 0, false);
+    else if (key == "--load") options.load = number_option(key, value, 0, true);
+    else if (key == "--workers") options.workers = count_option(key, value);
+    else if (key == "--worker") options.worker = count_option(key, value);
+    else if (key == "--pad-capacitance") options.pad_capacitance = number_option(key, value, 0, false);
+    else if (key == "--limit") options.limit = number_option(key, value, 0, false);
+    else if (key == "--stimuli") options.stimuli = count_option(key, value);
     else throw std::runtime_error("unknown option " + key);
   }
   if (options.workers < 1) throw std::runtime_error("--workers must be at least 1");

@@ -264,6 +264,46 @@ TEST(FindingsSetupHold, OrderAgainstTheLibertyAndBothDirections) {
   EXPECT_EQ(verdicts("    $setup(E, posedge CLK, 1);\n"), std::vector<Verdict>{Verdict::not_judged});
 }
 
+TEST(FindingsSetupHold, EachCheckCitesTheArcOfItsOwnKind) {
+  std::cout << "findings: $setup and $hold cite the constraint arc of their own kind, in both Liberty orders\n";
+  auto message = [](const std::string& library_text, const std::string& check) {
+    liberty::Group library = liberty::parse_text(library_text, "own_kind.lib");
+    ReadModule read = read_module("`timescale 1ns/1ps\nmodule m (CLK, D, Q);\n  input CLK, D;\n  output Q;\n"
+                                  "  specify\n    " + check + "\n  endspecify\nendmodule\n");
+    std::vector<Judgement> judgements = judge_setup_hold(read.module(), constraint_arcs(library, "m"));
+    return judgements.size() == 1 ? judgements.front().message : std::string("not one judgement");
+  };
+  auto library_text = [](const std::string& first, const std::string& second) {
+    return "library (own_kind) {\n  cell (m) {\n    pin (CLK) { direction : input; }\n    pin (D) {\n"
+           "      direction : input;\n      timing () {\n        related_pin : \"CLK\";\n"
+           "        timing_type : " + first + ";\n      }\n      timing () {\n        related_pin : \"CLK\";\n"
+           "        timing_type : " + second + ";\n      }\n    }\n    pin (Q) { direction : output; }\n  }\n}\n";
+  };
+  std::string setup_first = library_text("setup_rising", "hold_rising");
+  std::string hold_first = library_text("hold_rising", "setup_rising");
+
+  // Name the swapped $hold's own arc
+  std::string swapped = message(setup_first, "$hold(D, posedge CLK, 0.1);");
+  std::cout << "findings: " << swapped << "\n";
+  EXPECT_NE(swapped.find("hold_rising arc at own_kind.lib:10"), std::string::npos);
+  EXPECT_EQ(swapped.find("setup_rising"), std::string::npos);
+  EXPECT_NE(message(hold_first, "$hold(D, posedge CLK, 0.1);").find("hold_rising arc at own_kind.lib:6"),
+            std::string::npos);
+
+  // Name the straight checks' own arcs in both orders
+  EXPECT_NE(message(setup_first, "$hold(posedge CLK, D, 0.1);").find("hold_rising arc at own_kind.lib:10"),
+            std::string::npos);
+  EXPECT_NE(message(hold_first, "$setup(D, posedge CLK, 0.2);").find("setup_rising arc at own_kind.lib:10"),
+            std::string::npos);
+  EXPECT_NE(message(setup_first, "$setup(D, posedge CLK, 0.2);").find("setup_rising arc at own_kind.lib:6"),
+            std::string::npos);
+
+  // Fall back to the other kind when the Liberty has only that one
+  std::string setup_only = library_text("setup_rising", "setup_falling");
+  EXPECT_NE(message(setup_only, "$hold(D, posedge CLK, 0.1);").find("setup_rising arc at own_kind.lib:6"),
+            std::string::npos);
+}
+
 TEST(FindingsCases, EveryCaseGivesItsExpectedFindings) {
   std::cout << "findings: every case of tests/cases/rules\n";
   std::vector<std::string> names;

@@ -16,6 +16,7 @@
 #include "playback/mode.h"
 #include "playback/playback.h"
 #include "playback/slice.h"
+#include "report/files.h"
 #include "sdf/sdf.h"
 #include "verilog_test_support.h"
 
@@ -209,24 +210,229 @@ TEST(PlaybackEdge, FailsAGarbledLine) {
   EXPECT_THROW(parse_log("SDF ERROR: slice.sdf:4: Chosen value not defined.\n" + log, "sdf error"), PlaybackError);
 }
 
-// Whole playback on the kit model: the case SDF carries both modes with COND, the case library the measured values
-TEST(PlaybackIcarus, LandsEveryEdgeOfTheKitModel) {
-  ASSERT_TRUE(std::getenv("PDK_ROOT")) << "the playback needs the kit under PDK_ROOT";
-  verilog::testing::TemporaryFolder folder;
-  PlaybackSetup setup = default_setup("sky130_fd_io__top_gpiov2", "tt_tt_025C_1v80_3v30");
-  setup.project_root = VETRACE_SOURCE_DIR;
-  setup.cut_path = (folder.path() / "sky130_fd_io__top_gpiov2.v").string();
-  setup.run_folder = (folder.path() / "run").string();
-  setup.sdf_path = case_path("playback_gpiov2.sdf");
-  setup.library_path = case_path("playback_gpiov2.lib");
+// Paths of the captured iverilog runs in tests/cases/playback, relative to the project as vetrace gives them
+const std::string captured_cut = "build/playback/sky130_fd_io__top_gpiov2.v";
+const std::string captured_testbench = "build/playback/tt_tt_025C_1v80_3v30/DM110_SLOW0/tb.v";
 
+// Messages of the cut with the planted net NO_SUCH_INSTANCE.NET
+const std::vector<std::string> unbound_messages = {
+    "Unable to bind wire/reg/memory `NO_SUCH_INSTANCE.NET' in `tb.gpiov2'",
+    "Unable to elaborate r-value: NO_SUCH_INSTANCE.NET"};
+
+// Reason of a row written for that error, and one for another error
+const std::string unbound_reason =
+    "Icarus cannot elaborate the kit model: Unable to bind wire/reg/memory `NO_SUCH_INSTANCE.NET' in `tb.gpiov2'; "
+    "Unable to elaborate r-value: NO_SUCH_INSTANCE.NET";
+const std::string other_reason =
+    "Icarus cannot elaborate the kit model: Unable to bind wire/reg/memory `OTHER_INSTANCE.NET' in `tb.gpiov2'; "
+    "Unable to elaborate r-value: OTHER_INSTANCE.NET";
+
+const std::string pad = "sky130_fd_io__top_gpiov2";
+
+TEST(PlaybackIcarusOutput, ErrorsOnTheCutAloneAreAFailureOfTheCut) {
+  report("captured iverilog output with the planted net in the cut");
+  IcarusErrors errors = classify_iverilog(read_case("playback/cut_unbound.txt"), captured_cut);
+  EXPECT_TRUE(errors.cut_only);
+  EXPECT_EQ(errors.files, std::vector<std::string>{captured_cut});
+  EXPECT_EQ(errors.messages, unbound_messages);
+  EXPECT_TRUE(errors.unplaced.empty());
+  EXPECT_EQ(errors.text.find("Choosing typ expression"), std::string::npos) << errors.text;
+
+  report("the same with the cut given as ./" + captured_cut);
+  EXPECT_TRUE(classify_iverilog(read_case("playback/cut_unbound.txt"), "./" + captured_cut).cut_only);
+}
+
+TEST(PlaybackIcarusOutput, ATestbenchErrorIsNoFailureOfTheCut) {
+  report("captured iverilog output with an unbound net at tb.v:66");
+  IcarusErrors errors = classify_iverilog(read_case("playback/testbench_unbound.txt"), captured_cut);
+  EXPECT_FALSE(errors.cut_only);
+  EXPECT_EQ(errors.files, std::vector<std::string>{captured_testbench});
+  EXPECT_TRUE(errors.messages.empty());
+
+  report("captured iverilog output on a testbench without endmodule");
+  errors = classify_iverilog(read_case("playback/testbench_unterminated.txt"), captured_cut);
+  EXPECT_FALSE(errors.cut_only);
+  EXPECT_EQ(errors.files, std::vector<std::string>{captured_testbench});
+}
+
+TEST(PlaybackIcarusOutput, ErrorsInTheCutAndTheTestbenchInEitherOrder) {
+  std::string captured = read_case("playback/cut_and_testbench_unbound.txt");
+  std::string cut_lines, testbench_lines, other_lines;
+  for (const std::string& line : vetrace::report::lines_of(captured)) {
+    if (line.find(": error: ") == std::string::npos)
+      other_lines += line + "\n";
+    else if (line.compare(0, captured_cut.size(), captured_cut) == 0)
+      cut_lines += line + "\n";
+    else
+      testbench_lines += line + "\n";
+  }
+  ASSERT_FALSE(cut_lines.empty());
+  ASSERT_FALSE(testbench_lines.empty());
+  for (bool cut_first : {true, false}) {
+    report(std::string("errors of both files, the cut's ") + (cut_first ? "first" : "second"));
+    std::string output = other_lines + (cut_first ? cut_lines + testbench_lines : testbench_lines + cut_lines);
+    IcarusErrors errors = classify_iverilog(output, captured_cut);
+    EXPECT_FALSE(errors.cut_only);
+    EXPECT_EQ(errors.files.size(), 2u);
+    EXPECT_EQ(errors.messages, unbound_messages);
+  }
+}
+
+TEST(PlaybackIcarusOutput, ALineThatNamesNoFileIsNoFailureOfTheCut) {
+  report("the cut's errors and a line that names no file");
+  IcarusErrors errors =
+      classify_iverilog(read_case("playback/cut_unbound.txt") + "Segmentation fault\n", captured_cut);
+  EXPECT_FALSE(errors.cut_only);
+  EXPECT_EQ(errors.unplaced, std::vector<std::string>{"Segmentation fault"});
+
+  report("captured iverilog output with no cut on disk");
+  errors = classify_iverilog(read_case("playback/cut_missing.txt"), captured_cut);
+  EXPECT_FALSE(errors.cut_only);
+  EXPECT_FALSE(errors.unplaced.empty());
+
+  report("no output, and the expected warnings alone");
+  EXPECT_FALSE(classify_iverilog("", captured_cut).cut_only);
+  EXPECT_FALSE(classify_iverilog(captured_cut + ":64: warning: Choosing typ expression.\n", captured_cut).cut_only);
+}
+
+TEST(PlaybackMissRow, ARowHoldingEveryMessageListsTheMiss) {
+  report("row holding both messages, with blanks doubled");
+  EXPECT_TRUE(messages_missing_from(unbound_reason, unbound_messages).empty());
+  std::string doubled = "Icarus:  Unable to bind  wire/reg/memory `NO_SUCH_INSTANCE.NET' in `tb.gpiov2'\t"
+                        "Unable to elaborate r-value:   NO_SUCH_INSTANCE.NET  ";
+  EXPECT_TRUE(messages_missing_from(doubled, unbound_messages).empty());
+
+  IcarusErrors errors = classify_iverilog(read_case("playback/cut_unbound.txt"), captured_cut);
+  EXPECT_EQ(miss_row_problem(errors, {unbound_reason}, pad), "");
+}
+
+TEST(PlaybackMissRow, ARowForAnotherErrorFails) {
+  IcarusErrors errors = classify_iverilog(read_case("playback/cut_unbound.txt"), captured_cut);
+
+  report("row written for OTHER_INSTANCE.NET");
+  EXPECT_EQ(messages_missing_from(other_reason, unbound_messages), unbound_messages);
+  std::string problem = miss_row_problem(errors, {other_reason}, pad);
+  report(problem);
+  EXPECT_NE(problem.find("does not hold Icarus's error"), std::string::npos);
+  EXPECT_NE(problem.find(unbound_messages[0]), std::string::npos);
+
+  report("row written for the testbench's error at tb.v:66");
+  EXPECT_NE(miss_row_problem(errors, {"Unable to bind wire/reg/memory `tb.NOPE.X' in `tb'"}, pad), "");
+
+  // A row holding one of the two messages, each in turn
+  for (std::size_t held = 0; held < 2; ++held) {
+    report("row holding only message " + std::to_string(held + 1) + " of 2");
+    std::vector<std::string> missing = messages_missing_from(unbound_messages[held], unbound_messages);
+    EXPECT_EQ(missing, std::vector<std::string>{unbound_messages[1 - held]});
+    EXPECT_NE(miss_row_problem(errors, {unbound_messages[held]}, pad), "");
+  }
+}
+
+TEST(PlaybackMissRow, NoRowAnEmptyRowOrTwoRowsFail) {
+  IcarusErrors errors = classify_iverilog(read_case("playback/cut_unbound.txt"), captured_cut);
+
+  report("no row");
+  std::string problem = miss_row_problem(errors, {}, pad);
+  report(problem);
+  EXPECT_NE(problem.find("no row miss:playback:" + pad), std::string::npos);
+  EXPECT_NE(problem.find(unbound_messages[1]), std::string::npos);
+
+  report("a row with no reason");
+  EXPECT_NE(miss_row_problem(errors, {""}, pad), "");
+
+  report("two rows of the pad, both holding the error");
+  EXPECT_NE(miss_row_problem(errors, {unbound_reason, unbound_reason}, pad).find("2 rows"), std::string::npos);
+}
+
+TEST(PlaybackMissRow, ReadsTheRowsOfThePadOnly) {
+  verilog::testing::TemporaryFolder folder;
+  std::string pending = (folder.path() / "pending").string();
+  std::ofstream(pending) << "miss:*   a test case that misses\n"
+                         << "miss:playback:" << pad << "_other   " << other_reason << "\n"
+                         << "miss:playback:" << pad << "   " << unbound_reason << "\n"
+                         << "spec:later:sram_specify   a later release\n";
+  report("pending list with the pad's row among others");
+  std::vector<std::string> reasons = miss_reasons(pending, pad);
+  ASSERT_EQ(reasons.size(), 1u);
+  EXPECT_TRUE(messages_missing_from(reasons[0], unbound_messages).empty()) << reasons[0];
+  EXPECT_TRUE(miss_reasons(pending, pad + "_third").empty());
+
+  report("no pending list");
+  EXPECT_THROW(miss_reasons((folder.path() / "no_such_pending").string(), pad), PlaybackError);
+}
+
+std::string read_text(const fs::path& path) {
+  std::ifstream in(path);
+  if (!in) throw std::runtime_error("cannot read " + path.string());
+  std::ostringstream text;
+  text << in.rdbuf();
+  return text.str();
+}
+
+// Text with a line put in before its last endmodule
+std::string with_line_at_end(const std::string& text, const std::string& line) {
+  std::size_t end = text.rfind("endmodule");
+  if (end == std::string::npos) throw std::runtime_error("no endmodule");
+  return std::string(text).insert(end, line + "\n");
+}
+
+// Playback of the case SDF and library in a temporary folder, with a copy of the committed template
+class PlaybackIcarus : public ::testing::Test {
+ protected:
+  void SetUp() override {
+    ASSERT_TRUE(std::getenv("PDK_ROOT")) << "the playback needs the kit under PDK_ROOT";
+    setup = default_setup(pad, "tt_tt_025C_1v80_3v30");
+    setup.project_root = folder.path().string();
+    setup.cut_path = (folder.path() / (pad + ".v")).string();
+    setup.run_folder = (folder.path() / "run").string();
+    setup.sdf_path = case_path("playback_gpiov2.sdf");
+    setup.library_path = case_path("playback_gpiov2.lib");
+    setup.pending_path = (folder.path() / "pending").string();
+    fs::create_directories(folder.path() / "playback");
+    template_text = read_text(fs::path(VETRACE_SOURCE_DIR) / "playback" / ("tb_" + pad + ".v"));
+    write_template(template_text);
+  }
+
+  void write_template(const std::string& text) {
+    std::ofstream(folder.path() / "playback" / ("tb_" + pad + ".v")) << text;
+  }
+
+  // Cuts the kit module and adds a line to the cut
+  void cut_with_line(const std::string& line) {
+    cut(setup, std::cout);
+    std::string cut_text = with_line_at_end(read_text(setup.cut_path), line);
+    std::ofstream(setup.cut_path) << cut_text;
+    setup.cut = false;
+  }
+
+  void write_pending(const std::string& rows) { std::ofstream(setup.pending_path) << rows; }
+
+  // Runs the command, shows its output and keeps it in output
+  int run_command() {
+    std::ostringstream text;
+    int code = run_playback(setup, text);
+    output = text.str();
+    std::cout << output << std::flush;
+    return code;
+  }
+
+  bool output_has(const std::string& text) const { return output.find(text) != std::string::npos; }
+
+  verilog::testing::TemporaryFolder folder;
+  PlaybackSetup setup;
+  std::string template_text;
+  std::string output;
+};
+
+// Whole playback on the kit model: the case SDF carries both modes with COND, the case library the measured values
+TEST_F(PlaybackIcarus, LandsEveryEdgeOfTheKitModel) {
   // Refuse to play before the cut
   EXPECT_THROW(play(setup, std::cout), PlaybackError);
 
   report("cut and play both modes in Icarus");
   cut(setup, std::cout);
   PlaybackResult result = play(setup, std::cout);
-  EXPECT_EQ(result.outcome, Outcome::pass) << result.icarus_error;
+  EXPECT_EQ(result.outcome, Outcome::pass);
 
   // Played-back delays, in the order the testbench drives them: Z0 01 1Z Z1 10 0Z
   const std::vector<std::vector<double>> expected = {{6.666, 1.111, 5.555, 4.444, 2.222, 3.333},
@@ -243,32 +449,118 @@ TEST(PlaybackIcarus, LandsEveryEdgeOfTheKitModel) {
     }
   }
 
-  // Plant a net Icarus cannot bind in the existing cut and play it again without cutting
-  report("play a cut that Icarus cannot elaborate");
-  {
-    std::ifstream in(setup.cut_path);
-    std::ostringstream text;
-    text << in.rdbuf();
-    std::string cut_text = text.str();
-    std::size_t end = cut_text.rfind("endmodule");
-    ASSERT_NE(end, std::string::npos);
-    cut_text.insert(end, "assign IN = NO_SUCH_INSTANCE.NET;\n");
-    std::ofstream(setup.cut_path) << cut_text;
-  }
+  report("the command with an empty pending list");
+  setup.cut = false;
+  write_pending("");
+  EXPECT_EQ(run_command(), 0);
+  EXPECT_TRUE(output_has(": pass\n"));
+
+  report("a row left in the pending list once every mode plays");
+  write_pending("miss:playback:" + pad + "   " + unbound_reason + "\n");
+  EXPECT_EQ(run_command(), 1);
+  EXPECT_TRUE(output_has("yet no mode fails on the cut; drop the row"));
+
+  report("no pending list, which a clean run reads too");
+  setup.pending_path = (folder.path() / "no_such_pending").string();
+  EXPECT_EQ(run_command(), 1);
+  EXPECT_TRUE(output_has("cannot read the pending list"));
+}
+
+TEST_F(PlaybackIcarus, ACutThatDoesNotElaborateNeedsARowHoldingItsError) {
+  report("play a cut with a net Icarus cannot bind");
+  cut_with_line("assign IN = NO_SUCH_INSTANCE.NET;");
   PlaybackResult miss = play(setup, std::cout);
   EXPECT_EQ(miss.outcome, Outcome::not_elaborated);
-  EXPECT_NE(miss.icarus_error.find("NO_SUCH_INSTANCE.NET"), std::string::npos) << miss.icarus_error;
+  ASSERT_EQ(miss.modes.size(), 2u);
+  for (const ModeResult& mode : miss.modes) {
+    EXPECT_TRUE(mode.cut_failed()) << mode.error;
+    EXPECT_EQ(mode.icarus.messages, unbound_messages);
+  }
 
-  // Pass the command only with the pad a listed miss
-  report("the same cut with and without its row in a pending list");
-  setup.cut = false;
-  setup.pending_path = (folder.path() / "pending").string();
-  std::ofstream(setup.pending_path) << "miss:playback:sky130_fd_io__top_gpiov2_other   another pad\n";
-  EXPECT_EQ(run_playback(setup, std::cout), 1);
-  std::ofstream(setup.pending_path) << "miss:playback:sky130_fd_io__top_gpiov2   Icarus cannot elaborate it\n";
-  EXPECT_EQ(run_playback(setup, std::cout), 0);
+  report("row holding the error: a listed miss");
+  write_pending("miss:playback:" + pad + "   " + unbound_reason + "\n");
+  EXPECT_EQ(run_command(), 0);
+  EXPECT_TRUE(output_has(": pass, 2 of 2 modes a listed miss"));
+
+  report("row written for another error");
+  write_pending("miss:playback:" + pad + "   " + other_reason + "\n");
+  EXPECT_EQ(run_command(), 1);
+  EXPECT_TRUE(output_has("does not hold Icarus's error\n  " + unbound_messages[0]));
+
+  report("row of another pad only");
+  write_pending("miss:playback:" + pad + "_other   " + unbound_reason + "\n");
+  EXPECT_EQ(run_command(), 1);
+  EXPECT_TRUE(output_has("no row miss:playback:" + pad + ";"));
+
+  report("no pending list");
   setup.pending_path = (folder.path() / "no_such_pending").string();
-  EXPECT_EQ(run_playback(setup, std::cout), 1);
+  EXPECT_EQ(run_command(), 1);
+  EXPECT_TRUE(output_has("cannot read the pending list"));
+}
+
+TEST_F(PlaybackIcarus, ATestbenchErrorFailsWithTheRowPresent) {
+  report("template with a net Icarus cannot bind, and rows naming the cut's error and the testbench's");
+  write_template(with_line_at_end(template_text, "  wire probe = tb.NO_SUCH_INSTANCE.NET;"));
+  write_pending("miss:playback:" + pad + "   " + unbound_reason +
+                "; Unable to bind wire/reg/memory `tb.NO_SUCH_INSTANCE.NET' in `tb'; "
+                "Unable to elaborate r-value: tb.NO_SUCH_INSTANCE.NET\n");
+  cut(setup, std::cout);
+  setup.cut = false;
+  PlaybackResult result = play(setup, std::cout);
+  EXPECT_EQ(result.outcome, Outcome::fail);
+  ASSERT_EQ(result.modes.size(), 2u);
+  for (const ModeResult& mode : result.modes) {
+    EXPECT_TRUE(mode.compile_failed);
+    EXPECT_FALSE(mode.cut_failed());
+    EXPECT_NE(mode.error.find("tb.v:"), std::string::npos) << mode.error;
+  }
+  EXPECT_EQ(run_command(), 1);
+  EXPECT_TRUE(output_has("mode DM=110 SLOW=0: FAILED: iverilog failed (exit 2) on "));
+  EXPECT_TRUE(output_has("mode DM=110 SLOW=1: FAILED: iverilog failed (exit 2) on "));
+  EXPECT_FALSE(output_has("listed miss"));
+}
+
+TEST_F(PlaybackIcarus, TheSecondModePlaysAfterTheFirstFails) {
+  report("testbench that does not elaborate in SLOW=0 only");
+  write_template(with_line_at_end(
+      template_text, "  if (@SLOW@ == 0) begin : broken\n    wire probe = tb.NO_SUCH_INSTANCE.NET;\n  end"));
+  cut(setup, std::cout);
+  setup.cut = false;
+  PlaybackResult result = play(setup, std::cout);
+  EXPECT_EQ(result.outcome, Outcome::fail);
+  ASSERT_EQ(result.modes.size(), 2u);
+  EXPECT_TRUE(result.modes[0].compile_failed);
+  EXPECT_FALSE(result.modes[0].cut_failed());
+  EXPECT_TRUE(result.modes[1].pass()) << result.modes[1].error;
+  EXPECT_EQ(result.modes[1].judgement.edges.size(), 6u);
+  write_pending("miss:playback:" + pad + "   Unable to bind wire/reg/memory `tb.NO_SUCH_INSTANCE.NET' in `tb.broken'; "
+                "Unable to elaborate r-value: tb.NO_SUCH_INSTANCE.NET\n");
+  EXPECT_EQ(run_command(), 1);
+  EXPECT_TRUE(output_has("mode DM=110 SLOW=0: FAILED: iverilog failed (exit 2) on "));
+  EXPECT_TRUE(output_has("mode DM=110 SLOW=1: pass"));
+
+  report("cut that does not elaborate in SLOW=0 only, a listed miss");
+  write_template(with_line_at_end(template_text, "  if (@SLOW@ == 1) begin : slow_only\n    wire net = 1'b0;\n  end"));
+  cut_with_line("wire probe = tb.slow_only.net;");
+  result = play(setup, std::cout);
+  EXPECT_EQ(result.outcome, Outcome::not_elaborated);
+  ASSERT_EQ(result.modes.size(), 2u);
+  EXPECT_TRUE(result.modes[0].cut_failed()) << result.modes[0].error;
+  ASSERT_FALSE(result.modes[0].icarus.messages.empty());
+  EXPECT_TRUE(result.modes[1].pass()) << result.modes[1].error;
+  std::string reason;
+  for (const std::string& message : result.modes[0].icarus.messages) reason += message + "; ";
+  report("row: " + reason);
+  EXPECT_NE(reason.find("tb.slow_only.net"), std::string::npos);
+  write_pending("miss:playback:" + pad + "   " + reason + "\n");
+  EXPECT_EQ(run_command(), 0);
+  EXPECT_TRUE(output_has("mode DM=110 SLOW=1: pass"));
+  EXPECT_TRUE(output_has(": pass, 1 of 2 modes a listed miss"));
+
+  report("the same with a row written for another error");
+  write_pending("miss:playback:" + pad + "   " + unbound_reason + "\n");
+  EXPECT_EQ(run_command(), 1);
+  EXPECT_TRUE(output_has("does not hold Icarus's error"));
 }
 
 }  // namespace

@@ -11,6 +11,7 @@
 #include <utility>
 #include <vector>
 
+#include "characterise/pad.h"
 #include "check/sdf_gate.h"
 #include "liberty/reader.h"
 #include "sdf/check.h"
@@ -186,12 +187,14 @@ TEST(SdfSlots, TurnOffInTheRiseSlotFails) {
 }
 
 TEST(SdfGate, JustPastFivePercentFails) {
+  const auto modes = characterise::find_pad("sky130_fd_io__top_gpiov2").modes;
+  const std::string when = modes.front().when;
   sdf::SlotMatch match;
-  match.values.push_back({"OUT->PAD rise", "combinational", "", "cell_rise", 1.051});
-  match.values.push_back({"OUT->PAD fall", "combinational", "", "cell_fall", 1.049});
-  auto rows = check::compare_sdf_values("x.sdf", match,
-                                        {{check::direct_key("combinational", "cell_rise"), 1.0},
-                                         {check::direct_key("combinational", "cell_fall"), 1.0}});
+  match.values.push_back({"OUT->PAD rise", "combinational", when, "cell_rise", 1.051, modes.front().sdf_cond});
+  match.values.push_back({"OUT->PAD fall", "combinational", when, "cell_fall", 1.049, modes.front().sdf_cond});
+  auto rows = check::compare_sdf_values("x.sdf", match, modes,
+                                        {{check::direct_key("push_pull", "combinational", "cell_rise"), 1.0},
+                                         {check::direct_key("push_pull", "combinational", "cell_fall"), 1.0}});
   ASSERT_EQ(rows.size(), 2u);
   EXPECT_FALSE(rows[0].pass);
   EXPECT_TRUE(rows[1].pass);
@@ -199,20 +202,25 @@ TEST(SdfGate, JustPastFivePercentFails) {
 }
 
 TEST(SdfGate, TwoPicosecondsHoldForSmallValues) {
+  const auto modes = characterise::find_pad("sky130_fd_io__top_gpiov2").modes;
+  const std::string when = modes.front().when;
   sdf::SlotMatch match;
-  match.values.push_back({"a", "combinational", "", "cell_rise", 0.0219});
-  match.values.push_back({"b", "combinational", "", "cell_fall", 0.0179});
-  auto rows = check::compare_sdf_values("x.sdf", match,
-                                        {{check::direct_key("combinational", "cell_rise"), 0.020},
-                                         {check::direct_key("combinational", "cell_fall"), 0.020}});
+  match.values.push_back({"a", "combinational", when, "cell_rise", 0.0219, modes.front().sdf_cond});
+  match.values.push_back({"b", "combinational", when, "cell_fall", 0.0179, modes.front().sdf_cond});
+  auto rows = check::compare_sdf_values("x.sdf", match, modes,
+                                        {{check::direct_key("push_pull", "combinational", "cell_rise"), 0.020},
+                                         {check::direct_key("push_pull", "combinational", "cell_fall"), 0.020}});
   EXPECT_TRUE(rows[0].pass);
   EXPECT_FALSE(rows[1].pass);
 }
 
 TEST(SdfGate, ValueWithoutDirectRunFails) {
+  const auto modes = characterise::find_pad("sky130_fd_io__top_gpiov2").modes;
   sdf::SlotMatch match;
-  match.values.push_back({"OE_N->PAD 0Z", "three_state_disable", "", "cell_rise", 1.486});
-  auto rows = check::compare_sdf_values("x.sdf", match, {{check::direct_key("three_state_enable", "cell_rise"), 1.486}});
+  match.values.push_back({"OE_N->PAD 0Z", "three_state_disable", modes.front().switch_when, "cell_rise", 1.486,
+                          modes.front().switch_sdf_cond});
+  auto rows = check::compare_sdf_values("x.sdf", match, modes,
+                                        {{check::direct_key("push_pull", "three_state_enable", "cell_rise"), 1.486}});
   ASSERT_EQ(rows.size(), 1u);
   EXPECT_FALSE(rows[0].pass);
 }

@@ -196,6 +196,16 @@ TEST(StaReadLog, ShortArcListFails) {
   report("a list shorter than its count fails");
 }
 
+// A line long enough to overflow std::regex's recursion
+TEST(StaReadLog, LongArcLineFailsWithoutARegex) {
+  std::string out_arc = " delay              gpiov2/OUT -> gpiov2/PAD OE_N==1'b0 & " + push_pull + "\n";
+  std::string long_arc = " delay              gpiov2/OUT -> gpiov2/PAD " + std::string(100000, 'x') + "\n";
+  ReadResult result = check_log(replace_once(clean_log(), out_arc, long_arc), log_set());
+  EXPECT_FALSE(result.pass);
+  EXPECT_TRUE(mentions(result, "(100045 characters)")) << failures_of(result);
+  report("an arc line of 100045 characters fails as unparsed");
+}
+
 TEST(StaReadLog, EmptyExpectedListFails) {
   ReadSet set = log_set();
   set.expected.clear();

@@ -22,6 +22,7 @@ struct Options {
   bool grid_given = false;
   std::string library;
   std::string released;
+  std::string measured;
   std::string pending = "signoff/pending";
   std::string arc;
   std::string arcs = "data,enable,disable";

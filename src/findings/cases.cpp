@@ -46,6 +46,7 @@ std::set<std::pair<std::string, int>> parse_expected(const std::string& text, co
     if (!rules.count(rule)) throw std::runtime_error(where + "\"" + rule + "\" is not a rule");
     if (!(words >> at) || at.find_first_not_of("0123456789") != std::string::npos || words >> extra)
       throw std::runtime_error(where + "a line is RULE LINE");
+    if (at.size() > 9) throw std::runtime_error(where + "line " + at + " is past any source line");
     if (!expected.emplace(rule, std::stoi(at)).second) throw std::runtime_error(where + "the finding is listed twice");
   }
   return expected;

@@ -8,6 +8,7 @@
 #include <set>
 #include <stdexcept>
 
+#include "findings/route.h"
 #include "liberty/table.h"
 #include "report/kit_median.h"
 #include "verilog/expression.h"
@@ -101,6 +102,39 @@ std::vector<const verilog::DistributedDelay*> distributed_on(const verilog::Modu
   return found;
 }
 
+// Sum along the chain against the path, the larger applying
+void apply_route(const ModuleView& view, const MeasuredArc& arc, const Route& route, VerilogDelay& delay) {
+  for (const verilog::DistributedDelay* variable : route.variable)
+    delay.notes.push_back(distributed_name(*variable) + " at line " + std::to_string(variable->location.line) +
+                          " lies between " + arc.source + " and " + arc.destination +
+                          " and is not constant, and a simulator applies the larger");
+  if (route.delays.empty()) return;
+
+  // Name the chain's delays and their sum
+  std::string along;
+  for (const verilog::DistributedDelay* gate : route.delays)
+    along += (along.empty() ? "" : " and ") + distributed_name(*gate) + " at line " +
+             std::to_string(gate->location.line);
+  double route_ns = route.value * view.unit_ns;
+  std::string sum = along + (route.delays.size() > 1 ? " sum to " : " gives ") + std::to_string(route_ns) +
+                    " ns from " + arc.source + " to " + arc.destination;
+  if (delay.choice == "open") {
+    delay.notes.push_back(sum + ", but the path it meets is not known");
+    return;
+  }
+  if (delay.has_value() && route_ns <= delay.value_ns) {
+    delay.notes.push_back(sum + ", not larger than the path");
+    return;
+  }
+
+  // Take the chain, its line that of the delay nearest the destination
+  delay.notes.push_back(sum + ", larger than the path, and applies");
+  if (!delay.has_value()) delay.choice = "gate";
+  delay.value_ns = route_ns;
+  delay.line = route.delays.back()->location.line;
+  delay.value_count = route.delays.back()->values.size();
+}
+
 }  // namespace
 
 std::string distributed_name(const verilog::DistributedDelay& delay) {
@@ -140,7 +174,14 @@ VerilogDelay verilog_delay(const ModuleView& view, const MeasuredArc& arc) {
     }
   }
 
-  // Take the larger of a constant gate delay and the path, and name one that is not constant
+  // Take the larger of the path and the delays along it, IEEE 1364-2005 section 14.4
+  Route route = route_of(*view.module, arc.source, arc.destination, arc.slot);
+  if (route.reached) {
+    apply_route(view, arc, route, delay);
+    return delay;
+  }
+
+  // Without a chain of gates, take a constant delay on the destination as lying on the path
   for (const verilog::DistributedDelay* gate : distributed_on(*view.module, arc.destination)) {
     std::string where = distributed_name(*gate) + " at line " + std::to_string(gate->location.line);
     if (!gate->constant) {

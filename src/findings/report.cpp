@@ -139,15 +139,15 @@ std::string judgements_csv(const PadFindings& findings) {
 }
 
 std::string findings_markdown(const PadFindings& findings, const verilog::Module& module, const Histogram& histogram,
-                              const std::string& png_name) {
+                              const std::string& png_name, const std::string& point_sdf) {
   std::ostringstream md;
   std::string verilog_file = fs::path(module.location.file).filename().string();
 
   // Comparison rows
   md << "\n## Per-state comparison\n\n";
-  md << "Each measured delay is read at the SDF reference point, input transition "
-     << number(findings.point.transition_ns) << " ns and " << number(findings.point.total_load_pf, 6)
-     << " pF on PAD in all (" << number(findings.point.external_load_pf) << " pF on the board). The Verilog view "
+  md << "Each measured delay is read at the reference point of the SDF `" << point_sdf << "`, input transition "
+     << number(findings.point.transition_ns, 10) << " ns and " << number(findings.point.total_load_pf, 10)
+     << " pF on PAD in all (" << number(findings.point.external_load_pf, 10) << " pF on the board). The Verilog view "
      << "is the delay module " << module.name << " of the kit's " << verilog_file << " applies in the arc's state, "
      << "the least of the paths whose condition holds, else the ifnone path. The kit view is the kit's Liberty "
      << "table of the same arc and `when` at the same point, a disable table at the kit's lightest load. Errors are "
@@ -219,7 +219,7 @@ std::string findings_markdown(const PadFindings& findings, const verilog::Module
 std::string write_pad_findings(const std::string& base, const std::string& cell,
                                const liberty::Group& measured_library, const liberty::Group& kit_library,
                                const report::MedianResult& kit_points, const ReferencePoint& point,
-                               std::ostream& progress) {
+                               const std::string& point_sdf, std::ostream& progress) {
   // Read the kit's module of the pad
   std::string verilog_path = verilog::kit_verilog_path();
   progress << "report: reading " << verilog::shown_path(verilog_path) << std::endl;
@@ -243,7 +243,7 @@ std::string write_pad_findings(const std::string& base, const std::string& cell,
   report::write_whole_file(base + "_findings.csv", judgements_csv(findings));
   progress << "report: plotting " << png << " with gnuplot" << std::endl;
   plot_histogram(histogram, png, "Error against the measurement, " + cell);
-  return findings_markdown(findings, *module, histogram, fs::path(png).filename().string());
+  return findings_markdown(findings, *module, histogram, fs::path(png).filename().string(), point_sdf);
 }
 
 }  // namespace vetrace::findings

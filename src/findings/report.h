@@ -42,15 +42,16 @@ std::vector<ErrorSeries> error_series(const PadFindings& findings, const report:
 std::string rows_csv(const PadFindings& findings);
 std::string judgements_csv(const PadFindings& findings);
 
-// Markdown sections: comparison, findings, states not measured and the histogram
+// Markdown sections: comparison, findings, states not measured and the histogram. point_sdf names the SDF whose
+// reference point the findings were read at.
 std::string findings_markdown(const PadFindings& findings, const verilog::Module& module,
-                              const Histogram& histogram, const std::string& png_name);
+                              const Histogram& histogram, const std::string& png_name, const std::string& point_sdf);
 
 // Reads the kit's Verilog, writes BASE.csv, BASE_findings.csv and BASE_histogram.png beside BASE.md, and
 // returns the Markdown sections
 std::string write_pad_findings(const std::string& base, const std::string& cell,
                                const liberty::Group& measured_library, const liberty::Group& kit_library,
                                const report::MedianResult& kit_points, const ReferencePoint& point,
-                               std::ostream& progress);
+                               const std::string& point_sdf, std::ostream& progress);
 
 }  // namespace vetrace::findings

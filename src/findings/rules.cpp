@@ -7,10 +7,12 @@
 #include <filesystem>
 #include <iomanip>
 #include <map>
+#include <set>
 #include <sstream>
 #include <stdexcept>
 #include <tuple>
 
+#include "findings/route.h"
 #include "verilog/expression.h"
 #include "verilog/per_state.h"
 
@@ -151,7 +153,7 @@ std::vector<ThreeState> three_state_functions(const liberty::Group& library, con
     const std::string* function = pin->find_simple("three_state");
     if (!function) continue;
     if (pin->args.empty()) throw std::runtime_error(pin->where() + "pin without a name");
-    liberty::function_names(*function);
+    liberty::function_names(*function, pin->where());
     functions.push_back({pin->args.front(), *function, pin->source, pin->line});
   }
   return functions;
@@ -162,7 +164,8 @@ namespace {
 // First state the path's condition allows in which the three_state turns with the path's source, blank if none
 std::string turning_state(const verilog::Module& module, const verilog::Path& path, const verilog::Arc& arc,
                           const ThreeState& three_state) {
-  std::vector<std::string> names = liberty::function_names(three_state.function);
+  std::string where = three_state.file + ":" + std::to_string(three_state.line) + ": ";
+  std::vector<std::string> names = liberty::function_names(three_state.function, where);
   bool named = std::find(names.begin(), names.end(), arc.source) != names.end();
   if (!named) return "";
 
@@ -187,9 +190,9 @@ std::string turning_state(const verilog::Module& module, const verilog::Path& pa
     if (path.kind == verilog::PathKind::Conditional && path.condition &&
         !verilog::evaluate_condition(*path.condition, bits, ranges))
       continue;
-    bool low = liberty::evaluate_function(three_state.function, bits);
+    bool low = liberty::evaluate_function(three_state.function, bits, where);
     bits[arc.source] = 1;
-    if (low == liberty::evaluate_function(three_state.function, bits)) continue;
+    if (low == liberty::evaluate_function(three_state.function, bits, where)) continue;
     std::string text;
     for (const std::string& input : inputs) text += (text.empty() ? "" : " ") + input + "=" + std::to_string(bits[input]);
     return text.empty() ? "every state" : text;
@@ -339,17 +342,43 @@ std::vector<ConstraintArc> constraint_arcs(const liberty::Group& library, const 
   return arcs;
 }
 
+namespace {
+
+// Whether a Liberty constraint arc is of the check's own kind; $setuphold owns both
+bool own_kind(const std::string& check_kind, const std::string& timing_type) {
+  bool setup = timing_type.find("setup_") != std::string::npos;
+  if (check_kind == "$setup") return setup;
+  if (check_kind == "$hold") return !setup;
+  return true;
+}
+
+// First arc of the check's own kind that meets `wanted`, else the first of any kind
+template <typename Wanted>
+std::vector<ConstraintArc>::const_iterator find_constraint(const std::vector<ConstraintArc>& arcs,
+                                                          const std::string& check_kind, Wanted wanted) {
+  auto own = std::find_if(arcs.begin(), arcs.end(), [&](const ConstraintArc& arc) {
+    return own_kind(check_kind, arc.timing_type) && wanted(arc);
+  });
+  return own != arcs.end() ? own : std::find_if(arcs.begin(), arcs.end(), wanted);
+}
+
+}  // namespace
+
 std::vector<Judgement> judge_setup_hold(const verilog::Module& module, const std::vector<ConstraintArc>& arcs) {
   auto judged = [](const verilog::TimingCheck& check) {
     return check.kind == "$setup" || check.kind == "$hold" || check.kind == "$setuphold";
   };
-  auto place = [](const ConstraintArc& arc) {
-    return arc.timing_type + " arc at " + fs::path(arc.file).filename().string() + ":" + std::to_string(arc.line);
+  std::string kind;
+  auto place = [&kind](const ConstraintArc& arc) {
+    std::string text =
+        arc.timing_type + " arc at " + fs::path(arc.file).filename().string() + ":" + std::to_string(arc.line);
+    return own_kind(kind, arc.timing_type) ? text : text + " (no arc of the check's own kind relates the two pins)";
   };
 
   std::vector<Judgement> judgements;
   for (const verilog::TimingCheck& check : module.checks) {
     if (!judged(check)) continue;
+    kind = check.kind;
     std::string reference = check.reference().terminal.text();
     std::string data = check.data().terminal.text();
     Judgement judgement;
@@ -358,14 +387,14 @@ std::vector<Judgement> judge_setup_hold(const verilog::Module& module, const std
     std::string named = check.kind + " names reference " + reference + " and data " + data;
 
     // Look for the same order, the module's own reverse, then the Liberty's reverse
-    auto same = std::find_if(arcs.begin(), arcs.end(), [&](const ConstraintArc& arc) {
+    auto same = find_constraint(arcs, check.kind, [&](const ConstraintArc& arc) {
       return same_pin(arc.constrained, data) && same_pin(arc.related, reference);
     });
     auto stated_back = std::find_if(module.checks.begin(), module.checks.end(), [&](const verilog::TimingCheck& other) {
       return other.kind == check.kind && same_pin(other.reference().terminal.text(), data) &&
              same_pin(other.data().terminal.text(), reference);
     });
-    auto reverse = std::find_if(arcs.begin(), arcs.end(), [&](const ConstraintArc& arc) {
+    auto reverse = find_constraint(arcs, check.kind, [&](const ConstraintArc& arc) {
       return same_pin(arc.constrained, reference) && same_pin(arc.related, data);
     });
     if (same != arcs.end()) {
@@ -390,33 +419,56 @@ std::vector<Judgement> judge_setup_hold(const verilog::Module& module, const std
 std::vector<Judgement> judge_mixed_delays(const ModuleView& view) {
   const verilog::Module& module = *view.module;
 
-  // Lines of the specify paths to each destination
+  // Lines of the specify paths to each destination, and of each source and destination pair
   std::map<std::string, std::vector<int>> path_lines;
+  std::map<std::pair<std::string, std::string>, std::vector<int>> pair_lines;
   for (const verilog::Arc& arc : view.model.arcs) {
-    std::vector<int>& lines = path_lines[base_of(arc.destination)];
-    if (std::find(lines.begin(), lines.end(), arc.location.line) == lines.end()) lines.push_back(arc.location.line);
+    for (std::vector<int>* lines : {&path_lines[base_of(arc.destination)],
+                                    &pair_lines[{base_of(arc.source), base_of(arc.destination)}]})
+      if (std::find(lines->begin(), lines->end(), arc.location.line) == lines->end())
+        lines->push_back(arc.location.line);
   }
+  auto paths_text = [](std::vector<int> lines) {
+    std::sort(lines.begin(), lines.end());
+    return lines.size() == 1 ? "the specify path at line " + std::to_string(lines.front())
+                             : "the " + std::to_string(lines.size()) + " specify paths at lines " +
+                                   std::to_string(lines.front()) + " to " + std::to_string(lines.back());
+  };
+  auto applied = [](const verilog::DistributedDelay& delay, const std::string& net) {
+    return delay.constant ? std::string(", and the per-state comparison takes the larger")
+                          : ", and this one is not constant but set at run time, so the delay applied to " + net +
+                                " cannot be read from the source";
+  };
 
+  // Find each delay on a destination, then each one along the gates between a source and a destination
   std::vector<Judgement> judgements;
+  std::set<const verilog::DistributedDelay*> judged;
   for (const verilog::DistributedDelay& delay : module.distributed_delays) {
     for (const std::string& output : delay.outputs) {
       auto lines = path_lines.find(base_of(output));
       if (lines == path_lines.end()) continue;
-      std::vector<int> sorted = lines->second;
-      std::sort(sorted.begin(), sorted.end());
-      std::string where = sorted.size() == 1 ? "the specify path at line " + std::to_string(sorted.front())
-                                             : "the " + std::to_string(sorted.size()) + " specify paths at lines " +
-                                                   std::to_string(sorted.front()) + " to " +
-                                                   std::to_string(sorted.back());
       Judgement judgement;
       judgement.rule = mixed_delays;
       judgement.verdict = Verdict::fires;
       judgement.location = delay.location;
-      judgement.message = distributed_name(delay) + " drives " + output +
-                          " beside " + where + "; a simulator applies the larger of the two delays, not their sum";
-      judgement.message += delay.constant ? ", and the per-state comparison takes the larger"
-                                          : ", and this one is not constant but set at run time, so the delay "
-                                            "applied to " + output + " cannot be read from the source";
+      judgement.message = distributed_name(delay) + " drives " + output + " beside " + paths_text(lines->second) +
+                          "; a simulator applies the larger of the two delays, not their sum" +
+                          applied(delay, output);
+      judgements.push_back(judgement);
+      judged.insert(&delay);
+    }
+  }
+  for (const auto& [pair, lines] : pair_lines) {
+    for (const verilog::DistributedDelay* delay : delays_between(module, pair.first, pair.second)) {
+      if (!judged.insert(delay).second) continue;
+      Judgement judgement;
+      judgement.rule = mixed_delays;
+      judgement.verdict = Verdict::fires;
+      judgement.location = delay->location;
+      judgement.message = distributed_name(*delay) + " lies on the gates from " + pair.first + " to " + pair.second +
+                          " of " + paths_text(lines) +
+                          "; a simulator applies the larger of the path delay and the delays along it, not their "
+                          "sum" + applied(*delay, pair.second);
       judgements.push_back(judgement);
     }
   }

@@ -38,6 +38,13 @@ std::string describe(const Token& token) {
   }
 }
 
+// A text as a message shows it, cut short when long
+std::string shown(const std::string& text) {
+  constexpr size_t shown_characters = 80;
+  if (text.size() <= shown_characters) return text;
+  return text.substr(0, shown_characters) + "... (" + std::to_string(text.size()) + " characters)";
+}
+
 class Lexer {
  public:
   Lexer(const std::string& text, const std::string& source) : text_(text), source_(source) {}
@@ -252,6 +259,13 @@ class Parser {
   }
 
   void parse_group_body(Group& parent, const Token& name, std::vector<std::string> args) {
+    // Refuse nesting past the bound before recursing into it
+    if (depth_ == maximum_group_depth)
+      lexer_.fail(name.line, "group '" + shown(name.text) + "' nests " + std::to_string(depth_ + 1) +
+                                 " groups deep, more than the " + std::to_string(maximum_group_depth) +
+                                 " this reader takes");
+    ++depth_;
+
     Group group;
     group.type = name.text;
     group.args = std::move(args);
@@ -264,12 +278,14 @@ class Parser {
       if (!parse_statement(group)) break;
     }
     advance();
+    --depth_;
     parent.children.push_back(std::move(group));
   }
 
   Lexer lexer_;
   const std::string& source_;
   Token current_;
+  int depth_ = 0;
 };
 
 // When expressions
@@ -506,20 +522,20 @@ namespace {
 // Recursive descent over the tokens: OR of ANDs of XORs of negated operands
 class FunctionReader {
  public:
-  FunctionReader(const std::string& function, const std::map<std::string, int>* values)
-      : function_(function), tokens_(split_tokens(function, "&|^*+!()'")), values_(values) {}
+  FunctionReader(const std::string& function, const std::map<std::string, int>* values, const std::string& where)
+      : function_(function), where_(where), tokens_(split_tokens(function, "&|^*+!()'")), values_(values) {}
 
   bool read() {
     if (tokens_.empty()) fail("it is empty");
     bool value = either();
-    if (at_ < tokens_.size()) fail("unexpected '" + tokens_[at_] + "'");
+    if (at_ < tokens_.size()) fail("unexpected '" + shown(tokens_[at_]) + "'");
     return value;
   }
   const std::vector<std::string>& names() const { return names_; }
 
  private:
   [[noreturn]] void fail(const std::string& why) const {
-    throw ParseError("function \"" + function_ + "\" cannot be read: " + why);
+    throw ParseError(where_ + "function \"" + shown(function_) + "\" cannot be read: " + why);
   }
   bool next_is(const char* token) const { return at_ < tokens_.size() && tokens_[at_] == token; }
   bool starts_operand() const {
@@ -551,25 +567,32 @@ class FunctionReader {
     }
     return value;
   }
+  // Counts a run of ! in a loop, so a long run takes no stack
   bool negated() {
-    if (next_is("!")) {
+    bool invert = false;
+    while (next_is("!")) {
       ++at_;
-      return !negated();
+      invert = !invert;
     }
     bool value = operand();
     while (next_is("'")) {
       ++at_;
       value = !value;
     }
-    return value;
+    return value != invert;
   }
   bool operand() {
     if (at_ >= tokens_.size()) fail("an operand is missing at its end");
     std::string token = tokens_[at_++];
     if (token == "(") {
+      // Refuse nesting past the bound before recursing into it
+      if (depth_ == maximum_function_depth)
+        fail("its parentheses nest more than " + std::to_string(maximum_function_depth) + " deep");
+      ++depth_;
       bool value = either();
       if (!next_is(")")) fail("a parenthesis is not closed");
       ++at_;
+      --depth_;
       return value;
     }
     if (is_operator(token) || token == "'") fail("unexpected '" + token + "'");
@@ -577,25 +600,28 @@ class FunctionReader {
     if (std::find(names_.begin(), names_.end(), token) == names_.end()) names_.push_back(token);
     if (!values_) return false;
     auto value = values_->find(token);
-    if (value == values_->end()) fail(token + " has no value");
+    if (value == values_->end()) fail(shown(token) + " has no value");
     return value->second != 0;
   }
 
   std::string function_;
+  std::string where_;
   std::vector<std::string> tokens_;
   const std::map<std::string, int>* values_;
   std::size_t at_ = 0;
+  int depth_ = 0;
   std::vector<std::string> names_;
 };
 
 }  // namespace
 
-bool evaluate_function(const std::string& function, const std::map<std::string, int>& values) {
-  return FunctionReader(function, &values).read();
+bool evaluate_function(const std::string& function, const std::map<std::string, int>& values,
+                       const std::string& where) {
+  return FunctionReader(function, &values, where).read();
 }
 
-std::vector<std::string> function_names(const std::string& function) {
-  FunctionReader reader(function, nullptr);
+std::vector<std::string> function_names(const std::string& function, const std::string& where) {
+  FunctionReader reader(function, nullptr, where);
   reader.read();
   return reader.names();
 }

@@ -36,6 +36,12 @@ struct Group {
   std::string where() const;
 };
 
+// Deepest group nesting the reader takes, the library group counted; a kit library nests five or six deep
+constexpr int maximum_group_depth = 256;
+
+// Deepest parenthesis nesting of a function the reader takes
+constexpr int maximum_function_depth = 256;
+
 Group parse_text(const std::string& text, const std::string& source_name);
 Group parse_file(const std::string& path);
 
@@ -56,10 +62,13 @@ std::set<std::string> when_literals(const std::string& when);
 
 // Value of a Liberty function such as a three_state, with each name it reads set to 0 or 1. It takes ! and a
 // trailing ' for NOT, ^ for XOR, & and * and two operands side by side for AND, | and + for OR, in that order of
-// binding, with parentheses and the constants 0 and 1. ParseError on a garbled function or a name left unset.
-bool evaluate_function(const std::string& function, const std::map<std::string, int>& values);
+// binding, with parentheses and the constants 0 and 1. ParseError on a garbled function, a name left unset or
+// parentheses nested deeper than maximum_function_depth. Its message begins with `where`, the "file:line: " of
+// Group::where() for the group that holds the function.
+bool evaluate_function(const std::string& function, const std::map<std::string, int>& values,
+                       const std::string& where = "");
 
 // Names a Liberty function reads, in first-use order, bus bits such as DM[2] included
-std::vector<std::string> function_names(const std::string& function);
+std::vector<std::string> function_names(const std::string& function, const std::string& where = "");
 
 }  // namespace vetrace::liberty

@@ -1,6 +1,7 @@
 // Icarus playback of the written SDF
 #include "playback/playback.h"
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
 #include <regex>
@@ -57,6 +58,14 @@ std::string unexpected_iverilog_lines(const std::string& output, std::size_t lim
   return text;
 }
 
+// Text with each run of blanks made one blank and none at either end
+std::string blanks_made_one(const std::string& text) {
+  std::istringstream words(text);
+  std::string result, word;
+  while (words >> word) result += (result.empty() ? "" : " ") + word;
+  return result;
+}
+
 void replace_placeholder(std::string& text, const std::string& name, const std::string& value) {
   std::string placeholder = "@" + name + "@";
   std::size_t at = text.find(placeholder);
@@ -72,7 +81,7 @@ std::string mode_prefix(const Mode& mode) { return "playback: mode " + mode.name
 // Compiles and runs the testbench of one mode, then judges its log
 void play_mode(const PlaybackSetup& setup, const sdf::File& written, const liberty::Group& library,
                const std::vector<verilog::Port>& ports, const std::string& template_text, ModeResult& result,
-               PlaybackResult& playback, std::ostream& progress) {
+               std::ostream& progress) {
   const Mode& mode = result.mode;
   std::string prefix = mode_prefix(mode);
   std::string folder = (fs::path(setup.run_folder) / mode.folder()).string();
@@ -86,20 +95,28 @@ void play_mode(const PlaybackSetup& setup, const sdf::File& written, const liber
   progress << prefix << "slice " << slice_path << " with " << slice.cells.front().paths.size()
            << " IOPATH entries" << std::endl;
 
-  // Compile the testbench with the cut
+  // Compile the cut with the testbench
   std::string testbench = folder + "/tb.v";
   std::string compiled = folder + "/tb.vvp";
   report::write_whole_file(testbench, fill_testbench(template_text, mode, slice_path));
-  progress << prefix << "iverilog -gspecify -o " << compiled << " " << testbench << " " << setup.cut_path
+  progress << prefix << "iverilog -gspecify -o " << compiled << " " << setup.cut_path << " " << testbench
            << std::endl;
+  // iverilog reads its files as one stream. With the cut first, a testbench that leaves a module or an `ifdef open
+  // is blamed on the testbench, where the other order blames it on the cut.
   report::ProgramRun compile = report::run_program(
-      "iverilog", {"-gspecify", "-o", compiled, testbench, setup.cut_path}, folder + "/iverilog.log");
-  std::string unexpected = unexpected_iverilog_lines(compile.output, 20);
-  if (compile.exit_code != 0) {
-    playback.outcome = Outcome::not_elaborated;
-    playback.icarus_error = unexpected.empty() ? compile.how : unexpected;
-    throw PlaybackError("iverilog cannot elaborate " + setup.cut_path + " (" + compile.how + "):\n" + unexpected);
+      "iverilog", {"-gspecify", "-o", compiled, setup.cut_path, testbench}, folder + "/iverilog.log");
+  if (compile.exit_code > 0) {
+    result.compile_failed = true;
+    result.icarus = classify_iverilog(compile.output, setup.cut_path);
+    std::string lines = result.icarus.text.substr(0, result.icarus.text.find_last_not_of('\n') + 1);
+    if (result.icarus.cut_only) {
+      throw PlaybackError("iverilog cannot elaborate the cut " + setup.cut_path + " (" + compile.how + "):\n" + lines);
+    }
+    throw PlaybackError("iverilog failed (" + compile.how + ") on " + testbench + " or a file other than the cut:\n" +
+                        lines);
   }
+  if (compile.exit_code != 0) throw PlaybackError("iverilog stopped (" + compile.how + ")");
+  std::string unexpected = unexpected_iverilog_lines(compile.output, 20);
   if (!unexpected.empty()) throw PlaybackError("iverilog printed more than its expected warnings:\n" + unexpected);
 
   // Run it to the testbench's $finish, at a fixed simulated time, and read the log back
@@ -122,6 +139,51 @@ void play_mode(const PlaybackSetup& setup, const sdf::File& written, const liber
 }
 
 }  // namespace
+
+IcarusErrors classify_iverilog(const std::string& output, const std::string& cut_path) {
+  IcarusErrors errors;
+  errors.text = unexpected_iverilog_lines(output, 20);
+  // Lines of one file, and the counts iverilog closes with
+  const std::regex placed("^(.+?):[0-9]+: *(.*)$");
+  const std::regex count("^([0-9]+ error\\(s\\) (during|in) [a-z -]+\\.|Preprocessor failed with [0-9]+ errors\\.|"
+                         "I give up\\.|Elaboration failed)$");
+  fs::path cut = fs::path(cut_path).lexically_normal();
+  for (const std::string& line : lines_of(output)) {
+    if (line.empty() || expected_iverilog_line(line)) continue;
+
+    // Keep a line that names no file unless it counts errors
+    std::smatch match;
+    if (!std::regex_match(line, match, placed)) {
+      if (!std::regex_match(line, count)) errors.unplaced.push_back(line);
+      continue;
+    }
+
+    // Note the file, and the message when it is the cut
+    std::string file = match[1].str();
+    if (std::find(errors.files.begin(), errors.files.end(), file) == errors.files.end()) errors.files.push_back(file);
+    if (fs::path(file).lexically_normal() != cut) continue;
+    std::string message = icarus_message(match[2].str());
+    if (std::find(errors.messages.begin(), errors.messages.end(), message) == errors.messages.end())
+      errors.messages.push_back(message);
+  }
+  errors.cut_only = errors.files.size() == 1 && !errors.messages.empty() && errors.unplaced.empty();
+  return errors;
+}
+
+std::string icarus_message(const std::string& message) {
+  std::string text = blanks_made_one(message);
+  const std::string error = "error: ";
+  if (text.compare(0, error.size(), error) == 0) text.erase(0, error.size());
+  return text;
+}
+
+std::vector<std::string> messages_missing_from(const std::string& reason, const std::vector<std::string>& messages) {
+  std::vector<std::string> missing;
+  std::string text = blanks_made_one(reason);
+  for (const std::string& message : messages)
+    if (text.find(blanks_made_one(message)) == std::string::npos) missing.push_back(message);
+  return missing;
+}
 
 PlaybackSetup default_setup(const std::string& cell, const std::string& corner) {
   PlaybackSetup setup;
@@ -219,37 +281,71 @@ PlaybackResult play(const PlaybackSetup& setup, std::ostream& progress) {
     ModeResult result;
     result.mode = mode;
     try {
-      play_mode(setup, written, library, module->ports, template_text, result, playback, progress);
+      play_mode(setup, written, library, module->ports, template_text, result, progress);
     } catch (const std::exception& error) {
       result.error = error.what();
-      progress << mode_prefix(mode) << "FAILED: " << result.error << std::endl;
     }
-    progress << mode_prefix(mode) << (result.pass() ? "pass" : "FAILED") << std::endl;
+
+    // Report the mode, a failure of the cut alone to be judged against the pending list
+    std::string prefix = mode_prefix(mode);
+    if (result.cut_failed())
+      progress << prefix << result.error << "\n" << prefix << "not elaborated, for the pending list" << std::endl;
+    else if (!result.error.empty())
+      progress << prefix << "FAILED: " << result.error << std::endl;
+    else
+      progress << prefix << (result.pass() ? "pass" : "FAILED") << std::endl;
     playback.modes.push_back(result);
-    if (playback.outcome == Outcome::not_elaborated) return playback;
   }
 
-  bool pass = !playback.modes.empty();
-  for (const ModeResult& result : playback.modes) pass = pass && result.pass();
-  playback.outcome = pass ? Outcome::pass : Outcome::fail;
+  // Sort the failures
+  bool failed_otherwise = playback.modes.empty();
+  bool cut_failed = false;
+  for (const ModeResult& result : playback.modes) {
+    if (result.pass()) continue;
+    if (result.cut_failed())
+      cut_failed = true;
+    else
+      failed_otherwise = true;
+  }
+  playback.outcome = failed_otherwise ? Outcome::fail : cut_failed ? Outcome::not_elaborated : Outcome::pass;
   return playback;
 }
 
 std::string miss_key(const std::string& cell) { return "miss:playback:" + cell; }
 
-bool listed_miss(const std::string& pending_path, const std::string& cell) {
+std::vector<std::string> miss_reasons(const std::string& pending_path, const std::string& cell) {
   std::ifstream in(pending_path);
   if (!in) throw PlaybackError("cannot read the pending list " + pending_path);
 
-  // match the key, the row's first field
+  // Match the key, the row's first field
+  std::vector<std::string> reasons;
   std::string line;
   while (std::getline(in, line)) {
     std::istringstream fields(line);
     std::string key;
     fields >> key;
-    if (key == miss_key(cell)) return true;
+    if (key != miss_key(cell)) continue;
+    std::string reason;
+    std::getline(fields, reason);
+    reasons.push_back(reason);
   }
-  return false;
+  return reasons;
+}
+
+std::string miss_row_problem(const IcarusErrors& errors, const std::vector<std::string>& reasons,
+                             const std::string& cell) {
+  std::string expected;
+  for (const std::string& message : errors.messages) expected += "\n  " + message;
+  if (reasons.empty()) return "no row " + miss_key(cell) + "; its reason must hold Icarus's errors:" + expected;
+  if (reasons.size() > 1) {
+    return std::to_string(reasons.size()) + " rows " + miss_key(cell) + "; keep one, holding Icarus's errors:" +
+           expected;
+  }
+  std::vector<std::string> missing = messages_missing_from(reasons.front(), errors.messages);
+  if (missing.empty()) return "";
+  std::string text = "the row " + miss_key(cell) + " does not hold Icarus's error";
+  for (const std::string& message : missing) text += "\n  " + message;
+  return text;
 }
 
 int run_playback(const PlaybackSetup& setup, std::ostream& progress) {
@@ -261,25 +357,55 @@ int run_playback(const PlaybackSetup& setup, std::ostream& progress) {
     progress << "playback: FAILED: " << error.what() << std::endl;
     return 1;
   }
-  if (result.outcome == Outcome::not_elaborated) {
-    progress << "playback: Icarus cannot elaborate " << setup.cell << ":\n" << result.icarus_error << std::flush;
-    bool listed = false;
-    try {
-      listed = listed_miss(setup.pending_path, setup.cell);
-    } catch (const std::exception& error) {
-      progress << "playback: FAILED: " << error.what() << std::endl;
-      return 1;
-    }
-    if (listed) {
-      progress << "playback: listed miss " << miss_key(setup.cell) << " in " << setup.pending_path << std::endl;
-      return 0;
-    }
-    progress << "playback: FAILED: no row " << miss_key(setup.cell) << " in " << setup.pending_path << std::endl;
+
+  // Read the miss rows, which a clean run must not carry either
+  std::vector<std::string> reasons;
+  try {
+    reasons = miss_reasons(setup.pending_path, setup.cell);
+  } catch (const std::exception& error) {
+    progress << "playback: FAILED: " << error.what() << std::endl;
     return 1;
   }
-  progress << "playback: " << setup.cell << " " << setup.corner << ": "
-           << (result.outcome == Outcome::pass ? "pass" : "FAILED") << std::endl;
-  return result.outcome == Outcome::pass ? 0 : 1;
+
+  // Judge each mode
+  bool pass = !result.modes.empty();
+  std::size_t listed = 0;
+  if (!pass) progress << "playback: FAILED: the measured library holds no mode of " << setup.cell << std::endl;
+  for (const ModeResult& mode : result.modes) {
+    std::string prefix = mode_prefix(mode.mode);
+    if (mode.pass()) {
+      progress << prefix << "pass" << std::endl;
+      continue;
+    }
+    if (!mode.cut_failed()) {
+      progress << prefix << "FAILED" << (mode.error.empty() ? "" : ": " + mode.error.substr(0, mode.error.find('\n')))
+               << std::endl;
+      pass = false;
+      continue;
+    }
+    std::string problem = miss_row_problem(mode.icarus, reasons, setup.cell);
+    if (problem.empty()) {
+      progress << prefix << "Icarus cannot elaborate the cut, listed miss " << miss_key(setup.cell) << " in "
+               << setup.pending_path << std::endl;
+      ++listed;
+    } else {
+      progress << prefix << "FAILED: Icarus cannot elaborate the cut, and in " << setup.pending_path << " "
+               << problem << std::endl;
+      pass = false;
+    }
+  }
+  // Refuse a row that no mode needs
+  bool cut_failed = std::any_of(result.modes.begin(), result.modes.end(),
+                                [](const ModeResult& mode) { return !mode.pass() && mode.cut_failed(); });
+  if (!cut_failed && !reasons.empty()) {
+    progress << "playback: FAILED: " << setup.pending_path << " lists " << miss_key(setup.cell)
+             << ", yet no mode fails on the cut; drop the row" << std::endl;
+    pass = false;
+  }
+  progress << "playback: " << setup.cell << " " << setup.corner << ": " << (pass ? "pass" : "FAILED");
+  if (pass && listed > 0) progress << ", " << listed << " of " << result.modes.size() << " modes a listed miss";
+  progress << std::endl;
+  return pass ? 0 : 1;
 }
 
 }  // namespace vetrace::playback

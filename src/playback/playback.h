@@ -47,35 +47,67 @@ std::string fill_testbench(const std::string& template_text, const Mode& mode, c
 // Writes the cut of the kit module to setup.cut_path
 void cut(const PlaybackSetup& setup, std::ostream& progress);
 
+// iverilog's output on a compile that exited nonzero, sorted by the file each line names
+struct IcarusErrors {
+  std::vector<std::string> files;     // files the lines name, in order of first mention
+  std::vector<std::string> messages;  // distinct messages on the cut, see icarus_message
+  std::vector<std::string> unplaced;  // lines that name no file and are no count of errors
+  std::string text;                   // the lines other than the expected warnings, at most 20
+  bool cut_only = false;              // some line names the cut and every other line is a count of errors
+};
+
+// Sorts iverilog's output by file. A line that names a file reads "FILE:LINE: MESSAGE"; the expected warnings
+// are left out, and a count such as "2 error(s) during elaboration." names no file but is no problem either.
+// cut_path is the path as it was given to iverilog.
+IcarusErrors classify_iverilog(const std::string& output, const std::string& cut_path);
+
+// Message of one line "FILE:LINE: MESSAGE": MESSAGE without a leading "error: ", blank runs made one, none at
+// either end
+std::string icarus_message(const std::string& message);
+
+// Messages that a pending row's reason does not hold as text, blank runs made one in both
+std::vector<std::string> messages_missing_from(const std::string& reason, const std::vector<std::string>& messages);
+
 // Result of one mode
 struct ModeResult {
   Mode mode;
   std::array<double, 6> measured{};
   Judgement judgement;
-  std::string error;  // a step that could not run, blank otherwise
+  std::string error;             // a step that could not run, blank otherwise
+  bool compile_failed = false;   // iverilog exited nonzero
+  IcarusErrors icarus;           // its output then
   bool pass() const { return error.empty() && judgement.pass(); }
+
+  // Whether iverilog failed on the cut alone, which a miss row may list
+  bool cut_failed() const { return compile_failed && icarus.cut_only; }
 };
 
+// not_elaborated: no mode failed other than by an iverilog run whose errors name the cut alone, and one did
 enum class Outcome { pass, fail, not_elaborated };
 
 struct PlaybackResult {
   Outcome outcome = Outcome::fail;
-  std::string icarus_error;  // iverilog's errors when it cannot elaborate the cut
   std::vector<ModeResult> modes;
 };
 
-// Plays every mode of the measured library on the existing cut. Throws PlaybackError when the cut, the SDF, the
-// library or the template is missing or unreadable.
+// Plays every mode of the measured library on the existing cut, each mode to its own result whether or not an
+// earlier one failed. Throws PlaybackError when the cut, the SDF, the library or the template is missing or
+// unreadable.
 PlaybackResult play(const PlaybackSetup& setup, std::ostream& progress);
 
-// Row of signoff/pending that lists a pad whose kit model Icarus cannot elaborate, "miss:playback:CELL"
+// Row of signoff/pending that lists a pad whose kit model Icarus cannot elaborate, "miss:playback:CELL REASON"
 std::string miss_key(const std::string& cell);
 
-// Whether the pending list holds that row; PlaybackError when the list cannot be read
-bool listed_miss(const std::string& pending_path, const std::string& cell);
+// Reasons of the rows with that key, the text after the key; PlaybackError when the list cannot be read
+std::vector<std::string> miss_reasons(const std::string& pending_path, const std::string& cell);
 
-// Cuts when setup.cut is set, then plays; 0 when every edge of every mode lands on its measured value, or when
-// Icarus cannot elaborate the cut and the pad is a listed miss
+// Why the rows do not list this failure of the cut, blank when they do. They list it when there is exactly one
+// row and its reason holds every message of the errors.
+std::string miss_row_problem(const IcarusErrors& errors, const std::vector<std::string>& reasons,
+                             const std::string& cell);
+
+// Cuts when setup.cut is set, then plays; 0 when every mode passes or fails only on the cut, with each such mode
+// a listed miss
 int run_playback(const PlaybackSetup& setup, std::ostream& progress);
 
 }  // namespace vetrace::playback

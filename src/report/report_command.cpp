@@ -5,9 +5,11 @@
 #include <cmath>
 #include <filesystem>
 #include <fstream>
+#include <iomanip>
 #include <iostream>
 #include <map>
 #include <sstream>
+#include <stdexcept>
 
 #include "characterise/characterise.h"
 #include "characterise/deck.h"
@@ -29,7 +31,85 @@ namespace {
 // An index a 1-D table lacks is left blank
 std::string index_text(double value) { return std::isnan(value) ? "" : format_number(value); }
 
+// A reference point number as the SDF prints it
+std::string header_number(double value) {
+  std::ostringstream text;
+  text << std::setprecision(sdf_header_digits) << value;
+  return text.str();
+}
+
+std::string point_text(const sdf::ReferencePoint& point) {
+  return "input transition " + header_number(point.transition_ns) + " ns, PAD load " +
+         header_number(point.external_load_pf) + " pF external, " + header_number(point.total_load_pf) + " pF total";
+}
+
+std::string given_text(const GivenPoint& given) {
+  std::string transition = given.transition_ns ? header_number(*given.transition_ns) + " ns" : "not given";
+  std::string load = given.external_load_pf ? header_number(*given.external_load_pf) + " pF" : "not given";
+  return "--transition " + transition + " and --load " + load;
+}
+
+// Whether a given value matches the SDF's printed one within half a step
+bool matches(double given, double printed) {
+  return std::fabs(given - printed) <= 0.5 * std::max(header_step(given), header_step(printed));
+}
+
 }  // namespace
+
+GivenPoint given_point(const characterise::Options& options) {
+  GivenPoint given;
+  if (options.transition != -1) given.transition_ns = options.transition;
+  if (options.load != -1) given.external_load_pf = options.load;
+  return given;
+}
+
+double header_step(double value) {
+  if (value == 0) return 0;
+  return std::pow(10.0, std::floor(std::log10(std::fabs(value))) - (sdf_header_digits - 1));
+}
+
+sdf::ReferencePoint findings_point(const sdf::ReferencePoint& sdf_point, const GivenPoint& given,
+                                   double pad_capacitance_pf, const std::string& sdf_path) {
+  std::string sdf_text = "the reference point of " + sdf_path + ", " + point_text(sdf_point);
+
+  // Refuse a point that no SDF writer gives
+  if (!std::isfinite(sdf_point.transition_ns) || !std::isfinite(sdf_point.external_load_pf) ||
+      !std::isfinite(sdf_point.total_load_pf) || !(sdf_point.transition_ns > 0) ||
+      !(sdf_point.external_load_pf >= 0))
+    throw std::runtime_error(sdf_text + ", is not a positive transition and a load of 0 or more");
+  if (!std::isfinite(pad_capacitance_pf) || !(pad_capacitance_pf > 0))
+    throw std::runtime_error("the written PAD capacitance " + header_number(pad_capacitance_pf) + " pF is not positive");
+
+  // Refuse options that name another point
+  bool transition_differs = given.transition_ns && !matches(*given.transition_ns, sdf_point.transition_ns);
+  bool load_differs = given.external_load_pf && !matches(*given.external_load_pf, sdf_point.external_load_pf);
+  if (transition_differs || load_differs)
+    throw std::runtime_error("the report was given " + given_text(given) + ", which differs from " + sdf_text +
+                             ". Write the SDF again at that point with vetrace sdf, or leave the options out.");
+
+  // Check the total against the written PAD capacitance
+  double expected_total = sdf_point.external_load_pf + pad_capacitance_pf;
+  if (!(std::fabs(sdf_point.total_load_pf - expected_total) <= header_step(sdf_point.total_load_pf)))
+    throw std::runtime_error(sdf_text + ", has a total that is not its external load plus the written PAD "
+                             "capacitance " + header_number(pad_capacitance_pf) + " pF, " +
+                             header_number(expected_total) + " pF. The SDF was written from another library.");
+  return sdf_point;
+}
+
+sdf::ReferencePoint read_sdf_point(const std::string& sdf_path, const std::string& cell) {
+  sdf::File file;
+  try {
+    file = sdf::parse_file(sdf_path);
+  } catch (const std::exception& error) {
+    throw std::runtime_error(std::string("the report reads its reference point from the SDF: ") + error.what());
+  }
+
+  // Refuse an SDF of another pad
+  bool described = std::any_of(file.cells.begin(), file.cells.end(),
+                               [&](const sdf::Cell& one) { return one.cell_type == cell; });
+  if (!described) throw std::runtime_error(sdf_path + " holds no CELL of " + cell);
+  return file.reference;
+}
 
 int command_report(const characterise::Options& options) {
   std::string library_path =
@@ -41,6 +121,12 @@ int command_report(const characterise::Options& options) {
   auto verdict = median_gate(result, options.limit);
   auto type_verdicts = arc_type_gate(result, options.limit);
   auto board = board_load_median(written, kit, options.pad);
+
+  // Take the reference point from the SDF beside the library, before any file is written
+  std::string sdf_path = sdf::sdf_path_of(library_path);
+  std::cout << "report: reading the reference point of " << sdf_path << std::endl;
+  sdf::ReferencePoint point =
+      findings_point(read_sdf_point(sdf_path, options.pad), given_point(options), board.pad.written, sdf_path);
 
   // Take the first /* ... */ line, which names the run that wrote the library
   std::string header;
@@ -174,12 +260,8 @@ int command_report(const characterise::Options& options) {
     if (problems.empty()) md << "Each type that passes is released and each type left out has its pending row.\n";
     for (const auto& problem : problems) md << "- FAILED: " << problem << "\n";
   }
-  // Add the per-state comparison, the rules and the histogram
-  findings::ReferencePoint point;
-  point.transition_ns = sdf::reference_transition(options);
-  point.external_load_pf = sdf::reference_load(options);
-  point.total_load_pf = point.external_load_pf + board.pad.written;
-  md << findings::write_pad_findings(base, options.pad, written, kit, result, point, std::cout);
+  // Add the per-state comparison, the rules and the histogram at the SDF's point
+  md << findings::write_pad_findings(base, options.pad, written, kit, result, point, sdf_path, std::cout);
 
   write_whole_file(base + ".md", md.str());
   std::cout << md.str();

@@ -89,7 +89,7 @@ SlotMatch match_slots(const File& file, const liberty::Group& library, const std
       seen.insert({found->second, source.table});
       const std::string* when = found->second->find_simple("when");
       match.values.push_back(
-          SlotValue{label, source.timing_type, when ? *when : "", source.table, *path.values[slot]});
+          SlotValue{label, source.timing_type, when ? *when : "", source.table, *path.values[slot], path.condition});
     }
   }
 

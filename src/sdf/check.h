@@ -16,6 +16,7 @@ struct SlotValue {
   std::string when;
   std::string table;         // cell_rise or cell_fall
   double written_ns = 0;
+  std::string condition;     // the entry's COND, blank without one
 };
 
 // Slots of an SDF held against the library, and what does not match

@@ -2,10 +2,11 @@
 #include "sdf/sdf.h"
 
 #include <cctype>
+#include <cerrno>
 #include <cmath>
+#include <cstdlib>
 #include <fstream>
 #include <iomanip>
-#include <regex>
 #include <sstream>
 
 namespace vetrace::sdf {
@@ -83,6 +84,49 @@ std::string write_text(const File& file) {
 
 namespace {
 
+bool is_blank(char c) { return std::isspace(static_cast<unsigned char>(c)) != 0; }
+
+bool is_digit(char c) { return c >= '0' && c <= '9'; }
+
+// Count of digits from `at`
+size_t digits_at(const std::string& text, size_t at) {
+  size_t end = at;
+  while (end < text.size() && is_digit(text[end])) end++;
+  return end - at;
+}
+
+// A text as a message shows it, cut short when long
+std::string shown(const std::string& text) {
+  constexpr size_t shown_characters = 80;
+  if (text.size() <= shown_characters) return text;
+  return text.substr(0, shown_characters) + "... (" + std::to_string(text.size()) + " characters)";
+}
+
+// Fields of the reference comment in the order written, false for any other comment. Each field is a run of
+// non-blanks, as write_text gives it.
+bool reference_fields(const std::string& comment, std::array<std::string, 3>& fields) {
+  static const std::array<std::string, 4> literals = {"// reference point: input transition ", " ns, PAD load ",
+                                                      " pF external, ", " pF total"};
+  size_t at = 0;
+  for (size_t i = 0; i < literals.size(); i++) {
+    if (comment.compare(at, literals[i].size(), literals[i]) != 0) return false;
+    at += literals[i].size();
+    if (i == fields.size()) break;
+
+    // Take the field up to the next blank
+    size_t end = at;
+    while (end < comment.size() && !is_blank(comment[end])) end++;
+    if (end == at) return false;
+    fields[i] = comment.substr(at, end - at);
+    at = end;
+  }
+
+  // Allow trailing blanks only
+  for (; at < comment.size(); at++)
+    if (!is_blank(comment[at])) return false;
+  return true;
+}
+
 // Tokens of the SDF text: ( ) quoted strings and words, with their lines
 struct Token {
   std::string text;
@@ -135,19 +179,17 @@ void Reader::skip_blanks() {
       size_t end = text_.find('\n', position_);
       if (end == std::string::npos) end = text_.size();
       std::string comment = text_.substr(position_, end - position_);
-      static const std::regex reference_pattern(
-          R"(// reference point: input transition (\S+) ns, PAD load (\S+) pF external, (\S+) pF total\s*)");
-      std::smatch match;
-      if (std::regex_match(comment, match, reference_pattern)) {
+      std::array<std::string, 3> fields;
+      if (reference_fields(comment, fields)) {
         // peek reads a comment again, so only another line is a second point
         if (reference_seen_ && reference_line_ != line_) fail("a second reference point", line_);
         reference_line_ = line_;
-        reference_.transition_ns = number(match[1], line_, nullptr);
-        reference_.external_load_pf = number(match[2], line_, nullptr);
-        reference_.total_load_pf = number(match[3], line_, nullptr);
+        reference_.transition_ns = number(fields[0], line_, nullptr);
+        reference_.external_load_pf = number(fields[1], line_, nullptr);
+        reference_.total_load_pf = number(fields[2], line_, nullptr);
         reference_seen_ = true;
       } else if (comment.rfind("// reference", 0) == 0) {
-        fail("unreadable reference point: " + comment, line_);
+        fail("unreadable reference point: " + shown(comment), line_);
       }
       position_ = end;
     } else {
@@ -214,17 +256,51 @@ std::string Reader::quoted(const std::string& what) {
   return token.text;
 }
 
+// Scans -?digits(.digits)?([eE][-+]?digits)? by hand, since std::regex recurses once a character
 double Reader::number(const std::string& text, int line, int* decimals) {
-  static const std::regex number_pattern(R"(-?[0-9]+(\.([0-9]+))?([eE][-+]?[0-9]+)?)");
-  std::smatch match;
-  if (!std::regex_match(text, match, number_pattern)) fail("not a number: '" + text + "'", line);
+  auto garbled = [&] { fail("not a number: '" + shown(text) + "'", line); };
 
-  // count the decimals of a delay value, which is never written with an exponent
-  if (decimals) {
-    if (match[3].matched) fail("delay value " + text + " has an exponent", line);
-    *decimals = match[2].matched ? static_cast<int>(match[2].length()) : 0;
+  // Scan the sign and the whole digits
+  size_t at = 0;
+  if (at < text.size() && text[at] == '-') at++;
+  size_t whole = digits_at(text, at);
+  if (whole == 0) garbled();
+  at += whole;
+
+  // Scan the fraction
+  size_t fraction = 0;
+  if (at < text.size() && text[at] == '.') {
+    fraction = digits_at(text, at + 1);
+    if (fraction == 0) garbled();
+    at += 1 + fraction;
   }
-  return std::stod(text);
+
+  // Scan the exponent
+  bool exponent = false;
+  if (at < text.size() && (text[at] == 'e' || text[at] == 'E')) {
+    size_t after = at + 1;
+    if (after < text.size() && (text[after] == '-' || text[after] == '+')) after++;
+    size_t power = digits_at(text, after);
+    if (power == 0) garbled();
+    exponent = true;
+    at = after + power;
+  }
+  if (at != text.size()) garbled();
+
+  // Count the decimals of a delay value, which is never written with an exponent
+  if (decimals) {
+    if (exponent) fail("delay value " + shown(text) + " has an exponent", line);
+    *decimals = static_cast<int>(fraction);
+  }
+
+  // Convert, refusing what a double cannot hold
+  errno = 0;
+  char* stop = nullptr;
+  double value = std::strtod(text.c_str(), &stop);
+  if (stop != text.c_str() + text.size()) garbled();
+  if (errno == ERANGE || !std::isfinite(value))
+    fail("number '" + shown(text) + "' is out of the range of a double", line);
+  return value;
 }
 
 double Reader::header_triple(const std::string& what) {
@@ -235,7 +311,7 @@ double Reader::header_triple(const std::string& what) {
   std::istringstream stream(parts);
   while (std::getline(stream, field, ':')) fields.push_back(field);
   if (fields.size() != 3 || fields[0] != fields[1] || fields[1] != fields[2]) {
-    fail(what + " needs three equal values, read " + token.text, token.line);
+    fail(what + " needs three equal values, read " + shown(token.text), token.line);
   }
   return number(fields[1], token.line, nullptr);
 }
@@ -286,7 +362,7 @@ IoPath Reader::io_path() {
     int decimals = 0;
     double number_value = number(value.text, value.line, &decimals);
     if (value_decimals_ >= 0 && decimals != value_decimals_) {
-      fail("value " + value.text + " has " + std::to_string(decimals) + " decimals, the file's others " +
+      fail("value " + shown(value.text) + " has " + std::to_string(decimals) + " decimals, the file's others " +
                std::to_string(value_decimals_),
            value.line);
     }

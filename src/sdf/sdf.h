@@ -57,8 +57,8 @@ struct File {
 // The whole text of a file as this project writes it
 std::string write_text(const File& file);
 
-// Reads a file in the form write_text gives; anything else, a missing header entry or reference comment, or values
-// with unequal decimals throws ParseError with the line
+// Reads a file in the form write_text gives; anything else, a missing header entry or reference comment, values
+// with unequal decimals, or a number a normal double cannot hold throws ParseError with the file and line
 File parse_text(const std::string& text, const std::string& source_name);
 File parse_file(const std::string& path);
 

@@ -24,6 +24,10 @@ namespace fs = std::filesystem;
 
 namespace {
 
+// Characters of the longest report line read, far past any line OpenSTA prints
+constexpr std::size_t maximum_report_line = 1000;
+
+
 // Marker phases in the order read_all.tcl prints them
 enum Phase { liberty_phase, verilog_phase, link_phase, sdf_phase, delay_phase, check_phase, done_phase };
 
@@ -62,6 +66,9 @@ bool parse_count(const std::string& digits, int& value) {
 }
 
 std::string numbered(size_t line_number, const std::string& line) {
+  if (line.size() > maximum_report_line)
+    return "line " + std::to_string(line_number) + ": " + line.substr(0, 80) + "... (" +
+           std::to_string(line.size()) + " characters)";
   return "line " + std::to_string(line_number) + ": " + line;
 }
 
@@ -73,6 +80,8 @@ class ReportReader {
 
   // Places one non-blank line; false when the line does not fit the step the report is at
   bool take(const std::string& line) {
+    // Refuse a long line before any regex, since std::regex recurses once a character
+    if (line.size() > maximum_report_line) return false;
     static const std::regex heading_pattern(R"(^\S.*\s+Total\s+Annotated\s+Annotated\s*$)");
     static const std::regex row_pattern(R"(^(\S.*\S)\s+(\d+)\s+(\d+)\s+(\d+)\s*$)");
     static const std::regex totals_pattern(R"(^\s+(\d+)\s+(\d+)\s+(\d+)\s*$)");

@@ -225,6 +225,59 @@ void check_term(Context& context, const PathTerm& term, bool source, const std::
       context.error(term.location, term.text() + " selects outside the declared range of port " + term.name);
 }
 
+// Parameter or specparam of a condition as its value, keeping the name for messages. IEEE 1364-2005 section
+// 14.2.4 evaluates a path condition at run time, where a parameter holds its value and is no free input.
+ExpressionPointer constant_leaf(Context& context, const Expression& name) {
+  const Module& module = *context.module;
+  auto found = context.constants[1].find(name.text);
+  if (found == context.constants[1].end()) {
+    context.error(name.location, name.text + " in a condition has no constant value");
+    return nullptr;
+  }
+  double value = found->second;
+  if (!std::isfinite(value) || value != std::floor(value) || std::fabs(value) >= 9.2e18) {
+    context.error(name.location, name.text + " in a condition is " + std::to_string(value) + ", not an integer");
+    return nullptr;
+  }
+
+  // Keep a literal's width, else take an integer's 32 bits
+  auto leaf = node(Expression::Kind::Number, name.text, name.location);
+  leaf->width = 32;
+  for (const Parameter& parameter : module.parameters)
+    if (parameter.name == name.text && parameter.value && parameter.value->kind == Expression::Kind::Number &&
+        !parameter.value->real) {
+      leaf->width = parameter.value->width;
+      leaf->sized = parameter.value->sized;
+    }
+  auto whole = static_cast<std::uint64_t>(static_cast<std::int64_t>(value));
+  if (leaf->width == 32 && !leaf->sized && value >= 0 && whole > width_mask(32)) leaf->width = 64;
+  leaf->value = whole & width_mask(leaf->width);
+  return leaf;
+}
+
+// Condition with each parameter and specparam replaced by its value
+ExpressionPointer with_constants(Context& context, const ExpressionPointer& expression) {
+  if (!expression) return expression;
+  const Module& module = *context.module;
+  if (expression->kind == Expression::Kind::Identifier && !is_declared(module, expression->text) &&
+      is_constant_name(module, expression->text)) {
+    ExpressionPointer leaf = constant_leaf(context, *expression);
+    return leaf ? leaf : expression;
+  }
+
+  // Rebuild a node only when an operand changed
+  std::vector<ExpressionPointer> operands;
+  bool changed = false;
+  for (const ExpressionPointer& operand : expression->operands) {
+    operands.push_back(with_constants(context, operand));
+    changed = changed || operands.back() != operand;
+  }
+  if (!changed) return expression;
+  auto copy = std::make_shared<Expression>(*expression);
+  copy->operands = operands;
+  return copy;
+}
+
 }  // namespace
 
 ExpressionPointer number_expression(Context& context, const std::string& literal, const Location& where) {
@@ -514,28 +567,116 @@ void add_parameter(Context& context, const Named& name, const ExpressionPointer&
   context.module->parameters.push_back(parameter);
 }
 
+namespace {
+
+bool before(const SourceSpan::Point& one, const SourceSpan::Point& other) {
+  return one.line < other.line || (one.line == other.line && one.column < other.column);
+}
+
+// Skipped names inside a span, each with its terminal counted from `first` at the span's top-level commas
+std::vector<std::pair<std::string, int>> names_within(const Context& context, const SourceSpan& span, int first) {
+  std::vector<std::pair<std::string, int>> names;
+  int terminal = first;
+  for (const Context::SkippedToken& token : context.skipped) {
+    if (before(token.span.begin, span.begin) || before(span.end, token.span.end)) continue;
+    if (token.name.empty()) {
+      ++terminal;
+    } else if (std::find(names.begin(), names.end(), std::make_pair(token.name, terminal)) == names.end()) {
+      names.emplace_back(token.name, terminal);
+    }
+  }
+  return names;
+}
+
+// One assignment of a single name, so the edge passes unchanged
+bool plain_assignment(const Context& context, const SourceSpan& right) {
+  std::size_t count = 0;
+  bool whole = false;
+  for (const Context::SkippedToken& token : context.skipped) {
+    if (before(token.span.begin, right.begin) || before(right.end, token.span.end)) continue;
+    ++count;
+    whole = !token.name.empty() && !before(right.begin, token.span.begin) && !before(token.span.end, right.end);
+  }
+  return count == 1 && whole;
+}
+
+}  // namespace
+
+void begin_assign(Context& context) {
+  context.assigned.clear();
+  context.assigned_mark = 0;
+  context.statement_drivers = context.module ? context.module->drivers.size() : 0;
+}
+
+void add_assignment(Context& context, const SourceSpan& right) {
+  if (!context.module) return;
+  Driver driver;
+  driver.kind = Driver::Kind::Assign;
+  for (std::size_t k = context.assigned_mark; k < context.assigned.size(); ++k) {
+    if (driver.outputs.empty()) driver.location = context.assigned[k].location;
+    driver.outputs.push_back(context.assigned[k].name);
+  }
+  context.assigned_mark = context.assigned.size();
+  driver.inputs = names_within(context, right, 1);
+  for (auto& input : driver.inputs) input.second = 1;
+  driver.plain = plain_assignment(context, right);
+  context.module->drivers.push_back(driver);
+}
+
+void add_net_assignment(Context& context, const Named& net, const SourceSpan& right) {
+  if (!context.module) return;
+  Driver driver;
+  driver.kind = Driver::Kind::Assign;
+  driver.location = net.location;
+  driver.outputs = {net.name};
+  driver.inputs = names_within(context, right, 1);
+  for (auto& input : driver.inputs) input.second = 1;
+  driver.plain = plain_assignment(context, right);
+  context.module->drivers.push_back(driver);
+}
+
 void add_assign_delay(Context& context, const std::vector<DelayValue>& delay, const Location& where) {
-  if (!delay.empty()) {
+  if (!delay.empty() && context.module) {
     DistributedDelay made;
     made.kind = DistributedDelay::Kind::Assign;
     made.location = where;
     for (const Named& name : context.assigned) made.outputs.push_back(name.name);
     made.values = delay;
     context.module->distributed_delays.push_back(made);
+
+    // Give the statement's assignments their delay
+    int index = static_cast<int>(context.module->distributed_delays.size()) - 1;
+    for (std::size_t k = context.statement_drivers; k < context.module->drivers.size(); ++k)
+      context.module->drivers[k].delay = index;
   }
   context.assigned.clear();
+  context.assigned_mark = 0;
 }
 
-void add_gate_delay(Context& context, const std::string& instance, const Named& output, const Location& where) {
-  if (context.gate_delay.empty()) return;
-  DistributedDelay made;
-  made.kind = DistributedDelay::Kind::Gate;
-  made.location = where;
-  made.primitive = context.gate;
-  made.instance = instance;
-  made.outputs = {output.name};
-  made.values = context.gate_delay;
-  context.module->distributed_delays.push_back(made);
+void add_gate(Context& context, const std::string& instance, const Named& output, const SourceSpan& terminals,
+              const Location& where) {
+  if (!context.module) return;
+  Driver driver;
+  driver.kind = Driver::Kind::Gate;
+  driver.location = where;
+  driver.primitive = context.gate;
+  driver.instance = instance;
+  driver.outputs = {output.name};
+  driver.inputs = names_within(context, terminals, 1);
+
+  // Record a gate delay
+  if (!context.gate_delay.empty()) {
+    DistributedDelay made;
+    made.kind = DistributedDelay::Kind::Gate;
+    made.location = where;
+    made.primitive = context.gate;
+    made.instance = instance;
+    made.outputs = {output.name};
+    made.values = context.gate_delay;
+    context.module->distributed_delays.push_back(made);
+    driver.delay = static_cast<int>(context.module->distributed_delays.size()) - 1;
+  }
+  context.module->drivers.push_back(driver);
 }
 
 void add_specparam(Context& context, const Named& name, const std::vector<DelayValue>& values) {
@@ -685,6 +826,13 @@ void finish_module(Context& context) {
       context.constants[1][specparam.name] = specparam.values[0].typ_value;
       context.constants[2][specparam.name] = specparam.values[0].max_value;
     }
+  }
+  for (Path& path : module.paths) path.condition = with_constants(context, path.condition);
+  for (TimingCheck& check : module.checks) {
+    check.first.condition = with_constants(context, check.first.condition);
+    check.second.condition = with_constants(context, check.second.condition);
+    check.timestamp_condition = with_constants(context, check.timestamp_condition);
+    check.timecheck_condition = with_constants(context, check.timecheck_condition);
   }
   for (Path& path : module.paths) {
     resolve_all(context, path.values, "path delay");

@@ -41,8 +41,12 @@ void ansi_port(Context& context, Direction direction, const RangeValue& range, c
 void declare_ports(Context& context, Direction direction, const RangeValue& range, const std::vector<Named>& names);
 void declare_net(Context& context, const Named& net, bool assigned);
 void add_parameter(Context& context, const Named& parameter, const ExpressionPointer& value);
+void begin_assign(Context& context);
+void add_assignment(Context& context, const SourceSpan& right);
+void add_net_assignment(Context& context, const Named& net, const SourceSpan& right);
 void add_assign_delay(Context& context, const std::vector<DelayValue>& delay, const Location& where);
-void add_gate_delay(Context& context, const std::string& instance, const Named& output, const Location& where);
+void add_gate(Context& context, const std::string& instance, const Named& output, const SourceSpan& terminals,
+              const Location& where);
 void add_specparam(Context& context, const Named& specparam, const std::vector<DelayValue>& values);
 void add_path(Context& context, PathKind kind, const ExpressionPointer& condition, const PathHead& head,
               const std::vector<DelayValue>& values, const Location& where);

@@ -194,6 +194,27 @@ struct DistributedDelay {
   bool constant = false;
 };
 
+// Gate or continuous assignment with the names it reads, delayed or not, so a path's nets can be followed
+struct Driver {
+  enum class Kind { Gate, Assign };
+  Kind kind = Kind::Gate;
+  Location location;
+
+  // Gate type such as and, blank for an assignment
+  std::string primitive;
+  std::string instance;
+  std::vector<std::string> outputs;
+
+  // Names read, each with its terminal after the output, from 1; an assignment gives every name terminal 1
+  std::vector<std::pair<std::string, int>> inputs;
+
+  // An assignment of one bare name, which keeps the edge
+  bool plain = false;
+
+  // Index of its gate or assignment delay in distributed_delays, -1 for none
+  int delay = -1;
+};
+
 struct Module {
   std::string name;
   Location location;
@@ -209,6 +230,7 @@ struct Module {
   std::vector<Path> paths;
   std::vector<TimingCheck> checks;
   std::vector<DistributedDelay> distributed_delays;
+  std::vector<Driver> drivers;
 
   const Port* port(const std::string& name) const;
 

@@ -102,8 +102,17 @@ struct Context {
   RangeValue pending_range;
   std::vector<DelayValue> pending_delay;
   std::vector<Named> assigned;
+  std::size_t assigned_mark = 0;
+  std::size_t statement_drivers = 0;
   std::string gate;
   std::vector<DelayValue> gate_delay;
+
+  // Names and commas of skipped text with their places, read for the inputs of gates and assignments
+  struct SkippedToken {
+    std::string name;  // blank for a comma
+    SourceSpan span;
+  };
+  std::vector<SkippedToken> skipped;
 
   Location where(const SourceSpan& span) const;
   void error(const Location& location, const std::string& message);

@@ -166,7 +166,7 @@ range
 
 module_items
   : %empty
-  | module_items module_item
+  | module_items module_item { state.skipped.clear(); }
   ;
 
 module_item
@@ -204,7 +204,7 @@ net_items
 
 net_item
   : IDENTIFIER unpacked_opt { declare_net(state, Named{$1, AT(@1)}, false); }
-  | IDENTIFIER '=' rhs { declare_net(state, Named{$1, AT(@1)}, true); }
+  | IDENTIFIER '=' rhs { declare_net(state, Named{$1, AT(@1)}, true); add_net_assignment(state, Named{$1, AT(@1)}, @3); }
   ;
 
 unpacked_opt
@@ -233,7 +233,7 @@ parameter_assignment
   ;
 
 continuous_assign
-  : ASSIGN strength_opt delay_opt { state.assigned.clear(); } assignments ';' { add_assign_delay(state, $3, AT(@1)); }
+  : ASSIGN strength_opt delay_opt { begin_assign(state); } assignments ';' { add_assign_delay(state, $3, AT(@1)); }
   ;
 
 strength_opt
@@ -247,8 +247,8 @@ strength_word
   ;
 
 assignments
-  : lvalue '=' rhs { state.assigned.push_back($1); }
-  | assignments ',' lvalue '=' rhs { state.assigned.push_back($3); }
+  : lvalue '=' rhs { state.assigned.push_back($1); add_assignment(state, @3); }
+  | assignments ',' lvalue '=' rhs { state.assigned.push_back($3); add_assignment(state, @5); }
   ;
 
 lvalue
@@ -289,8 +289,8 @@ gate_instances
   ;
 
 gate_instance
-  : IDENTIFIER unpacked_opt '(' first_terminal terminals_tail ')' { add_gate_delay(state, $1, $4, AT(@1)); }
-  | '(' first_terminal terminals_tail ')' { add_gate_delay(state, "", $2, AT(@1)); }
+  : IDENTIFIER unpacked_opt '(' first_terminal terminals_tail ')' { add_gate(state, $1, $4, @5, AT(@1)); }
+  | '(' first_terminal terminals_tail ')' { add_gate(state, "", $2, @3, AT(@1)); }
   ;
 
 first_terminal
@@ -522,7 +522,7 @@ balanced_opt
 
 balanced_token
   : skip_token
-  | ','
+  | ',' { state.skipped.push_back({"", @1}); }
   | ';'
   ;
 
@@ -547,7 +547,8 @@ block_item
   ;
 
 head_token
-  : IDENTIFIER | SYSTEM_IDENTIFIER | NUMBER | STRING | STRENGTH | SIGNED | SPECPARAM | IF | IFNONE
+  : IDENTIFIER { state.skipped.push_back({$1, @1}); }
+  | SYSTEM_IDENTIFIER | NUMBER | STRING | STRENGTH | SIGNED | SPECPARAM | IF | IFNONE
   | POSEDGE | NEGEDGE | EDGE | PULSESTYLE | '#' | '@' | '.' | '\''
   ;
 

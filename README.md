@@ -67,13 +67,13 @@ These commands of `build/vetrace` serve special cases.
 | command | what it does |
 | --- | --- |
 | `characterise --workers N --grid ci\|full --arcs data,enable,disable` | the main job with other workers, grid or arcs |
-| `report [--library L] [--released R] [--pending P]` | the kit-median gate and the findings report alone, on the measured library by default |
+| `report [--library L] [--released R] [--pending P] [--transition NS] [--load PF]` | the kit-median gate and the findings report alone, on the measured library by default, at the reference point of its SDF; a given transition or board load must equal the SDF's |
 | `rules [FOLDER] [--pending P]` | the rule cases of tests/cases/rules against their expected findings, exit 1 on a miss that signoff/pending does not list |
 | `direct --arc A --table T --transition NS [--load PF]` | one table of the written library simulated again at one point, `FAILED: wrong value` and exit 1 beyond 5 percent or 2 ps |
 | `check-disable` | the disable-table gate of CI on the measured library, every disable table on and off the grid, the hand RC figure and the hand-written deck |
 | `disable-study [--transition NS]` | the turn-off delay to each share of the PAD swing, with the measured and with the kit's PAD capacitance, against the kit's disable table, in build/study/disable |
 | `sdf [--transition NS] [--load PF]` | both SDF files again from the libraries in build, at another reference point if given |
-| `check-sdf` | every value of both SDF files against one session's runs at the reference point, rows in build/check/sdf/sdf.tsv |
+| `check-sdf [--measured M] [--library L]` | every value of both SDF files against one session's runs at the reference point, each in the mode of its own COND, rows in build/check/sdf/sdf.tsv |
 | `read-sta` | the measured and the released library with its SDF in OpenSTA, logs in build/sta/SET/read_all.log |
 | `cut` | the pad's module of the kit's Verilog into build/playback/PAD.v, for Icarus |
 | `playback` | the measured SDF on that cut in Icarus, each mode's six PAD edges against the measured library, runs in build/playback/CORNER/ |
