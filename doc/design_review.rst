@@ -358,8 +358,9 @@ and gave none of their expected findings there.
      - high
      - Each value takes the mode its COND holds, which its arc's ``when`` must name too, and is held against the run
        of that mode.
-     - SdfGateModes tests on the committed full library, with the two modes' runs in both orders; a check-sdf run on
-       lib/full outside CI, 20 of 20 values within 5 percent or 2 ps in 584 s
+     - SdfGateModes tests on the committed full library, with the two modes' runs in both orders; a run of
+       ``vetrace check-sdf`` of 92e8efd on lib/full outside CI, 20 of 20 values within 5 percent or 2 ps in 580 s on
+       two cores, the SLOW = 1 rise at 3.814 ns written against 3.815 ns run
    * - C38
      - After ``vetrace sdf --transition 0.75 --load 10`` the report still joined the views at 0.01 ns and 5.63468 pF
        under the heading of the SDF's point.

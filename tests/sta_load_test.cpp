@@ -39,10 +39,10 @@ double pad_capacitance() {
 
 // Log of one real total_load.tcl run at 5 pF on the written library, its paths made relative to the repository
 std::string captured() {
-  std::ifstream in(std::string(VETRACE_TEST_DIR) + "/cases/sta_load/dcalc_5pf.log");
+  std::ifstream in(std::string(VETRACE_TEST_DIR) + "/cases/sta_load/dcalc_5pf.txt");
   std::ostringstream text;
   text << in.rdbuf();
-  if (text.str().empty()) throw std::runtime_error("tests/cases/sta_load/dcalc_5pf.log is missing or empty");
+  if (text.str().empty()) throw std::runtime_error("tests/cases/sta_load/dcalc_5pf.txt is missing or empty");
   return text.str();
 }
 

@@ -86,3 +86,15 @@ TEST(VerilogCommand, NewOutputFolderRemovedOnFailure) {
   report("checking that the temporary folder is empty again");
   EXPECT_TRUE(entries_of(temporary.path()).empty());
 }
+
+TEST(VerilogCommand, RepeatPastAnIntFailsWithItsOwnMessage) {
+  std::ostringstream out;
+  std::ostringstream errors;
+  report("running vetrace specify with --repeat of 400 digits and of 0");
+  for (const std::string& count : {std::string(400, '9'), std::string("0"), std::string("2x")}) {
+    errors.str("");
+    int status = run_specify({case_path("parse_command_good.v"), "--repeat", count}, out, errors);
+    EXPECT_EQ(status, 2) << count;
+    EXPECT_NE(errors.str().find("--repeat needs a whole number of at least 1"), std::string::npos) << errors.str();
+  }
+}

@@ -47,7 +47,8 @@ Arguments parse_arguments(const std::vector<std::string>& arguments) {
       parsed.output = value();
     } else if (argument == "--repeat") {
       std::string count = value();
-      if (count.empty() || count.find_first_not_of("0123456789") != std::string::npos || std::stoi(count) < 1)
+      if (count.empty() || count.size() > 9 || count.find_first_not_of("0123456789") != std::string::npos ||
+          std::stoi(count) < 1)
         throw std::runtime_error("--repeat needs a whole number of at least 1, not " + count);
       parsed.repeat = std::stoi(count);
     } else if (argument == "--counts") {
