@@ -16,29 +16,18 @@
 #include "report/files.h"
 #include "verilog/per_state.h"
 #include "verilog/reader.h"
+#include "findings_test_support.h"
 
 namespace fs = std::filesystem;
 using namespace vetrace;
 using namespace vetrace::findings;
+using namespace vetrace::findings::testing;
 
 namespace {
 
 const std::string cases = std::string(VETRACE_TEST_DIR) + "/cases/rules";
 
 void say(const std::string& message) { std::cout << "[route] " << message << std::endl; }
-
-// One module read from text, kept alive with its design
-struct ReadModule {
-  verilog::Design design;
-  const verilog::Module& module() const { return design.modules.front(); }
-};
-
-ReadModule read_module(const std::string& text) {
-  ReadModule read{verilog::read_text(text, "test.v", verilog::ReadOptions{})};
-  if (!read.design.errors.empty()) throw std::runtime_error(read.design.errors.front().what());
-  if (read.design.modules.size() != 1) throw std::runtime_error("test text holds other than one module");
-  return read;
-}
 
 ReadModule read_case(const std::string& name) {
   ReadModule read{verilog::read_files({cases + "/" + name + ".v"}, verilog::ReadOptions{})};

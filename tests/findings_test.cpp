@@ -23,10 +23,12 @@
 #include "liberty/reader.h"
 #include "report/kit_median.h"
 #include "verilog/reader.h"
+#include "findings_test_support.h"
 
 namespace fs = std::filesystem;
 using namespace vetrace;
 using namespace vetrace::findings;
+using namespace vetrace::findings::testing;
 
 namespace {
 
@@ -39,19 +41,6 @@ std::string kit_liberty() {
   const char* root = std::getenv("PDK_ROOT");
   if (!root || !*root) return "";
   return std::string(root) + "/sky130A/libs.ref/sky130_fd_io/lib/" + cell + "_" + corner + ".lib";
-}
-
-// One module read from text, kept alive with its design
-struct ReadModule {
-  verilog::Design design;
-  const verilog::Module& module() const { return design.modules.front(); }
-};
-
-ReadModule read_module(const std::string& text) {
-  ReadModule read{verilog::read_text(text, "test.v", verilog::ReadOptions{})};
-  if (!read.design.errors.empty()) throw std::runtime_error(read.design.errors.front().what());
-  if (read.design.modules.size() != 1) throw std::runtime_error("test text holds other than one module");
-  return read;
 }
 
 MeasuredArc measured(const std::string& source, const std::string& destination, const std::string& slot, double ns) {

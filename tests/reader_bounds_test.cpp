@@ -12,11 +12,15 @@
 #include <string>
 #include <vector>
 
+#include "characterise/deck.h"
 #include "liberty/reader.h"
 #include "sdf/sdf.h"
+#include "test_text.h"
 
 namespace fs = std::filesystem;
 using namespace vetrace;
+
+using vetrace::testing::replaced;
 
 namespace {
 
@@ -24,26 +28,11 @@ std::string case_path(const std::string& name) { return std::string(VETRACE_TEST
 
 void report(const std::string& message) { std::cout << "[readers] " << message << std::endl; }
 
-std::string read_whole(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read " + path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
 std::string repeated(const std::string& piece, size_t count) {
   std::string text;
   text.reserve(piece.size() * count);
   for (size_t i = 0; i < count; ++i) text += piece;
   return text;
-}
-
-// Replace the first occurrence, which must be there
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-  size_t at = text.find(from);
-  if (at == std::string::npos) throw std::logic_error("no '" + from + "' in the case");
-  return text.replace(at, from.size(), to);
 }
 
 // Message of the error a call throws, or "" if it throws none
@@ -116,7 +105,7 @@ const liberty::Group& pad_pin(const liberty::Group& library) {
 }
 
 // The SDF case the writer tests compare with; VOLTAGE on line 4, reference on line 7, first delay on line 14
-std::string sdf_case() { return read_whole(std::string(VETRACE_TEST_DIR) + "/cases/sdf_pad_expected.sdf"); }
+std::string sdf_case() { return characterise::read_text(std::string(VETRACE_TEST_DIR) + "/cases/sdf_pad_expected.sdf"); }
 
 std::string sdf_error(const std::string& text) {
   return error_of<sdf::ParseError>([&] { sdf::parse_text(text, "x.sdf"); });

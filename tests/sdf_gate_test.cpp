@@ -12,13 +12,17 @@
 #include <utility>
 #include <vector>
 
+#include "characterise/deck.h"
 #include "characterise/pad.h"
 #include "check/sdf_gate.h"
 #include "liberty/reader.h"
 #include "sdf/check.h"
 #include "sdf/sdf.h"
+#include "test_text.h"
 
 using namespace vetrace;
+
+using vetrace::testing::replaced;
 
 namespace {
 
@@ -42,21 +46,6 @@ const Sample measured{"lib/measured/full", root + "lib/measured/full/" + corner 
                       root + "lib/measured/full/sdf/" + corner + "/" + pad + ".sdf"};
 
 std::vector<characterise::Mode> pad_modes() { return characterise::find_pad(pad).modes; }
-
-std::string read_whole(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read " + path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-// Replace the first occurrence, which must be there
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-  size_t at = text.find(from);
-  if (at == std::string::npos) throw std::logic_error("no '" + from + "' in the case");
-  return text.replace(at, from.size(), to);
-}
 
 // Values of a sample with the COND of each, in the order of match_slots
 struct Matched {
@@ -84,7 +73,7 @@ Matched match_sample(const Sample& sample) {
 // Rows "mode timing_type table direct_ns" of a case, past its # lines and heading
 std::map<std::string, std::vector<std::pair<std::string, double>>> direct_by_mode(const std::string& path) {
   std::map<std::string, std::vector<std::pair<std::string, double>>> direct;
-  std::stringstream lines(read_whole(path));
+  std::stringstream lines(characterise::read_text(path));
   bool heading = true;
   for (std::string line; std::getline(lines, line);) {
     if (line.empty() || line[0] == '#') continue;
@@ -283,7 +272,7 @@ TEST(SdfGateModes, GarbledConditionFails) {
 
 TEST(SdfGateModes, ArcWhoseWhenAndSdfCondDisagreeFails) {
   const auto modes = pad_modes();
-  const std::string text = read_whole(released.library_path);
+  const std::string text = characterise::read_text(released.library_path);
   const std::string slow_when = "!DM[0] & SLOW & ENABLE_H";
   const std::string fast_when = "!DM[0] & !SLOW & ENABLE_H";
 

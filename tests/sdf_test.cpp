@@ -11,6 +11,7 @@
 #include <utility>
 #include <vector>
 
+#include "characterise/deck.h"
 #include "characterise/pad.h"
 #include "check/sdf_gate.h"
 #include "liberty/reader.h"
@@ -20,26 +21,15 @@
 #include "sdf/sdf.h"
 #include "sdf/writer.h"
 #include "verilog/reader.h"
+#include "test_text.h"
 
 using namespace vetrace;
+
+using vetrace::testing::replaced;
 
 namespace {
 
 const std::string cases = std::string(VETRACE_TEST_DIR) + "/cases/";
-
-std::string read_whole(const std::string& path) {
-  std::ifstream in(path);
-  std::stringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
-// Replace the first occurrence, which must be there
-std::string replaced(std::string text, const std::string& from, const std::string& to) {
-  size_t at = text.find(from);
-  if (at == std::string::npos) throw std::logic_error("no '" + from + "' in the case");
-  return text.replace(at, from.size(), to);
-}
 
 verilog::Design case_design(const std::string& text) {
   verilog::Design design = verilog::read_text(text, cases + "sdf_pad.v", verilog::ReadOptions{});
@@ -67,20 +57,20 @@ sdf::File case_file(const std::string& liberty_text) {
 
 TEST(SdfWriter, SlotOrderMatchesHandWrittenFile) {
   std::cout << "sdf: writing the case against tests/cases/sdf_pad_expected.sdf\n";
-  sdf::File file = case_file(read_whole(cases + "sdf_pad.lib"));
-  EXPECT_EQ(sdf::write_text(file), read_whole(cases + "sdf_pad_expected.sdf"));
+  sdf::File file = case_file(characterise::read_text(cases + "sdf_pad.lib"));
+  EXPECT_EQ(sdf::write_text(file), characterise::read_text(cases + "sdf_pad_expected.sdf"));
 }
 
 TEST(SdfWriter, DataRiseReadOffTheGridAtTotalLoad) {
   // 1/3 of the way in transition and half way in load: 1.5 and 1.95 blended at 1/3
-  sdf::File file = case_file(read_whole(cases + "sdf_pad.lib"));
+  sdf::File file = case_file(characterise::read_text(cases + "sdf_pad.lib"));
   ASSERT_EQ(file.cells.size(), 1u);
   EXPECT_NEAR(*file.cells[0].paths[0].values[sdf::rise], 1.650, 1e-12);
   EXPECT_DOUBLE_EQ(file.reference.total_load_pf, 6);
 }
 
 TEST(SdfWriter, ReleasedLibraryLeavesDisableSlotsEmpty) {
-  std::string text = read_whole(cases + "sdf_pad.lib");
+  std::string text = characterise::read_text(cases + "sdf_pad.lib");
   size_t start = text.find("      timing () {\n        related_pin : \"OE_N\";\n        timing_type : three_state_disable");
   size_t end = text.find("    }\n  }\n}", start);
   ASSERT_NE(start, std::string::npos);
@@ -94,20 +84,20 @@ TEST(SdfWriter, ReleasedLibraryLeavesDisableSlotsEmpty) {
 }
 
 TEST(SdfWriter, MissingTableFails) {
-  std::string text = replaced(read_whole(cases + "sdf_pad.lib"),
+  std::string text = replaced(characterise::read_text(cases + "sdf_pad.lib"),
                               "        cell_fall (delay_2x2) {\n          values (\"2.222, 2.222\", \"2.222, 2.222\");\n        }\n",
                               "");
   EXPECT_THROW(case_file(text), std::runtime_error);
 }
 
 TEST(SdfWriter, ArcWithoutKitPathFails) {
-  std::string text = replaced(read_whole(cases + "sdf_pad.lib"), "when : \"!OE_N & MODE\";", "when : \"OE_N & MODE\";");
+  std::string text = replaced(characterise::read_text(cases + "sdf_pad.lib"), "when : \"!OE_N & MODE\";", "when : \"OE_N & MODE\";");
   EXPECT_THROW(case_file(text), std::runtime_error);
 }
 
 TEST(SdfWriter, SdfCondOtherThanKitConditionFails) {
   std::string text =
-      replaced(read_whole(cases + "sdf_pad.lib"), "sdf_cond : \"OE_N==1'b0 & MODE==1'b1\";", "sdf_cond : \"MODE==1'b1 & OE_N==1'b0\";");
+      replaced(characterise::read_text(cases + "sdf_pad.lib"), "sdf_cond : \"OE_N==1'b0 & MODE==1'b1\";", "sdf_cond : \"MODE==1'b1 & OE_N==1'b0\";");
   EXPECT_THROW(case_file(text), std::runtime_error);
 }
 
@@ -120,7 +110,7 @@ TEST(SdfConditions, SourceTextHasItsBlanksCollapsed) {
 }
 
 TEST(SdfConditions, TwoHoldingPathsFail) {
-  verilog::Design design = case_design(replaced(read_whole(cases + "sdf_pad.v"), "if (MODE==1'b0) (OE_N", "if (MODE==1'b1 | OE_N==1'b1) (OE_N"));
+  verilog::Design design = case_design(replaced(characterise::read_text(cases + "sdf_pad.v"), "if (MODE==1'b0) (OE_N", "if (MODE==1'b1 | OE_N==1'b1) (OE_N"));
   sdf::KitPaths kit(*design.module("sdf_pad"));
   EXPECT_THROW(kit.condition("OE_N", "PAD", "MODE & !OE_N"), std::runtime_error);
 }
@@ -133,7 +123,7 @@ TEST(SdfConditions, BitLeftOpenByWhenFails) {
 
 TEST(SdfReader, ReadsWhatTheWriterWrites) {
   sdf::File file = sdf::parse_file(cases + "sdf_pad_expected.sdf");
-  EXPECT_EQ(sdf::write_text(file), read_whole(cases + "sdf_pad_expected.sdf"));
+  EXPECT_EQ(sdf::write_text(file), characterise::read_text(cases + "sdf_pad_expected.sdf"));
   EXPECT_DOUBLE_EQ(file.reference.transition_ns, 0.01);
   EXPECT_DOUBLE_EQ(file.reference.external_load_pf, 5);
   EXPECT_NEAR(file.resolution_ns(), 0.001, 1e-15);
@@ -141,7 +131,7 @@ TEST(SdfReader, ReadsWhatTheWriterWrites) {
 }
 
 TEST(SdfReader, GarbledFilesFail) {
-  std::string text = read_whole(cases + "sdf_pad_expected.sdf");
+  std::string text = characterise::read_text(cases + "sdf_pad_expected.sdf");
   std::cout << "sdf: seven garbled copies of the expected file\n";
   EXPECT_THROW(sdf::parse_text(replaced(text, "  // reference point", "  // nothing"), "x.sdf"), sdf::ParseError);
   EXPECT_THROW(sdf::parse_text(replaced(text, "input transition 0.01 ns", "input transition fast ns"), "x.sdf"),
@@ -168,7 +158,7 @@ TEST(SdfSlots, EveryValueNamesItsArc) {
 
 TEST(SdfSlots, MissingArcValueFails) {
   liberty::Group library = liberty::parse_file(cases + "sdf_pad.lib");
-  std::string text = replaced(read_whole(cases + "sdf_pad_expected.sdf"),
+  std::string text = replaced(characterise::read_text(cases + "sdf_pad_expected.sdf"),
                               "        (COND OE_N==1'b0 & MODE==1'b1 (IOPATH OUT PAD (1.650) (2.222)))\n", "");
   sdf::SlotMatch match = sdf::match_slots(sdf::parse_text(text, "x.sdf"), library, "sdf_pad");
   EXPECT_EQ(match.failures.size(), 2u);
@@ -176,10 +166,10 @@ TEST(SdfSlots, MissingArcValueFails) {
 
 TEST(SdfSlots, TurnOffInTheRiseSlotFails) {
   // the disable arc taken out of the library, its value left in 0Z and Z1 emptied
-  std::string library_text = read_whole(cases + "sdf_pad.lib");
+  std::string library_text = characterise::read_text(cases + "sdf_pad.lib");
   size_t start = library_text.find("      timing () {\n        related_pin : \"OE_N\";\n        timing_type : three_state_disable");
   library_text.erase(start, library_text.find("    }\n  }\n}", start) - start);
-  std::string text = replaced(read_whole(cases + "sdf_pad_expected.sdf"), "(3.333) (4.444) (5.555)", "(4.444) () ()");
+  std::string text = replaced(characterise::read_text(cases + "sdf_pad_expected.sdf"), "(3.333) (4.444) (5.555)", "(4.444) () ()");
   sdf::SlotMatch match =
       sdf::match_slots(sdf::parse_text(text, "x.sdf"), liberty::parse_text(library_text, "y.lib"), "sdf_pad");
   ASSERT_EQ(match.failures.size(), 2u);
@@ -260,7 +250,7 @@ TEST(SdfSamples, CommittedFilesMatchTheirLibraries) {
     sdf::WriteRequest request;
     request.cell = pad;
     request.instance = sdf::instance_name(pad);
-    std::string text = read_whole(sdf_path);
+    std::string text = characterise::read_text(sdf_path);
     size_t body = text.find("(DELAYFILE");
     ASSERT_NE(body, std::string::npos);
     EXPECT_EQ(sdf::write_text(sdf::build_file(library, request, kit)), text.substr(body)) << sdf_folder;

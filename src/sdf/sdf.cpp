@@ -1,6 +1,7 @@
 // SDF files of the pads
 #include "sdf/sdf.h"
 
+#include <array>
 #include <cctype>
 #include <cerrno>
 #include <cmath>

@@ -600,6 +600,16 @@ bool plain_assignment(const Context& context, const SourceSpan& right) {
   return count == 1 && whole;
 }
 
+// Assignment driver of the names on its right side, every one terminal 1
+Driver assignment_driver(const Context& context, const SourceSpan& right) {
+  Driver driver;
+  driver.kind = Driver::Kind::Assign;
+  driver.inputs = names_within(context, right, 1);
+  for (auto& input : driver.inputs) input.second = 1;
+  driver.plain = plain_assignment(context, right);
+  return driver;
+}
+
 }  // namespace
 
 void begin_assign(Context& context) {
@@ -610,28 +620,20 @@ void begin_assign(Context& context) {
 
 void add_assignment(Context& context, const SourceSpan& right) {
   if (!context.module) return;
-  Driver driver;
-  driver.kind = Driver::Kind::Assign;
+  Driver driver = assignment_driver(context, right);
   for (std::size_t k = context.assigned_mark; k < context.assigned.size(); ++k) {
     if (driver.outputs.empty()) driver.location = context.assigned[k].location;
     driver.outputs.push_back(context.assigned[k].name);
   }
   context.assigned_mark = context.assigned.size();
-  driver.inputs = names_within(context, right, 1);
-  for (auto& input : driver.inputs) input.second = 1;
-  driver.plain = plain_assignment(context, right);
   context.module->drivers.push_back(driver);
 }
 
 void add_net_assignment(Context& context, const Named& net, const SourceSpan& right) {
   if (!context.module) return;
-  Driver driver;
-  driver.kind = Driver::Kind::Assign;
+  Driver driver = assignment_driver(context, right);
   driver.location = net.location;
   driver.outputs = {net.name};
-  driver.inputs = names_within(context, right, 1);
-  for (auto& input : driver.inputs) input.second = 1;
-  driver.plain = plain_assignment(context, right);
   context.module->drivers.push_back(driver);
 }
 
