@@ -6,6 +6,7 @@
 #include <cmath>
 #include <map>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 #include "findings/route.h"
@@ -102,7 +103,25 @@ std::vector<const verilog::DistributedDelay*> distributed_on(const verilog::Modu
   return found;
 }
 
-// Sum along the chain against the path, the larger applying
+// Note a distributed delay against the path and take it when larger; `text` names it and `nearest` gives its line
+void weigh_distributed(VerilogDelay& delay, double value_ns, const verilog::DistributedDelay& nearest,
+                       const std::string& text) {
+  if (delay.choice == "open") {
+    delay.notes.push_back(text + ", but the path it meets is not known");
+    return;
+  }
+  if (delay.has_value() && value_ns <= delay.value_ns) {
+    delay.notes.push_back(text + ", not larger than the path");
+    return;
+  }
+  delay.notes.push_back(text + ", larger than the path, and applies");
+  if (!delay.has_value()) delay.choice = "gate";
+  delay.value_ns = value_ns;
+  delay.line = nearest.location.line;
+  delay.value_count = nearest.values.size();
+}
+
+// Sum along the chain against the path, the line that of the delay nearest the destination
 void apply_route(const ModuleView& view, const MeasuredArc& arc, const Route& route, VerilogDelay& delay) {
   for (const verilog::DistributedDelay* variable : route.variable)
     delay.notes.push_back(distributed_name(*variable) + " at line " + std::to_string(variable->location.line) +
@@ -116,23 +135,10 @@ void apply_route(const ModuleView& view, const MeasuredArc& arc, const Route& ro
     along += (along.empty() ? "" : " and ") + distributed_name(*gate) + " at line " +
              std::to_string(gate->location.line);
   double route_ns = route.value * view.unit_ns;
-  std::string sum = along + (route.delays.size() > 1 ? " sum to " : " gives ") + std::to_string(route_ns) +
-                    " ns from " + arc.source + " to " + arc.destination;
-  if (delay.choice == "open") {
-    delay.notes.push_back(sum + ", but the path it meets is not known");
-    return;
-  }
-  if (delay.has_value() && route_ns <= delay.value_ns) {
-    delay.notes.push_back(sum + ", not larger than the path");
-    return;
-  }
-
-  // Take the chain, its line that of the delay nearest the destination
-  delay.notes.push_back(sum + ", larger than the path, and applies");
-  if (!delay.has_value()) delay.choice = "gate";
-  delay.value_ns = route_ns;
-  delay.line = route.delays.back()->location.line;
-  delay.value_count = route.delays.back()->values.size();
+  std::ostringstream sum;
+  sum << along << (route.delays.size() > 1 ? " sum to " : " gives ") << route_ns << " ns from " << arc.source
+      << " to " << arc.destination;
+  weigh_distributed(delay, route_ns, *route.delays.back(), sum.str());
 }
 
 }  // namespace
@@ -188,20 +194,8 @@ VerilogDelay verilog_delay(const ModuleView& view, const MeasuredArc& arc) {
       delay.notes.push_back(where + " is not constant, and a simulator applies the larger");
       continue;
     }
-    if (delay.choice == "open") {
-      delay.notes.push_back(where + " is constant, but the path it meets is not known");
-      continue;
-    }
     double gate_ns = gate_six(gate->values, gate->location)[arc.slot].typical * view.unit_ns;
-    if (delay.has_value() && gate_ns <= delay.value_ns) {
-      delay.notes.push_back(where + " is not larger than the path");
-      continue;
-    }
-    delay.notes.push_back(where + " is larger and applies");
-    if (!delay.has_value()) delay.choice = "gate";
-    delay.value_ns = gate_ns;
-    delay.line = gate->location.line;
-    delay.value_count = gate->values.size();
+    weigh_distributed(delay, gate_ns, *gate, where + " is constant");
   }
   return delay;
 }

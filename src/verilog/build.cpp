@@ -671,9 +671,9 @@ void add_gate(Context& context, const std::string& instance, const Named& output
     DistributedDelay made;
     made.kind = DistributedDelay::Kind::Gate;
     made.location = where;
-    made.primitive = context.gate;
-    made.instance = instance;
-    made.outputs = {output.name};
+    made.primitive = driver.primitive;
+    made.instance = driver.instance;
+    made.outputs = driver.outputs;
     made.values = context.gate_delay;
     context.module->distributed_delays.push_back(made);
     driver.delay = static_cast<int>(context.module->distributed_delays.size()) - 1;
