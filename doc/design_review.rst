@@ -135,7 +135,11 @@ of the tool it names. Rows C29 to C32 come from building the findings report. C2
 rules as written. Rows C33 to C41 come from the third review, which ran Icarus 13 and OpenSTA on hand-written
 inputs and a random mutation draw of the readers under the address and undefined-behaviour sanitizers. Each now has
 the case or test it names. The five new rule cases of C33 and C34 were run on a build of the commit before the fix
-and gave none of their expected findings there.
+and gave none of their expected findings there. Rows C42 to C46 come from building the timed path, the Yosys
+mapping and the independent reader, which add the folder src/synth beside src/sta on the floor of the gates and a
+contents file beside each written library. C42 was seen in the first run of ``vetrace timed-path``, C45 in a Yosys
+run on a library with DM as plain pins, and C43, C44 and C46 come from reasoning over the OpenSTA report, the full
+library and the contents file.
 
 .. list-table::
    :header-rows: 1
@@ -388,3 +392,35 @@ and gave none of their expected findings there.
      - SDF numbers out of a double's range fail with file and line. Options read their numbers with a located message
        and refuse a negative transition or load.
      - SdfNumbers tests on the committed cases in tests/cases/readers
+   * - C42
+     - The 30 pF transient of the timed path, stopping at 32.0475 ns, ended in "Timestep too small" at its stop
+       time.
+     - medium
+     - The timed path stops each transient on a whole ns.
+     - the timed path stage of CI
+   * - C43
+     - OpenSTA's report repeats the data arrival time negated in the slack lines, so a report that lost the first
+       one would be read at the negated value.
+     - medium
+     - The first arrival of a section must be positive and follow the gpiov2/PAD stage.
+     - TimedPathReport.BrokenReportsFail
+   * - C44
+     - With SLOW = 0 and 1 in one library, OpenSTA times the slower of the two data arcs, so the timed path would
+       compare the wrong mode with ngspice.
+     - medium
+     - The timed path refuses a library with other than one arc from OUT and runs on the released CI library.
+     - TimedPathLibrary.LibraryOfTwoModesIsRefused on the committed full-library sample
+   * - C45
+     - A design generated from a library that writes DM as three plain pins would follow the library, and Yosys
+       would map it with no complaint.
+     - high
+     - The generated design joins pins named as bus bits into one vector port, so ``.DM(dm)`` fails to link on such
+       a library.
+     - RunPadsSynthesis tests, where Yosys stops with "does not have a port named 'DM'"
+   * - C46
+     - The contents file and the Liberty come from one cell description, so an item that the description itself
+       gets wrong, such as a pin direction, shows in neither.
+     - low
+     - None in the reader, which checks the text against what was meant. signoff's liberty check holds the pins
+       against the netlist and the Verilog.
+     - signoff's liberty check in CI

@@ -3,8 +3,11 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
+# the Python package of tests/liberty_reader.py
+liberty_parser_version="0.0.29"
+
 # install the Debian packages the build and tests use
-packages="cmake g++ make libgtest-dev bison flex gnuplot-nox"
+packages="cmake g++ make libgtest-dev bison flex gnuplot-nox python3-venv"
 missing=""
 for package in $packages; do
   dpkg -s "$package" > /dev/null 2>&1 || missing="$missing $package"
@@ -21,6 +24,18 @@ for tool in ngspice sta yosys iverilog signoff gnuplot; do
 done
 [ -n "${PDK_ROOT:-}" ] && [ -d "$PDK_ROOT/sky130A/libs.ref/sky130_fd_io" ] || {
   echo "setup: PDK_ROOT does not hold sky130A's sky130_fd_io" >&2; exit 1; }
+
+# make the virtual environment of the independent Liberty reader
+installed_version() {
+  build/venv/bin/python -c "import importlib.metadata as m; print(m.version('liberty-parser'))" 2> /dev/null
+}
+if [ "$(installed_version)" != "$liberty_parser_version" ]; then
+  echo "setup: virtual environment build/venv with liberty-parser $liberty_parser_version"
+  rm -rf build/venv
+  /usr/bin/python3 -m venv build/venv
+  build/venv/bin/pip install --quiet --disable-pip-version-check "liberty-parser==$liberty_parser_version"
+  [ "$(installed_version)" = "$liberty_parser_version" ] || { echo "setup: liberty-parser did not install" >&2; exit 1; }
+fi
 
 # configure and build
 echo "setup: building"

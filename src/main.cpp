@@ -16,6 +16,8 @@
 #include "report/report_command.h"
 #include "sdf/command.h"
 #include "sta/read_command.h"
+#include "sta/timed_path.h"
+#include "synth/pads.h"
 #include "verilog/specify_command.h"
 
 using namespace vetrace;
@@ -44,6 +46,9 @@ const char* usage = R"(usage: vetrace COMMAND [options]
   check-sdf      every value of both SDF files against one session's direct runs at their reference point, each
                  in the mode of its own COND (--measured PATH and --library PATH name the two libraries)
   read-sta       the measured and the released library with its SDF in OpenSTA (sta/read_all.tcl), no warning
+  timed-path     a sky130_fd_sc_hd buffer driving OUT and a board load on PAD, in OpenSTA with the released
+                 library (sta/timed_path.tcl) against one ngspice run (decks/timed_path.sp), within 10 percent
+  synth          every written Liberty mapped in Yosys by synth/pads.ys (--library PATH for one), no warning
   cut            the pad's module of the kit's Verilog into build/playback/PAD.v, for Icarus
   playback       the measured SDF on that cut in Icarus, every mode's enable, disable and data edges against
                  the measured library
@@ -158,6 +163,8 @@ int main(int argc, char** argv) {
     if (options.command == "sdf") return sdf::command_sdf(options);
     if (options.command == "check-sdf") return check::command_check_sdf(options);
     if (options.command == "read-sta") return sta::command_read_sta(options);
+    if (options.command == "timed-path") return sta::command_timed_path(options);
+    if (options.command == "synth") return synth::command_synth(options);
     if (options.command == "cut") {
       playback::cut(playback::default_setup(options.pad, options.corner), std::cout);
       return 0;

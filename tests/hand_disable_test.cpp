@@ -12,6 +12,7 @@
 
 #include "check/hand_disable.h"
 #include "liberty/reader.h"
+#include "test_text.h"
 
 using vetrace::check::HandError;
 using vetrace::check::HandMeasurements;
@@ -41,13 +42,7 @@ std::string case_path(const std::string& name) { return std::string(VETRACE_TEST
 
 void report(const std::string& message) { std::cout << "[hand_disable] " << message << std::endl; }
 
-std::string read_text(const std::string& path) {
-  std::ifstream in(path, std::ios::binary);
-  std::ostringstream text;
-  text << in.rdbuf();
-  if (text.str().empty()) throw std::runtime_error(path + " is missing or empty");
-  return text.str();
-}
+std::string read_text(const std::string& path) { return vetrace::testing::read_case_text(path); }
 
 std::string read_case(const std::string& name) { return read_text(case_path(name)); }
 

@@ -613,3 +613,32 @@ TEST(LibertyWriter, TriStateArcsReportedInOpenSta) {
   report("OpenSTA reads the enable and disable arcs, Z1 3.58 ns, Z0 3.65 ns, 0Z 1.42 ns and 1Z 1.02 ns, disable slews "
          "1.72 and 1.75 ns");
 }
+
+TEST(LibertyContents, RowsOfPinsBusAndTables) {
+  report("contents of the tri-state cell, a bus of three bits and a 1-D disable arc");
+  std::string contents = vetrace::liberty::write_contents(tri_state_cell());
+
+  // Check the bus, its bits, PAD and the table sizes, 0 for the index_2 that the 1-D arc lacks
+  for (const std::string& row : std::vector<std::string>{"library\tvetrace_test_tt_tt_025C_1v80_3v30\n", "cell\t" + cell_name + "\n",
+        "pg_pin\t" + cell_name + "\tVSSIO\tprimary_ground\n", "bus\t" + cell_name + "\tDM\tinput\t3\n",
+        "bus_bit\t" + cell_name + "\tDM\tDM[0]\tinput\n", "pin\t" + cell_name + "\tOUT\tinput\n",
+        "pin\t" + cell_name + "\tPAD\tinout\n",
+        "table\t" + cell_name + "\tPAD\tOUT\tcombinational\t!OE_N & " + mode_terms + "\tcell_rise\t2\t2\n",
+        "\tthree_state_disable\t"}) {
+    EXPECT_NE(contents.find(row), std::string::npos) << row << "\n" << contents;
+  }
+  EXPECT_EQ(contents.find("pin\t" + cell_name + "\tDM[0]"), std::string::npos) << "a bus bit is no plain pin";
+  size_t disable = contents.find("three_state_disable\t");
+  ASSERT_NE(disable, std::string::npos);
+  size_t table = contents.find("\ntable\t", disable);
+  ASSERT_NE(table, std::string::npos);
+  std::string disable_row = contents.substr(table + 1, contents.find('\n', table + 1) - table - 1);
+  EXPECT_EQ(disable_row.substr(disable_row.size() - 4), "\t3\t0") << disable_row;
+}
+
+TEST(LibertyContents, PathBesideTheLibrary) {
+  report("the contents file of build/lib/CORNER/PAD.lib, and a name that is not .lib refused");
+  EXPECT_EQ(vetrace::liberty::contents_path_of("build/lib/tt/pad.lib"), "build/lib/tt/pad.contents.tsv");
+  EXPECT_THROW(vetrace::liberty::contents_path_of("build/lib/tt/pad.txt"), std::runtime_error);
+  EXPECT_THROW(vetrace::liberty::contents_path_of(".lib"), std::runtime_error);
+}

@@ -1,6 +1,8 @@
 // Text edits of test cases
 #pragma once
 
+#include <fstream>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 
@@ -11,6 +13,15 @@ inline std::string replaced(std::string text, const std::string& from, const std
   std::size_t at = text.find(from);
   if (at == std::string::npos) throw std::logic_error("no '" + from + "' in the case");
   return text.replace(at, from.size(), to);
+}
+
+// Whole text of a case file, which must be there and hold something
+inline std::string read_case_text(const std::string& path) {
+  std::ifstream in(path, std::ios::binary);
+  std::ostringstream text;
+  text << in.rdbuf();
+  if (text.str().empty()) throw std::runtime_error(path + " is missing or empty");
+  return text.str();
 }
 
 }  // namespace vetrace::testing

@@ -40,6 +40,8 @@ std::string static_sources(const Setup& setup) {
   return out.str();
 }
 
+}  // namespace
+
 std::map<std::string, std::string> common_fields(const Setup& setup) {
   return {
       {"models", models_path()},
@@ -55,6 +57,8 @@ std::map<std::string, std::string> common_fields(const Setup& setup) {
       {"cell", setup.pad.cell},
   };
 }
+
+namespace {
 
 struct DataTiming {
   double rise_ramp;

@@ -1,6 +1,7 @@
 // Characterisation runs
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -91,6 +92,9 @@ struct SwitchTiming {
 SwitchTiming enable_timing(const Setup& setup, const Stimulus& stimulus);
 SwitchTiming disable_timing(const Setup& setup, const Stimulus& stimulus);
 std::string pwl_points(const std::vector<Point>& points);
+
+// Fields every deck template takes: models, netlist, corner supplies, static pins and the cell
+std::map<std::string, std::string> common_fields(const Setup& setup);
 
 std::vector<std::string> data_deck(const Setup& setup, const Stimulus& first);
 std::vector<std::string> arc_deck(const Setup& setup, ArcKind arc, const Stimulus& first);

@@ -397,6 +397,7 @@ int characterise_modes(Options options, const std::vector<std::string>& modes, c
   // remove the outputs of an earlier run, so a failure leaves none behind
   for (const auto& path : {files.measured, files.released, files.missing, files.model})
     if (!path.empty()) fs::remove(path);
+  for (const auto& path : {files.measured, files.released}) fs::remove(liberty::contents_path_of(path));
 
   // prepare the netlist
   std::cout << "== netlist\n";
@@ -430,6 +431,7 @@ int characterise_modes(Options options, const std::vector<std::string>& modes, c
   cell.comment = "Measured by " + run + ", every arc measured, released or not";
   std::string measured_text = liberty::write_liberty(cell);
   report::write_whole_file(files.measured, measured_text);
+  report::write_whole_file(liberty::contents_path_of(files.measured), liberty::write_contents(cell));
   std::cout << "== measured Liberty " << files.measured << ", " << measured.arcs.size() << " arcs ("
             << format_number(elapsed()) << " s)\n";
 
@@ -462,6 +464,7 @@ int characterise_modes(Options options, const std::vector<std::string>& modes, c
   cell.pad_timing = released;
   cell.comment = "Written by " + run + ", the arc types that pass the kit-median gate";
   report::write_whole_file(files.released, liberty::write_liberty(cell));
+  report::write_whole_file(liberty::contents_path_of(files.released), liberty::write_contents(cell));
   std::cout << "== Liberty " << files.released << ", " << released.size() << " arcs (" << format_number(elapsed())
             << " s)\n";
   if (!left_out.empty()) std::cout << "  left out:\n" << left_out;

@@ -51,21 +51,6 @@ std::vector<std::string> lines_of(const std::string& text) {
   return lines;
 }
 
-std::vector<std::string> tokens_of(const std::string& line) {
-  std::vector<std::string> tokens;
-  std::istringstream stream(line);
-  std::string token;
-  while (stream >> token) tokens.push_back(token);
-  return tokens;
-}
-
-bool read_number(const std::string& token, double& value) {
-  char* stop = nullptr;
-  errno = 0;
-  value = std::strtod(token.c_str(), &stop);
-  return !token.empty() && stop == token.c_str() + token.size() && errno == 0 && std::isfinite(value);
-}
-
 bool is_measurement(const std::string& token) {
   const auto& names = hand_measurement_names();
   return std::find(names.begin(), names.end(), token) != names.end();
@@ -73,11 +58,11 @@ bool is_measurement(const std::string& token) {
 
 // Reads "name = value" with optional "targ= t trig= t"; false if the line has any other shape
 bool read_result_line(const std::vector<std::string>& tokens, double& value) {
-  if (tokens.size() < 3 || tokens[1] != "=" || !read_number(tokens[2], value)) return false;
+  if (tokens.size() < 3 || tokens[1] != "=" || !report::read_number(tokens[2], value)) return false;
   if ((tokens.size() - 3) % 2 != 0) return false;
   for (size_t i = 3; i < tokens.size(); i += 2) {
     double ignored = 0;
-    if ((tokens[i] != "targ=" && tokens[i] != "trig=") || !read_number(tokens[i + 1], ignored)) return false;
+    if ((tokens[i] != "targ=" && tokens[i] != "trig=") || !report::read_number(tokens[i + 1], ignored)) return false;
   }
   return true;
 }
@@ -199,7 +184,7 @@ HandMeasurements parse_hand_output(const std::string& text, const std::string& s
   std::map<std::string, double> values;
 
   for (const std::string& line : lines_of(text)) {
-    std::vector<std::string> tokens = tokens_of(line);
+    std::vector<std::string> tokens = report::words_of(line);
     if (tokens.empty()) continue;
 
     // Stop at any error that ngspice reports

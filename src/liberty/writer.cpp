@@ -291,4 +291,55 @@ std::string write_liberty(const CellDescription& cell) {
   return out.str();
 }
 
+std::string write_contents(const CellDescription& cell) {
+  std::ostringstream out;
+  auto row = [&out](const std::vector<std::string>& fields) {
+    for (size_t k = 0; k < fields.size(); k++) out << (k ? "\t" : "") << fields[k];
+    out << "\n";
+  };
+  out << "# Contents of library " << cell.library_name << " as vetrace wrote it, written with the library; "
+      << "tests/liberty_reader.py holds an independent reader to it\n";
+  row({"library", cell.library_name});
+  row({"cell", cell.cell});
+  for (const auto& [name, volts] : cell.supplies)
+    row({"pg_pin", cell.cell, name, volts > 0 ? "primary_power" : "primary_ground"});
+
+  // list pins and buses as write_liberty writes them
+  std::map<std::string, std::vector<const PinDescription*>> buses;
+  for (const auto& pin : cell.pins) {
+    std::string bus;
+    if (is_bus_bit(pin.name, bus)) buses[bus].push_back(&pin);
+  }
+  std::map<std::string, bool> bus_written;
+  for (const auto& pin : cell.pins) {
+    std::string bus;
+    if (!is_bus_bit(pin.name, bus)) {
+      if (pin.name != "PAD") row({"pin", cell.cell, pin.name, pin.direction});
+      continue;
+    }
+    if (bus_written[bus]) continue;
+    bus_written[bus] = true;
+    row({"bus", cell.cell, bus, pin.direction, std::to_string(buses[bus].size())});
+    for (const auto* bit : buses[bus]) row({"bus_bit", cell.cell, bus, bit->name, bit->direction});
+  }
+  row({"pin", cell.cell, "PAD", "inout"});
+
+  // list each arc and its tables
+  for (const auto& timing : cell.pad_timing) {
+    row({"arc", cell.cell, "PAD", timing.related_pin, timing.timing_type, timing.timing_sense, timing.when});
+    for (const auto& table : tables_of(timing))
+      row({"table", cell.cell, "PAD", timing.related_pin, timing.timing_type, timing.when, table.name,
+           std::to_string(timing.index_1.size()), std::to_string(timing.index_2.size())});
+  }
+  return out.str();
+}
+
+std::string contents_path_of(const std::string& library_path) {
+  const std::string extension = ".lib";
+  if (library_path.size() <= extension.size() ||
+      library_path.compare(library_path.size() - extension.size(), extension.size(), extension) != 0)
+    throw std::runtime_error("a library path must end in .lib: " + library_path);
+  return library_path.substr(0, library_path.size() - extension.size()) + ".contents.tsv";
+}
+
 }  // namespace vetrace::liberty

@@ -48,6 +48,14 @@ struct CellDescription {
 };
 
 std::string write_liberty(const CellDescription& cell);
+
+// What write_liberty puts into the library, one tab-separated row an item: the library, the cell, each pg_pin,
+// pin, bus and bus bit with its direction, each PAD arc with its `when`, and each table with the lengths of its
+// indexes (0 for an index_2 that a 1-D table lacks). tests/liberty_reader.py holds an independent reader to it.
+std::string write_contents(const CellDescription& cell);
+
+// The contents file beside a library: PAD.lib gives PAD.contents.tsv
+std::string contents_path_of(const std::string& library_path);
 std::string normalise_sdf_cond(const std::string& condition);
 
 }  // namespace vetrace::liberty

@@ -10,24 +10,17 @@
 
 #include "playback/cut.h"
 #include "playback/mode.h"
+#include "report/files.h"
 
 namespace vetrace::playback {
 
 namespace {
 
-std::vector<std::string> words_of(const std::string& line) {
-  std::istringstream stream(line);
-  std::vector<std::string> words;
-  std::string word;
-  while (stream >> word) words.push_back(word);
-  return words;
-}
-
 // Reads one line against the testbench's formats
 class LineReader {
  public:
   LineReader(const std::string& source_name, int number, const std::string& line)
-      : where_(source_name + ":" + std::to_string(number) + ": "), line_(line), words_(words_of(line)) {}
+      : where_(source_name + ":" + std::to_string(number) + ": "), line_(line), words_(report::words_of(line)) {}
 
   [[noreturn]] void reject(const std::string& why) const {
     throw PlaybackError(where_ + why + ": \"" + line_ + "\"");

@@ -6,6 +6,7 @@
 #include <unistd.h>
 
 #include <cerrno>
+#include <cmath>
 #include <cstdlib>
 #include <cstring>
 #include <filesystem>
@@ -114,6 +115,20 @@ std::vector<std::string> lines_of(const std::string& text) {
   std::string line;
   while (std::getline(stream, line)) lines.push_back(line);
   return lines;
+}
+
+std::vector<std::string> words_of(const std::string& line) {
+  std::vector<std::string> words;
+  std::istringstream stream(line);
+  for (std::string word; stream >> word;) words.push_back(word);
+  return words;
+}
+
+bool read_number(const std::string& word, double& value) {
+  char* stop = nullptr;
+  errno = 0;
+  value = std::strtod(word.c_str(), &stop);
+  return !word.empty() && stop == word.c_str() + word.size() && errno == 0 && std::isfinite(value);
 }
 
 std::string csv_row(const std::vector<std::string>& fields) {

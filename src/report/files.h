@@ -16,6 +16,12 @@ std::string find_on_path(const std::string& program);
 // Lines of a text without their line ends
 std::vector<std::string> lines_of(const std::string& text);
 
+// Words of a line, split at blanks
+std::vector<std::string> words_of(const std::string& line);
+
+// A whole word read as a finite number; false on anything left over, an empty word or a range error
+bool read_number(const std::string& word, double& value);
+
 // One CSV row with its line end, a field holding a comma, quote or line end quoted
 std::string csv_row(const std::vector<std::string>& fields);
 

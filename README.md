@@ -28,6 +28,11 @@ specify block, `vetrace specify` gives the bit-level paths, the timing checks wi
 simulator applies in each state of the condition inputs, and reports the structural faults that need no simulation.
 doc/verilog.rst describes it.
 
+Three more gates take the written libraries into other tools. OpenSTA times a sky130_fd_sc_hd buffer driving OUT
+with PAD on a board load, against one ngspice run of the same transistors. Yosys maps a design that instantiates
+every written pad with DM as a bus. The liberty-parser package from PyPI reads every written Liberty and must find
+the cells, pins, buses, arcs, `when` strings and table sizes that Vetrace wrote. doc/tools.rst describes the three.
+
 The findings report joins the three views of each measured arc at the SDF reference point: the measurement, the
 delay the kit's Verilog applies in the arc's state, and the kit's Liberty table. It applies the rules that need a
 measurement or a Liberty (rise and fall swapped, turn-off missing or in the wrong slot, setup and hold in the wrong
@@ -38,7 +43,8 @@ reports/findings_gpiov2_tt.md gives it for the CI sample.
 
 You need the machine's ngspice with libngspice, OpenSTA (`sta`), Yosys, Icarus Verilog, `signoff`, and the sky130A
 kit under `$PDK_ROOT`. Both commands install the Debian packages they miss (among them bison and flex for the
-Verilog parser and gnuplot for the histogram) and build the tool first.
+Verilog parser and gnuplot for the histogram), make the virtual environment build/venv with liberty-parser 0.0.29
+for tests/liberty_reader.py, and build the tool first.
 
 | what | command |
 | --- | --- |
@@ -52,6 +58,7 @@ The main job writes these files.
 | build/netlist/sky130_fd_io__top_gpiov2.sp | the pad's kit subcircuit and all below it, with the substitution of doc/netlist.rst |
 | build/measured/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.lib | the measured library, every arc that passed its between points |
 | build/lib/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.lib | the released library, the arc types that pass the kit-median gate |
+| build/measured/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.contents.tsv and the same beside the released library | what each library holds, one row an item, for the independent reader |
 | build/lib/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.missing | each arc or arc type left out, with its reason and measured error |
 | build/sdf/measured/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.sdf | the SDF of the measured library |
 | build/sdf/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.sdf | the SDF of the released library |
@@ -75,6 +82,8 @@ These commands of `build/vetrace` serve special cases.
 | `sdf [--transition NS] [--load PF]` | both SDF files again from the libraries in build, at another reference point if given |
 | `check-sdf [--measured M] [--library L]` | every value of both SDF files against one session's runs at the reference point, each in the mode of its own COND, rows in build/check/sdf/sdf.tsv |
 | `read-sta` | the measured and the released library with its SDF in OpenSTA, logs in build/sta/SET/read_all.log |
+| `timed-path` | a sky130_fd_sc_hd buffer driving OUT and a board load of 0.01 and 30 pF on PAD, OpenSTA with the released library against one ngspice run, rows in build/timed_path/PAD/CORNER/timed_path.tsv |
+| `synth [--library L]` | every written Liberty under build/lib, build/measured and build/library, or L alone, mapped in Yosys by synth/pads.ys, logs in build/synth/RUN/yosys.log |
 | `cut` | the pad's module of the kit's Verilog into build/playback/PAD.v, for Icarus |
 | `playback` | the measured SDF on that cut in Icarus, each mode's six PAD edges against the measured library, runs in build/playback/CORNER/ |
 | `library --workers N` | every mode of the pad (SLOW = 0 and 1) on the full grid into build/library, outside CI |
