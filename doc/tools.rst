@@ -106,9 +106,8 @@ The rows go to build/timed_path/PAD/CORNER/timed_path.tsv.
      - -0.16 %
      - 5.4112
 
-A run of ``vetrace timed-path`` on the CI sample, with a build of the commit that added the gate, gave these
-figures in 27 s on one core. The hand sum is rounded to OpenSTA's four digits, and the two agreed within
-0.002 percent at every point.
+The clean-clone CI run on 3afd703 gave these figures, and its timed path stage took 23 s. The hand sum is
+rounded to OpenSTA's four digits, and the two agreed within 0.002 percent at every point.
 
 Yosys mapping
 -------------
