@@ -15,6 +15,7 @@
 #include "characterise/deck.h"
 #include "characterise/measure.h"
 #include "characterise/pad.h"
+#include "report/files.h"
 #include "report/kit_median.h"
 #include "spice/session.h"
 
@@ -22,6 +23,7 @@ namespace vetrace::check {
 
 namespace fs = std::filesystem;
 using characterise::format_number;
+using report::trimmed;
 
 namespace {
 
@@ -29,13 +31,6 @@ constexpr double nano = 1e-9;
 
 // Share of the swing for the hand RC figure
 constexpr double hand_moved_pct = 1;
-
-std::string trimmed(const std::string& text) {
-  size_t first = text.find_first_not_of(" \t\r");
-  if (first == std::string::npos) return "";
-  size_t last = text.find_last_not_of(" \t\r");
-  return text.substr(first, last - first + 1);
-}
 
 std::string lower(std::string text) {
   for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));

@@ -22,14 +22,9 @@ namespace fs = std::filesystem;
 namespace vetrace::check {
 
 using characterise::format_number;
+using report::trimmed;
 
 namespace {
-
-std::string trimmed(const std::string& text) {
-  size_t first = text.find_first_not_of(" \t\n");
-  if (first == std::string::npos) return "";
-  return text.substr(first, text.find_last_not_of(" \t\n") - first + 1);
-}
 
 // Signal name such as SLOW or DM[2]
 bool is_signal(const std::string& name) {

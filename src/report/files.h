@@ -13,8 +13,13 @@ void write_whole_file(const std::string& path, const std::string& text);
 // Executable of a program: a path with a slash as it is, else the first match on PATH; "" when there is none
 std::string find_on_path(const std::string& program);
 
-// Lines of a text without their line ends
+// Lines of a text without their line ends, a carriage return before a line feed dropped too
 std::vector<std::string> lines_of(const std::string& text);
+
+// Text without blanks, tabs and line ends at either end
+std::string trimmed(const std::string& text);
+
+bool starts_with(const std::string& text, const std::string& prefix);
 
 // Words of a line, split at blanks
 std::vector<std::string> words_of(const std::string& line);

@@ -11,6 +11,7 @@
 #include <tuple>
 
 #include "liberty/table.h"
+#include "report/files.h"
 
 namespace vetrace::report {
 
@@ -31,13 +32,6 @@ struct KitCandidate {
 };
 
 using ArcKey = std::tuple<std::string, std::string, std::string>;
-
-std::string trimmed(const std::string& text) {
-  size_t begin = text.find_first_not_of(" \t");
-  if (begin == std::string::npos) return "";
-  size_t end = text.find_last_not_of(" \t");
-  return text.substr(begin, end - begin + 1);
-}
 
 std::string simple_or(const Group& group, const std::string& name, const std::string& fallback) {
   const std::string* value = group.find_simple(name);

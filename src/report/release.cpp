@@ -4,15 +4,11 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "report/files.h"
+
 namespace vetrace::report {
 
 namespace {
-
-std::string trimmed(const std::string& text) {
-  size_t begin = text.find_first_not_of(" \t");
-  if (begin == std::string::npos) return "";
-  return text.substr(begin, text.find_last_not_of(" \t") - begin + 1);
-}
 
 std::string row_key(const std::string& pad, const std::string& corner, const std::string& type) {
   return "arc:" + pad + "/" + corner + "/" + type;

@@ -21,6 +21,9 @@
 namespace vetrace::sta {
 
 namespace fs = std::filesystem;
+using report::lines_of;
+using report::starts_with;
+using report::trimmed;
 
 namespace {
 
@@ -30,28 +33,6 @@ constexpr std::size_t maximum_report_line = 1000;
 
 // Marker phases in the order read_all.tcl prints them
 enum Phase { liberty_phase, verilog_phase, link_phase, sdf_phase, delay_phase, check_phase, done_phase };
-
-std::vector<std::string> lines_of(const std::string& text) {
-  std::vector<std::string> lines;
-  std::istringstream stream(text);
-  std::string line;
-  while (std::getline(stream, line)) {
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-    lines.push_back(line);
-  }
-  return lines;
-}
-
-std::string trimmed(const std::string& text) {
-  size_t first = text.find_first_not_of(" \t");
-  if (first == std::string::npos) return "";
-  size_t last = text.find_last_not_of(" \t");
-  return text.substr(first, last - first + 1);
-}
-
-bool starts_with(const std::string& text, const std::string& prefix) {
-  return text.compare(0, prefix.size(), prefix) == 0;
-}
 
 bool is_rule(const std::string& line) {
   std::string text = trimmed(line);

@@ -11,11 +11,15 @@
 #include <sstream>
 #include <stdexcept>
 
+#include "characterise/deck.h"
 #include "report/files.h"
 
 namespace fs = std::filesystem;
 
 namespace vetrace::synth {
+
+using report::starts_with;
+using report::trimmed;
 
 namespace {
 
@@ -58,17 +62,6 @@ std::string lower(std::string text) {
   return text;
 }
 
-std::string trimmed(const std::string& text) {
-  std::size_t first = text.find_first_not_of(" \t\r");
-  if (first == std::string::npos) return "";
-  std::size_t last = text.find_last_not_of(" \t\r");
-  return text.substr(first, last - first + 1);
-}
-
-bool starts_with(const std::string& text, const std::string& prefix) {
-  return text.compare(0, prefix.size(), prefix) == 0;
-}
-
 // A count of at most nine digits, so it cannot overflow
 bool parse_count(const std::string& digits, int& value) {
   if (digits.empty() || digits.size() > 9) return false;
@@ -91,15 +84,6 @@ bool holds_problem_word(const std::string& line) {
     if (line.find(word) != std::string::npos) return true;
   }
   return false;
-}
-
-// Lines without a carriage return at their end
-std::vector<std::string> log_lines(const std::string& text) {
-  std::vector<std::string> lines = report::lines_of(text);
-  for (std::string& line : lines) {
-    if (!line.empty() && line.back() == '\r') line.pop_back();
-  }
-  return lines;
 }
 
 // A name as Verilog takes it, escaped when it is not a plain identifier or is a reserved word
@@ -317,14 +301,6 @@ class StatReader {
   std::map<std::string, int> listed_;
 };
 
-std::string read_whole(const fs::path& path) {
-  std::ifstream in(path, std::ios::binary);
-  if (!in) throw std::runtime_error("cannot read " + path.string());
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
-
 void report_end(const SynthResult& result, std::ostream& progress) {
   for (const std::string& failure : result.failures) progress << "synth: FAILED: " << failure << "\n";
   progress << "synth: " << (result.pass ? "pass" : "FAIL") << std::endl;
@@ -420,7 +396,7 @@ SynthResult check_yosys_log(const std::string& log_text, const std::vector<std::
   if (log_text.empty()) failures.push_back("the Yosys log is empty");
   if (cells.empty()) failures.push_back("no cell is expected, and a check that expects nothing never passes");
 
-  std::vector<std::string> lines = log_lines(log_text);
+  std::vector<std::string> lines = report::lines_of(log_text);
   std::vector<bool> reached(sections().size(), false);
   int section = -1;
   auto stat_marker = std::find(sections().begin(), sections().end(), "stat");
@@ -507,14 +483,14 @@ SynthResult run_pads_synthesis(const SynthRun& run, std::ostream& progress) {
       result.failures.push_back("yosys wrote no " + (folder / log_file).string());
     } else {
       result.log_path = (folder / log_file).string();
-      std::string log_text = read_whole(folder / log_file);
+      std::string log_text = characterise::read_text((folder / log_file).string());
       SynthResult judged = check_yosys_log(log_text, cells);
       result.failures.insert(result.failures.end(), judged.failures.begin(), judged.failures.end());
 
       // Console complaints that the log does not hold, such as those of env
-      std::vector<std::string> logged = log_lines(log_text);
+      std::vector<std::string> logged = report::lines_of(log_text);
       std::set<std::string> known(logged.begin(), logged.end());
-      std::vector<std::string> console = log_lines(ran.output);
+      std::vector<std::string> console = report::lines_of(ran.output);
       for (std::size_t k = 0; k < console.size(); ++k) {
         if (holds_problem_word(console[k]) && !known.count(console[k]))
           result.failures.push_back("console of yosys, " + numbered(k + 1, console[k]));
@@ -522,7 +498,7 @@ SynthResult run_pads_synthesis(const SynthRun& run, std::ostream& progress) {
     }
     // Without a log, the console's first lines say why
     if (result.log_path.empty()) {
-      std::vector<std::string> console = log_lines(ran.output);
+      std::vector<std::string> console = report::lines_of(ran.output);
       for (std::size_t k = 0; k < console.size() && k < quoted_console_lines; ++k)
         result.failures.push_back("console of yosys, " + numbered(k + 1, console[k]));
       if (console.size() > quoted_console_lines)
