@@ -139,7 +139,10 @@ and gave none of their expected findings there. Rows C42 to C46 come from buildi
 mapping and the independent reader, which add the folder src/synth beside src/sta on the floor of the gates and a
 contents file beside each written library. C42 was seen in the first run of ``vetrace timed-path``, C45 in a Yosys
 run on a library with DM as plain pins, and C43, C44 and C46 come from reasoning over the OpenSTA report, the full
-library and the contents file.
+library and the contents file. Rows C47 to C58 come from the pad descriptions, the qualification table and the
+floors of doc/layout.rst. C48 was seen in an OpenSTA read of a sio_macro arc written in Verilog names, C49 in the
+first derivation of gpiov2's data arc, C55 in the first reading of sio_macro's and pwrdetv2's kit Liberty, and C57
+in five runs of ``vetrace bench-solvers``. The others come from reasoning over the change.
 
 .. list-table::
    :header-rows: 1
@@ -424,3 +427,76 @@ library and the contents file.
      - None in the reader, which checks the text against what was meant. signoff's liberty check holds the pins
        against the netlist and the Verilog.
      - signoff's liberty check in CI
+   * - C47
+     - The ``when`` and ``sdf_cond`` typed into the C++ for each mode drift from the kit's Verilog when a second pad
+       or mode is added.
+     - high
+     - The description names no condition. Each arc's ``sdf_cond`` is the source text of the one kit path that holds
+       in the arc's state, and its ``when`` is the same condition in Liberty names followed by the rest of the state.
+     - Conditions.Gpiov2DescriptionGivesTheConditionsOfTheCommittedSamples and the other Conditions tests
+   * - C48
+     - A ``when`` in sio_macro's Verilog names (``OE_N[0]``) names no pin of its Liberty (``oe_n[0]``), and OpenSTA
+       3.1.0 drops it with Warning 1130.
+     - high
+     - ``when`` is written through the port map in Liberty names, ``sdf_cond`` and COND in Verilog names.
+     - Conditions.SioMacroWhenThroughThePortMapReadsInOpenSta, which also shows the warning for Verilog names
+   * - C49
+     - The data arc runs with OE_N low, which the mode's pins do not say, so its kit path reads a pin that the state
+       leaves open.
+     - medium
+     - Each arc lists the pins its deck holds (``held``), and a path that reads an open pin stops the run.
+     - Conditions.OpenBitTwoPathsAndRepeatedPinFail
+   * - C50
+     - A mode that no kit path covers has no COND, and the SDF writer or the COND gate would stop on it.
+     - medium
+     - Such an arc is written with its ``when`` and no ``sdf_cond``, left out of the SDF and named, and the gate
+       passes it only when the description's derivation found no path. A covered arc without ``sdf_cond`` fails.
+     - Conditions.StateThatNoPathCoversIsReported, SdfWriter.ArcWithoutSdfCond tests,
+       SdfGateModes.ArcWithoutSdfCondPassesOnlyWhereNoKitPathCovers
+   * - C51
+     - A folder includes a header of a higher floor, which a CMake link does not stop.
+     - medium
+     - The Layout test reads every include and every ``vetrace_links`` line against the floor table of
+       doc/layout.rst.
+     - Layout.BackIncludeFails, Layout.IncludeOneFloorUpFails, Layout.LinkUpAFloorAndUnlinkedIncludeFail
+   * - C52
+     - Two folders of one floor include each other, which static libraries link only by luck of order.
+     - low
+     - The Layout test refuses two folders that include each other.
+     - Layout.MutualIncludeOnOneFloorFails
+   * - C53
+     - A description with a missing or misspelt key, a port that the subcircuit lacks or a level outside the pin's
+       domain is read with a default or drives a pin at the wrong supply.
+     - high
+     - toml11 reads the description, every key is required or known, and each error names the file and line.
+     - DescriptionCases tests, one case file in tests/cases/pads/ each
+   * - C54
+     - signoff/vetrace.toml keeps its own bias and legal, which drift from the description.
+     - medium
+     - A test builds both from the description and requires vetrace.toml to hold exactly these.
+     - DescriptionSignoff.VetraceTomlMatchesPushPull and DescriptionSignoff.ChangedCopiesDiffer
+   * - C55
+     - sio_macro's and pwrdetv2's kit Liberty files hold stray comment lines and ``related_pin`` lines with no
+       semicolon, so the reader refuses them and the port map has no Liberty names.
+     - medium
+     - Before the pins are read, a lone comment line after the licence is blanked and a missing semicolon added,
+       each counted. Any other parse error refuses the pad.
+     - PortMap tests of the repairs and of a missing brace
+   * - C56
+     - Drives PAD misses a pad whose module drives PAD by a continuous assignment or through an instance.
+     - low
+     - None in this release, since the Verilog reader keeps neither. doc/pads.rst says so. The column does not
+       decide whether a pad qualifies.
+     - Qualification.AssignmentToPadNotSeen, which shows none found for an assignment of z to PAD
+   * - C57
+     - KLU's time is lower in one run by less than repeated sessions of one solver differ, so a single comparison
+       adopts it by chance.
+     - medium
+     - ``vetrace bench-solvers`` runs two sessions of each solver and adopts KLU only when every KLU session is
+       faster than every default session and every value agrees within 0.1 percent.
+     - SolverVerdict.OverlappingSessionsKeepTheDefault
+   * - C58
+     - doc/pads.rst goes stale after a kit or code change.
+     - medium
+     - CI runs ``vetrace kit --check``, and a unit test compares the committed page with a fresh rendering.
+     - the pad qualification stage of CI, Qualification tests

@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 liberty_parser_version="0.0.29"
 
 # install the Debian packages the build and tests use
-packages="cmake g++ make libgtest-dev bison flex gnuplot-nox python3-venv"
+packages="cmake g++ make libgtest-dev libtoml11-dev bison flex gnuplot-nox python3-venv"
 missing=""
 for package in $packages; do
   dpkg -s "$package" > /dev/null 2>&1 || missing="$missing $package"

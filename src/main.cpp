@@ -6,19 +6,21 @@
 #include <string>
 #include <vector>
 
-#include "characterise/commands.h"
+#include "commands/characterise.h"
+#include "commands/bench.h"
 #include "characterise/deck.h"
 #include "characterise/options.h"
-#include "check/commands.h"
+#include "commands/check.h"
 #include "check/sdf_gate.h"
 #include "findings/cases.h"
 #include "playback/playback.h"
-#include "report/report_command.h"
-#include "sdf/command.h"
-#include "sta/read_command.h"
+#include "commands/report.h"
+#include "commands/sdf.h"
+#include "commands/read_sta.h"
 #include "sta/timed_path.h"
 #include "synth/pads.h"
-#include "verilog/specify_command.h"
+#include "commands/specify.h"
+#include "commands/kit.h"
 
 using namespace vetrace;
 using characterise::Options;
@@ -53,9 +55,13 @@ const char* usage = R"(usage: vetrace COMMAND [options]
   playback       the measured SDF on that cut in Icarus, every mode's enable, disable and data edges against
                  the measured library
   bench          one session against a fresh ngspice process per stimulus
+  bench-solvers  ngspice's default solver against KLU, two sessions each, on the same data-arc stimuli
   specify        paths, timing checks, per-state delays and structural findings of Verilog specify blocks
                  (vetrace specify [FILE...] [-D NAME[=BODY]] [-I DIR] [--output DIR] [--counts] [--repeat N]; with no FILE,
                  the kit's sky130_fd_io.v with USE_POWER_PINS defined)
+  kit            every top-level cell of the kit's sky130_fd_io views, the pads that qualify for the gpiov2
+                 method in release order and their port maps, in doc/pads.rst (vetrace kit [--check] [--kit DIR]
+                 [--output FILE] [--in-hand CELL]; --check writes nothing and fails when the page is stale)
   worker         one worker of characterise (started by characterise)
 
 options:
@@ -147,6 +153,8 @@ Options parse_options(int argc, char** argv) {
 int main(int argc, char** argv) {
   if (argc > 1 && std::string(argv[1]) == "specify")
     return verilog::run_specify(std::vector<std::string>(argv + 2, argv + argc), std::cout, std::cerr);
+  if (argc > 1 && std::string(argv[1]) == "kit")
+    return pad::run_kit(std::vector<std::string>(argv + 2, argv + argc), std::cout, std::cerr);
   if (argc > 1 && std::string(argv[1]) == "rules")
     return findings::command_rules(std::vector<std::string>(argv + 2, argv + argc), std::cout, std::cerr);
   try {
@@ -160,6 +168,7 @@ int main(int argc, char** argv) {
     if (options.command == "worker") return characterise::command_worker(options);
     if (options.command == "report") return report::command_report(options);
     if (options.command == "bench") return characterise::command_bench(options);
+    if (options.command == "bench-solvers") return characterise::command_bench_solvers(options);
     if (options.command == "sdf") return sdf::command_sdf(options);
     if (options.command == "check-sdf") return check::command_check_sdf(options);
     if (options.command == "read-sta") return sta::command_read_sta(options);

@@ -14,8 +14,9 @@
 
 #include <unistd.h>
 
+#include "test_pad.h"
 #include "characterise/characterise.h"
-#include "characterise/pad.h"
+#include "pad/pad.h"
 
 using vetrace::characterise::ArcKind;
 using vetrace::characterise::Corner;
@@ -100,7 +101,7 @@ class RunFolder {
 // The ci grid with a 0.6 pF PAD, results under the run folder
 RunSetup ci_setup(const RunFolder& folder) {
   RunSetup setup;
-  setup.grid = find_grid("ci");
+  setup.grid = find_grid(vetrace::testing::gpiov2(), "ci");
   setup.pad_capacitance = 0.6;
   setup.run_root = folder.path();
   setup.arcs = {ArcKind::data};
@@ -145,7 +146,7 @@ double first_move(const std::vector<Point>& points, double from) {
 RunSetup tt_setup() {
   RunSetup setup;
   setup.corner = find_corner("tt_tt_025C_1v80_3v30");
-  setup.grid = find_grid("ci");
+  setup.grid = find_grid(vetrace::testing::gpiov2(), "ci");
   setup.pad_capacitance = 0.6;
   setup.pull_up_ohm = 1000;
   setup.pull_down_ohm = 1000;
@@ -156,7 +157,7 @@ RunSetup tt_setup() {
 // Stimulus list
 
 TEST(StimulusList, GridPointsThenBetweenPoints) {
-  Grid grid = find_grid("ci");
+  Grid grid = find_grid(vetrace::testing::gpiov2(), "ci");
   auto list = stimulus_list(grid, 0.6);
   EXPECT_DOUBLE_EQ(lightest_load(0.6), 0.61);
 
@@ -203,7 +204,7 @@ TEST(StimulusList, GridPointsThenBetweenPoints) {
 }
 
 TEST(StimulusList, FirstLoadNotAbovePadThrows) {
-  Grid grid = find_grid("ci");
+  Grid grid = find_grid(vetrace::testing::gpiov2(), "ci");
   double first = grid.total_loads.front();
 
   // A PAD 0.01 pF under the first load puts the lightest load on it; a heavier PAD puts it above
@@ -225,7 +226,7 @@ TEST(StimulusList, GridTooSmallThrows) {
 }
 
 TEST(StimulusList, EveryStimulusInOneWorker) {
-  auto list = stimulus_list(find_grid("ci"), 0.6);
+  auto list = stimulus_list(find_grid(vetrace::testing::gpiov2(), "ci"), 0.6);
   for (int workers : {1, 2, 3, 5}) {
     std::vector<int> taken(list.size(), 0);
     for (int worker = 0; worker < workers; worker++) {
@@ -249,7 +250,7 @@ TEST(StimulusList, EveryStimulusInOneWorker) {
 // Enable and disable stimuli
 
 TEST(SwitchStimuli, DisableHasOnePointPerTransition) {
-  Grid grid = find_grid("ci");
+  Grid grid = find_grid(vetrace::testing::gpiov2(), "ci");
   auto list = disable_stimuli(grid);
   ASSERT_EQ(list.size(), grid.transitions.size());
   for (size_t k = 0; k < list.size(); k++) {
@@ -354,7 +355,7 @@ TEST(MergeResults, SecondArcSitsAfterTheFirstInTheJoinedList) {
 // Result lines
 
 TEST(ResultLine, RoundTrip) {
-  auto list = stimulus_list(find_grid("ci"), 0.6);
+  auto list = stimulus_list(find_grid(vetrace::testing::gpiov2(), "ci"), 0.6);
   DataResult good = ok_result(list.back());
   good.rise.delay = 3.123456789;
 
@@ -387,7 +388,7 @@ TEST(ResultLine, RoundTrip) {
 TEST(ResultLine, MessageWithTabOrNewlineStaysOneLine) {
   // An ngspice message may carry a tab or a newline into the results file
   DataResult failed;
-  failed.stimulus = stimulus_list(find_grid("ci"), 0.6).front();
+  failed.stimulus = stimulus_list(find_grid(vetrace::testing::gpiov2(), "ci"), 0.6).front();
   failed.message = "loading the deck: first line\tsecond part\nthird line";
   std::string line = result_line(failed);
   report("line of a two-line message: " + std::to_string(std::count(line.begin(), line.end(), '\n')) + " newlines");
@@ -556,12 +557,12 @@ TEST(PadCorners, ArchitectureCorners) {
 TEST(PadCorners, UnknownNamesThrow) {
   EXPECT_THROW(find_corner("nokit_corner"), std::runtime_error);
   EXPECT_THROW(find_pad("nokit_pad"), std::runtime_error);
-  EXPECT_THROW(find_grid("nokit_grid"), std::runtime_error);
+  EXPECT_THROW(find_grid(vetrace::testing::gpiov2(), "nokit_grid"), std::runtime_error);
   report("nokit corner, pad and grid refused");
 }
 
 TEST(PadCorners, Gpiov2Modes) {
-  auto pad = find_pad("sky130_fd_io__top_gpiov2");
+  auto pad = vetrace::testing::gpiov2();
   EXPECT_EQ(pad.cell, "sky130_fd_io__top_gpiov2");
   ASSERT_EQ(pad.modes.size(), 2u);
   for (const auto& mode : pad.modes) {

@@ -12,9 +12,11 @@
 #include <string>
 #include <vector>
 
+#include "test_pad.h"
 #include "characterise/characterise.h"
+#include "files/files.h"
 #include "characterise/deck.h"
-#include "characterise/pad.h"
+#include "pad/pad.h"
 
 using RunSetup = vetrace::characterise::Setup;
 using vetrace::characterise::MeasureError;
@@ -27,7 +29,7 @@ using vetrace::characterise::find_grid;
 using vetrace::characterise::find_pad;
 using vetrace::characterise::format_number;
 using vetrace::characterise::ramp_time;
-using vetrace::characterise::read_text;
+using vetrace::files::read_text;
 using vetrace::characterise::split_lines;
 using vetrace::characterise::stimulus_list;
 
@@ -129,10 +131,10 @@ std::map<std::string, int> driven_nodes(const std::vector<std::string>& lines) {
 // A setup for the tt corner in push-pull mode, as the run builds it
 RunSetup tt_setup() {
   RunSetup setup;
-  setup.pad = find_pad("sky130_fd_io__top_gpiov2");
+  setup.pad = vetrace::testing::gpiov2();
   setup.corner = find_corner("tt_tt_025C_1v80_3v30");
   setup.mode = setup.pad.modes.front();
-  setup.grid = find_grid("ci");
+  setup.grid = find_grid(vetrace::testing::gpiov2(), "ci");
   setup.project_root = std::string(VETRACE_TEST_DIR) + "/..";
   setup.netlist_path = "prepared.sp";
   setup.pad_capacitance = 0.6;

@@ -8,6 +8,7 @@
 #include <vector>
 
 #include "characterise/deck.h"
+#include "files/files.h"
 #include "check/disable_study.h"
 #include "liberty/reader.h"
 #include "liberty/table.h"
@@ -38,7 +39,7 @@ std::string case_path(const std::string& name) { return std::string(VETRACE_TEST
 void report(const std::string& message) { std::cout << "[disable_study] " << message << std::endl; }
 
 std::vector<std::string> case_deck(const std::string& name) {
-  return vetrace::characterise::split_lines(vetrace::characterise::read_text(case_path(name)));
+  return vetrace::characterise::split_lines(vetrace::files::read_text(case_path(name)));
 }
 
 vetrace::liberty::Group case_kit() { return vetrace::liberty::parse_file(case_path("disable_study_kit.lib")); }

@@ -11,10 +11,10 @@
 #include <string>
 #include <vector>
 
-#include "report/files.h"
+#include "files/files.h"
 
 namespace fs = std::filesystem;
-using vetrace::report::write_whole_file;
+using vetrace::files::write_whole_file;
 
 namespace {
 
@@ -66,18 +66,18 @@ TEST(WholeFile, UnwritableFolderThrows) {
 
 TEST(TextHelpers, LinesWordsNumbersAndTrim) {
   std::cout << "[files] lines with and without a carriage return, words, whole numbers and trimmed text" << std::endl;
-  EXPECT_EQ(vetrace::report::lines_of("a\r\nb\n\nc"), (std::vector<std::string>{"a", "b", "", "c"}));
-  EXPECT_EQ(vetrace::report::words_of("  1.5\tdata  arrival "), (std::vector<std::string>{"1.5", "data", "arrival"}));
-  EXPECT_EQ(vetrace::report::trimmed(" \t x y\r\n"), "x y");
-  EXPECT_EQ(vetrace::report::trimmed(" \t\r\n"), "");
-  EXPECT_TRUE(vetrace::report::starts_with("timed_path: done", "timed_path: "));
-  EXPECT_FALSE(vetrace::report::starts_with("timed", "timed_path: "));
+  EXPECT_EQ(vetrace::files::lines_of("a\r\nb\n\nc"), (std::vector<std::string>{"a", "b", "", "c"}));
+  EXPECT_EQ(vetrace::files::words_of("  1.5\tdata  arrival "), (std::vector<std::string>{"1.5", "data", "arrival"}));
+  EXPECT_EQ(vetrace::files::trimmed(" \t x y\r\n"), "x y");
+  EXPECT_EQ(vetrace::files::trimmed(" \t\r\n"), "");
+  EXPECT_TRUE(vetrace::files::starts_with("timed_path: done", "timed_path: "));
+  EXPECT_FALSE(vetrace::files::starts_with("timed", "timed_path: "));
 
   // Refuse a word with anything left over, an empty word and a number out of range
   double value = 0;
-  EXPECT_TRUE(vetrace::report::read_number("-1.9474", value));
+  EXPECT_TRUE(vetrace::files::read_number("-1.9474", value));
   EXPECT_DOUBLE_EQ(value, -1.9474);
-  EXPECT_FALSE(vetrace::report::read_number("1.94x4", value));
-  EXPECT_FALSE(vetrace::report::read_number("", value));
-  EXPECT_FALSE(vetrace::report::read_number("1e999", value));
+  EXPECT_FALSE(vetrace::files::read_number("1.94x4", value));
+  EXPECT_FALSE(vetrace::files::read_number("", value));
+  EXPECT_FALSE(vetrace::files::read_number("1e999", value));
 }

@@ -13,7 +13,7 @@
 #include "findings/compare.h"
 #include "findings/measured.h"
 #include "findings/route.h"
-#include "report/files.h"
+#include "files/files.h"
 #include "verilog/per_state.h"
 #include "verilog/reader.h"
 #include "findings_test_support.h"
@@ -67,10 +67,10 @@ std::pair<double, double> icarus_delays(const std::string& source_path, const st
       << "    $finish;\n  end\nendmodule\n";
   out.close();
   std::string compiled = folder + "/tb.vvp";
-  report::ProgramRun compile =
-      report::run_program("iverilog", {"-gspecify", "-o", compiled, testbench, source_path}, folder + "/iverilog.log");
+  files::ProgramRun compile =
+      files::run_program("iverilog", {"-gspecify", "-o", compiled, testbench, source_path}, folder + "/iverilog.log");
   if (compile.exit_code != 0) throw std::runtime_error("iverilog failed: " + compile.output);
-  report::ProgramRun run = report::run_program("vvp", {compiled}, folder + "/vvp.log");
+  files::ProgramRun run = files::run_program("vvp", {compiled}, folder + "/vvp.log");
   if (run.exit_code != 0) throw std::runtime_error("vvp failed: " + run.output);
 
   // Read the two lines back

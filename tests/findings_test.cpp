@@ -15,6 +15,7 @@
 #include <vector>
 
 #include "characterise/deck.h"
+#include "files/files.h"
 #include "findings/cases.h"
 #include "findings/compare.h"
 #include "findings/measured.h"
@@ -459,7 +460,7 @@ TEST(FindingsKit, MissingKitArcOrMeasurementFails) {
   point.total_load_pf = 5.63468;
 
   // Rename the kit's combinational arcs of OUT, so the kit gives no table for them
-  std::string kit_text = characterise::read_text(kit_liberty());
+  std::string kit_text = files::read_text(kit_liberty());
   for (std::size_t at = kit_text.find("related_pin : \"OUT\""); at != std::string::npos;
        at = kit_text.find("related_pin : \"OUT\"", at))
     kit_text.replace(at, 19, "related_pin : \"OUX\"");
@@ -467,7 +468,7 @@ TEST(FindingsKit, MissingKitArcOrMeasurementFails) {
   EXPECT_THROW(pad_findings(*design.module(cell), sample, kit, cell, point), std::runtime_error);
 
   // Rename every timing group of the sample, so it holds no delay
-  std::string sample_text = characterise::read_text(sample_path);
+  std::string sample_text = files::read_text(sample_path);
   for (std::size_t at = sample_text.find("timing ()"); at != std::string::npos; at = sample_text.find("timing ()", at + 3))
     sample_text.replace(at, 9, "untimed ()");
   liberty::Group empty = liberty::parse_text(sample_text, "sample without delays");

@@ -18,6 +18,7 @@
 #include <unistd.h>
 
 #include "characterise/functional_model.h"
+#include "characterise/arcs.h"
 
 using vetrace::characterise::PathDelay;
 using vetrace::characterise::TriStateDelay;

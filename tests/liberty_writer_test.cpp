@@ -275,6 +275,29 @@ TEST(LibertyWriter, ReadsBackPinsAndTables) {
          " supplies read back");
 }
 
+TEST(LibertyWriter, ArcWithoutKitPathHasNoSdfCond) {
+  CellDescription description = gpiov2_cell();
+  description.pad_timing[0].sdf_cond = "";
+  Group library = parse_text(write_liberty(description), "written");
+  const Group& timing = *library.find_child("cell", cell_name)->find_child("pin", "PAD")->children_of("timing").front();
+  EXPECT_EQ(timing.find_simple("sdf_cond"), nullptr);
+  EXPECT_EQ(simple(timing, "when"), "!OE_N & DM[2] & DM[1] & !DM[0] & !SLOW");
+  report("an arc with no kit path is written with its when and no sdf_cond");
+}
+
+TEST(LibertyWriter, SecondLineNamesTheDescription) {
+  CellDescription description = gpiov2_cell();
+  std::string without = write_liberty(description);
+  description.description = "pads/sky130_fd_io__top_gpiov2.toml";
+  std::string with = write_liberty(description);
+  size_t first_end = with.find('\n');
+  EXPECT_EQ(with.substr(first_end + 1, with.find('\n', first_end + 1) - first_end - 1),
+            "/* Description: pads/sky130_fd_io__top_gpiov2.toml */");
+
+  // nothing else changes
+  EXPECT_EQ(with.substr(0, first_end + 1) + with.substr(with.find('\n', first_end + 1) + 1), without);
+}
+
 TEST(LibertyWriter, NormalisesSdfCond) {
   EXPECT_EQ(normalise_sdf_cond("  OE_N==1'b0 &  DM[2]==1'b1 "), "OE_N==1'b0 & DM[2]==1'b1");
   EXPECT_EQ(normalise_sdf_cond("OE_N==1'b0\t&\nSLOW==1'b1"), "OE_N==1'b0 & SLOW==1'b1");

@@ -16,7 +16,7 @@
 #include "playback/mode.h"
 #include "playback/playback.h"
 #include "playback/slice.h"
-#include "report/files.h"
+#include "files/files.h"
 #include "sdf/sdf.h"
 #include "verilog_test_support.h"
 
@@ -258,7 +258,7 @@ TEST(PlaybackIcarusOutput, ATestbenchErrorIsNoFailureOfTheCut) {
 TEST(PlaybackIcarusOutput, ErrorsInTheCutAndTheTestbenchInEitherOrder) {
   std::string captured = read_case("playback/cut_and_testbench_unbound.txt");
   std::string cut_lines, testbench_lines, other_lines;
-  for (const std::string& line : vetrace::report::lines_of(captured)) {
+  for (const std::string& line : vetrace::files::lines_of(captured)) {
     if (line.find(": error: ") == std::string::npos)
       other_lines += line + "\n";
     else if (line.compare(0, captured_cut.size(), captured_cut) == 0)

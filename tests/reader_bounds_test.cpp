@@ -13,6 +13,7 @@
 #include <vector>
 
 #include "characterise/deck.h"
+#include "files/files.h"
 #include "liberty/reader.h"
 #include "sdf/sdf.h"
 #include "test_text.h"
@@ -105,7 +106,7 @@ const liberty::Group& pad_pin(const liberty::Group& library) {
 }
 
 // The SDF case the writer tests compare with; VOLTAGE on line 4, reference on line 7, first delay on line 14
-std::string sdf_case() { return characterise::read_text(std::string(VETRACE_TEST_DIR) + "/cases/sdf_pad_expected.sdf"); }
+std::string sdf_case() { return files::read_text(std::string(VETRACE_TEST_DIR) + "/cases/sdf_pad_expected.sdf"); }
 
 std::string sdf_error(const std::string& text) {
   return error_of<sdf::ParseError>([&] { sdf::parse_text(text, "x.sdf"); });

@@ -16,8 +16,8 @@
 #include "findings/report.h"
 #include "liberty/reader.h"
 #include "report/kit_median.h"
-#include "report/report_command.h"
-#include "sdf/command.h"
+#include "commands/report.h"
+#include "commands/sdf.h"
 #include "verilog/reader.h"
 
 namespace fs = std::filesystem;

@@ -12,8 +12,10 @@
 #include <utility>
 #include <vector>
 
+#include "test_pad.h"
 #include "characterise/deck.h"
-#include "characterise/pad.h"
+#include "files/files.h"
+#include "pad/pad.h"
 #include "check/sdf_gate.h"
 #include "liberty/reader.h"
 #include "sdf/check.h"
@@ -28,7 +30,7 @@ namespace {
 
 const std::string root = std::string(VETRACE_TEST_DIR) + "/../";
 const std::string cases = std::string(VETRACE_TEST_DIR) + "/cases/sdf_gate/";
-const std::string pad = "sky130_fd_io__top_gpiov2";
+const std::string pad_cell = "sky130_fd_io__top_gpiov2";
 const std::string corner = "tt_tt_025C_1v80_3v30";
 const std::string slow_zero = "SLOW==1'b0";
 const std::string slow_one = "SLOW==1'b1";
@@ -40,12 +42,12 @@ struct Sample {
   std::string sdf_path;
 };
 
-const Sample released{"lib/full", root + "lib/full/" + corner + "/" + pad + ".lib",
-                      root + "lib/full/sdf/" + corner + "/" + pad + ".sdf"};
-const Sample measured{"lib/measured/full", root + "lib/measured/full/" + corner + "/" + pad + ".lib",
-                      root + "lib/measured/full/sdf/" + corner + "/" + pad + ".sdf"};
+const Sample released{"lib/full", root + "lib/full/" + corner + "/" + pad_cell + ".lib",
+                      root + "lib/full/sdf/" + corner + "/" + pad_cell + ".sdf"};
+const Sample measured{"lib/measured/full", root + "lib/measured/full/" + corner + "/" + pad_cell + ".lib",
+                      root + "lib/measured/full/sdf/" + corner + "/" + pad_cell + ".sdf"};
 
-std::vector<characterise::Mode> pad_modes() { return characterise::find_pad(pad).modes; }
+std::vector<characterise::Mode> pad_modes() { return vetrace::testing::gpiov2().modes; }
 
 // Values of a sample with the COND of each, in the order of match_slots
 struct Matched {
@@ -57,7 +59,7 @@ Matched match_sample(const Sample& sample) {
   std::cout << "sdf-gate: " << sample.name << " SDF against its library\n";
   Matched matched;
   sdf::File file = sdf::parse_file(sample.sdf_path);
-  matched.match = sdf::match_slots(file, liberty::parse_file(sample.library_path), pad);
+  matched.match = sdf::match_slots(file, liberty::parse_file(sample.library_path), pad_cell);
   if (!matched.match.failures.empty()) throw std::runtime_error(matched.match.failures.front());
 
   // list the COND of every filled slot
@@ -73,7 +75,7 @@ Matched match_sample(const Sample& sample) {
 // Rows "mode timing_type table direct_ns" of a case, past its # lines and heading
 std::map<std::string, std::vector<std::pair<std::string, double>>> direct_by_mode(const std::string& path) {
   std::map<std::string, std::vector<std::pair<std::string, double>>> direct;
-  std::stringstream lines(characterise::read_text(path));
+  std::stringstream lines(files::read_text(path));
   bool heading = true;
   for (std::string line; std::getline(lines, line);) {
     if (line.empty() || line[0] == '#') continue;
@@ -131,7 +133,7 @@ TEST(SdfGateModes, FullLibraryValuesTakeTheModeOfTheirCond) {
     size_t per_mode = sample.name == "lib/full" ? 4 : 6;
     EXPECT_EQ(fast, static_cast<int>(per_mode));
     EXPECT_EQ(slow, static_cast<int>(per_mode));
-    EXPECT_TRUE(check::arc_mode_failures(liberty::parse_file(sample.library_path), pad, pad_modes()).empty());
+    EXPECT_TRUE(check::arc_mode_failures(liberty::parse_file(sample.library_path), pad_cell, pad_modes()).empty());
   }
 }
 
@@ -272,7 +274,7 @@ TEST(SdfGateModes, GarbledConditionFails) {
 
 TEST(SdfGateModes, ArcWhoseWhenAndSdfCondDisagreeFails) {
   const auto modes = pad_modes();
-  const std::string text = characterise::read_text(released.library_path);
+  const std::string text = files::read_text(released.library_path);
   const std::string slow_when = "!DM[0] & SLOW & ENABLE_H";
   const std::string fast_when = "!DM[0] & !SLOW & ENABLE_H";
 
@@ -286,11 +288,30 @@ TEST(SdfGateModes, ArcWhoseWhenAndSdfCondDisagreeFails) {
   };
   for (const auto& [from, to] : changes) {
     liberty::Group library = liberty::parse_text(replaced(text, from, to), "changed.lib");
-    auto failures = check::arc_mode_failures(library, pad, modes);
+    auto failures = check::arc_mode_failures(library, pad_cell, modes);
     ASSERT_EQ(failures.size(), 1u) << from << " to " << to;
     std::cout << "sdf-gate: " << failures.front() << "\n";
   }
   EXPECT_EQ(check::arc_mode_failures(liberty::parse_text(text, "full.lib"), "nokit_pad", modes).size(), 1u);
+}
+
+TEST(SdfGateModes, ArcWithoutSdfCondPassesOnlyWhereNoKitPathCovers) {
+  const std::string text = files::read_text(released.library_path);
+  liberty::Group library = liberty::parse_text(
+      replaced(text, "        sdf_cond : \"OE_N==1'b0 & DM[2]==1'b1 & DM[1]==1'b1 & DM[0]==1'b0 & SLOW==1'b0\";\n", ""),
+      "no_sdf_cond.lib");
+
+  // the kit covers push_pull's data arc
+  auto covered = check::arc_mode_failures(library, pad_cell, pad_modes());
+  ASSERT_EQ(covered.size(), 1u);
+  EXPECT_NE(covered.front().find("has no sdf_cond, but a kit path covers its mode"), std::string::npos);
+
+  // a mode whose data arc no kit path covers
+  auto modes = pad_modes();
+  for (auto& arc : modes.front().arcs)
+    if (arc.kind == pad::ArcKind::data) arc.no_path = "no path from OUT to PAD holds in this state";
+  EXPECT_TRUE(check::arc_mode_failures(library, pad_cell, modes).empty());
+  std::cout << "sdf-gate: " << covered.front() << "\n";
 }
 
 TEST(SdfGateModes, MissingOrGarbledDirectCaseFails) {

@@ -11,13 +11,15 @@
 #include <utility>
 #include <vector>
 
+#include "test_pad.h"
 #include "characterise/deck.h"
-#include "characterise/pad.h"
+#include "files/files.h"
+#include "pad/pad.h"
 #include "check/sdf_gate.h"
 #include "liberty/reader.h"
 #include "sdf/check.h"
-#include "sdf/command.h"
-#include "sdf/conditions.h"
+#include "commands/sdf.h"
+#include "pad/conditions.h"
 #include "sdf/sdf.h"
 #include "sdf/writer.h"
 #include "verilog/reader.h"
@@ -49,7 +51,7 @@ sdf::WriteRequest case_request() {
 sdf::File case_file(const std::string& liberty_text) {
   verilog::Design design = verilog::read_files({cases + "sdf_pad.v"}, verilog::ReadOptions{});
   if (!design.errors.empty()) throw std::runtime_error(design.errors.front().what());
-  sdf::KitPaths kit(*design.module("sdf_pad"));
+  pad::KitPaths kit(*design.module("sdf_pad"));
   return sdf::build_file(liberty::parse_text(liberty_text, "sdf_pad.lib"), case_request(), kit);
 }
 
@@ -57,20 +59,20 @@ sdf::File case_file(const std::string& liberty_text) {
 
 TEST(SdfWriter, SlotOrderMatchesHandWrittenFile) {
   std::cout << "sdf: writing the case against tests/cases/sdf_pad_expected.sdf\n";
-  sdf::File file = case_file(characterise::read_text(cases + "sdf_pad.lib"));
-  EXPECT_EQ(sdf::write_text(file), characterise::read_text(cases + "sdf_pad_expected.sdf"));
+  sdf::File file = case_file(files::read_text(cases + "sdf_pad.lib"));
+  EXPECT_EQ(sdf::write_text(file), files::read_text(cases + "sdf_pad_expected.sdf"));
 }
 
 TEST(SdfWriter, DataRiseReadOffTheGridAtTotalLoad) {
   // 1/3 of the way in transition and half way in load: 1.5 and 1.95 blended at 1/3
-  sdf::File file = case_file(characterise::read_text(cases + "sdf_pad.lib"));
+  sdf::File file = case_file(files::read_text(cases + "sdf_pad.lib"));
   ASSERT_EQ(file.cells.size(), 1u);
   EXPECT_NEAR(*file.cells[0].paths[0].values[sdf::rise], 1.650, 1e-12);
   EXPECT_DOUBLE_EQ(file.reference.total_load_pf, 6);
 }
 
 TEST(SdfWriter, ReleasedLibraryLeavesDisableSlotsEmpty) {
-  std::string text = characterise::read_text(cases + "sdf_pad.lib");
+  std::string text = files::read_text(cases + "sdf_pad.lib");
   size_t start = text.find("      timing () {\n        related_pin : \"OE_N\";\n        timing_type : three_state_disable");
   size_t end = text.find("    }\n  }\n}", start);
   ASSERT_NE(start, std::string::npos);
@@ -84,46 +86,69 @@ TEST(SdfWriter, ReleasedLibraryLeavesDisableSlotsEmpty) {
 }
 
 TEST(SdfWriter, MissingTableFails) {
-  std::string text = replaced(characterise::read_text(cases + "sdf_pad.lib"),
+  std::string text = replaced(files::read_text(cases + "sdf_pad.lib"),
                               "        cell_fall (delay_2x2) {\n          values (\"2.222, 2.222\", \"2.222, 2.222\");\n        }\n",
                               "");
   EXPECT_THROW(case_file(text), std::runtime_error);
 }
 
 TEST(SdfWriter, ArcWithoutKitPathFails) {
-  std::string text = replaced(characterise::read_text(cases + "sdf_pad.lib"), "when : \"!OE_N & MODE\";", "when : \"OE_N & MODE\";");
+  std::string text = replaced(files::read_text(cases + "sdf_pad.lib"), "when : \"!OE_N & MODE\";", "when : \"OE_N & MODE\";");
   EXPECT_THROW(case_file(text), std::runtime_error);
+}
+
+TEST(SdfWriter, ArcWithoutSdfCondThatNoPathCoversIsLeftOut) {
+  // the data arc in a state that no kit path covers, written with no sdf_cond
+  std::string text = replaced(files::read_text(cases + "sdf_pad.lib"),
+                              "when : \"!OE_N & MODE\";\n        sdf_cond : \"OE_N==1'b0 & MODE==1'b1\";",
+                              "when : \"OE_N & MODE\";");
+  sdf::File file = case_file(text);
+  ASSERT_EQ(file.without_path.size(), 1u);
+  EXPECT_EQ(file.without_path.front(), "combinational from OUT when \"OE_N & MODE\"");
+  EXPECT_EQ(file.cells.front().paths.size(), 1u);
+  std::cout << "sdf: left out the " << file.without_path.front() << "\n";
+}
+
+TEST(SdfWriter, ArcWithoutSdfCondThatAPathCoversFails) {
+  std::string text = replaced(files::read_text(cases + "sdf_pad.lib"),
+                              "\n        sdf_cond : \"OE_N==1'b0 & MODE==1'b1\";", "");
+  try {
+    case_file(text);
+    ADD_FAILURE() << "a covered arc without sdf_cond was written";
+  } catch (const std::runtime_error& error) {
+    EXPECT_NE(std::string(error.what()).find("a kit path covers needs sdf_cond"), std::string::npos) << error.what();
+  }
 }
 
 TEST(SdfWriter, SdfCondOtherThanKitConditionFails) {
   std::string text =
-      replaced(characterise::read_text(cases + "sdf_pad.lib"), "sdf_cond : \"OE_N==1'b0 & MODE==1'b1\";", "sdf_cond : \"MODE==1'b1 & OE_N==1'b0\";");
+      replaced(files::read_text(cases + "sdf_pad.lib"), "sdf_cond : \"OE_N==1'b0 & MODE==1'b1\";", "sdf_cond : \"MODE==1'b1 & OE_N==1'b0\";");
   EXPECT_THROW(case_file(text), std::runtime_error);
 }
 
 TEST(SdfConditions, SourceTextHasItsBlanksCollapsed) {
   verilog::Design design = verilog::read_files({cases + "sdf_pad.v"}, verilog::ReadOptions{});
   ASSERT_TRUE(design.errors.empty());
-  sdf::KitPaths kit(*design.module("sdf_pad"));
+  pad::KitPaths kit(*design.module("sdf_pad"));
   EXPECT_EQ(kit.condition("OUT", "PAD", "!OE_N & MODE"), "OE_N==1'b0 & MODE==1'b1");
   EXPECT_EQ(kit.condition("OUT", "PAD", "!OE_N & !MODE"), "OE_N==1'b0 & MODE==1'b0");
 }
 
 TEST(SdfConditions, TwoHoldingPathsFail) {
-  verilog::Design design = case_design(replaced(characterise::read_text(cases + "sdf_pad.v"), "if (MODE==1'b0) (OE_N", "if (MODE==1'b1 | OE_N==1'b1) (OE_N"));
-  sdf::KitPaths kit(*design.module("sdf_pad"));
+  verilog::Design design = case_design(replaced(files::read_text(cases + "sdf_pad.v"), "if (MODE==1'b0) (OE_N", "if (MODE==1'b1 | OE_N==1'b1) (OE_N"));
+  pad::KitPaths kit(*design.module("sdf_pad"));
   EXPECT_THROW(kit.condition("OE_N", "PAD", "MODE & !OE_N"), std::runtime_error);
 }
 
 TEST(SdfConditions, BitLeftOpenByWhenFails) {
   verilog::Design design = verilog::read_files({cases + "sdf_pad.v"}, verilog::ReadOptions{});
-  sdf::KitPaths kit(*design.module("sdf_pad"));
+  pad::KitPaths kit(*design.module("sdf_pad"));
   EXPECT_THROW(kit.condition("OUT", "PAD", "MODE"), std::runtime_error);
 }
 
 TEST(SdfReader, ReadsWhatTheWriterWrites) {
   sdf::File file = sdf::parse_file(cases + "sdf_pad_expected.sdf");
-  EXPECT_EQ(sdf::write_text(file), characterise::read_text(cases + "sdf_pad_expected.sdf"));
+  EXPECT_EQ(sdf::write_text(file), files::read_text(cases + "sdf_pad_expected.sdf"));
   EXPECT_DOUBLE_EQ(file.reference.transition_ns, 0.01);
   EXPECT_DOUBLE_EQ(file.reference.external_load_pf, 5);
   EXPECT_NEAR(file.resolution_ns(), 0.001, 1e-15);
@@ -131,7 +156,7 @@ TEST(SdfReader, ReadsWhatTheWriterWrites) {
 }
 
 TEST(SdfReader, GarbledFilesFail) {
-  std::string text = characterise::read_text(cases + "sdf_pad_expected.sdf");
+  std::string text = files::read_text(cases + "sdf_pad_expected.sdf");
   std::cout << "sdf: seven garbled copies of the expected file\n";
   EXPECT_THROW(sdf::parse_text(replaced(text, "  // reference point", "  // nothing"), "x.sdf"), sdf::ParseError);
   EXPECT_THROW(sdf::parse_text(replaced(text, "input transition 0.01 ns", "input transition fast ns"), "x.sdf"),
@@ -158,7 +183,7 @@ TEST(SdfSlots, EveryValueNamesItsArc) {
 
 TEST(SdfSlots, MissingArcValueFails) {
   liberty::Group library = liberty::parse_file(cases + "sdf_pad.lib");
-  std::string text = replaced(characterise::read_text(cases + "sdf_pad_expected.sdf"),
+  std::string text = replaced(files::read_text(cases + "sdf_pad_expected.sdf"),
                               "        (COND OE_N==1'b0 & MODE==1'b1 (IOPATH OUT PAD (1.650) (2.222)))\n", "");
   sdf::SlotMatch match = sdf::match_slots(sdf::parse_text(text, "x.sdf"), library, "sdf_pad");
   EXPECT_EQ(match.failures.size(), 2u);
@@ -166,10 +191,10 @@ TEST(SdfSlots, MissingArcValueFails) {
 
 TEST(SdfSlots, TurnOffInTheRiseSlotFails) {
   // the disable arc taken out of the library, its value left in 0Z and Z1 emptied
-  std::string library_text = characterise::read_text(cases + "sdf_pad.lib");
+  std::string library_text = files::read_text(cases + "sdf_pad.lib");
   size_t start = library_text.find("      timing () {\n        related_pin : \"OE_N\";\n        timing_type : three_state_disable");
   library_text.erase(start, library_text.find("    }\n  }\n}", start) - start);
-  std::string text = replaced(characterise::read_text(cases + "sdf_pad_expected.sdf"), "(3.333) (4.444) (5.555)", "(4.444) () ()");
+  std::string text = replaced(files::read_text(cases + "sdf_pad_expected.sdf"), "(3.333) (4.444) (5.555)", "(4.444) () ()");
   sdf::SlotMatch match =
       sdf::match_slots(sdf::parse_text(text, "x.sdf"), liberty::parse_text(library_text, "y.lib"), "sdf_pad");
   ASSERT_EQ(match.failures.size(), 2u);
@@ -177,7 +202,7 @@ TEST(SdfSlots, TurnOffInTheRiseSlotFails) {
 }
 
 TEST(SdfGate, JustPastFivePercentFails) {
-  const auto modes = characterise::find_pad("sky130_fd_io__top_gpiov2").modes;
+  const auto modes = vetrace::testing::gpiov2().modes;
   const std::string when = modes.front().when;
   sdf::SlotMatch match;
   match.values.push_back({"OUT->PAD rise", "combinational", when, "cell_rise", 1.051, modes.front().sdf_cond});
@@ -192,7 +217,7 @@ TEST(SdfGate, JustPastFivePercentFails) {
 }
 
 TEST(SdfGate, TwoPicosecondsHoldForSmallValues) {
-  const auto modes = characterise::find_pad("sky130_fd_io__top_gpiov2").modes;
+  const auto modes = vetrace::testing::gpiov2().modes;
   const std::string when = modes.front().when;
   sdf::SlotMatch match;
   match.values.push_back({"a", "combinational", when, "cell_rise", 0.0219, modes.front().sdf_cond});
@@ -205,7 +230,7 @@ TEST(SdfGate, TwoPicosecondsHoldForSmallValues) {
 }
 
 TEST(SdfGate, ValueWithoutDirectRunFails) {
-  const auto modes = characterise::find_pad("sky130_fd_io__top_gpiov2").modes;
+  const auto modes = vetrace::testing::gpiov2().modes;
   sdf::SlotMatch match;
   match.values.push_back({"OE_N->PAD 0Z", "three_state_disable", modes.front().switch_when, "cell_rise", 1.486,
                           modes.front().switch_sdf_cond});
@@ -237,7 +262,7 @@ TEST(SdfSamples, CommittedFilesMatchTheirLibraries) {
   };
   verilog::Design design = verilog::read_files({verilog::kit_verilog_path()}, verilog::kit_read_options());
   ASSERT_TRUE(design.errors.empty());
-  sdf::KitPaths kit(*design.module(pad));
+  pad::KitPaths kit(*design.module(pad));
   for (const auto& [sdf_folder, library_folder] : samples) {
     std::string sdf_path = root + sdf_folder + "/" + pad + ".sdf";
     std::cout << "sdf: sample " << sdf_folder << " against " << library_folder << "\n";
@@ -250,7 +275,7 @@ TEST(SdfSamples, CommittedFilesMatchTheirLibraries) {
     sdf::WriteRequest request;
     request.cell = pad;
     request.instance = sdf::instance_name(pad);
-    std::string text = characterise::read_text(sdf_path);
+    std::string text = files::read_text(sdf_path);
     size_t body = text.find("(DELAYFILE");
     ASSERT_NE(body, std::string::npos);
     EXPECT_EQ(sdf::write_text(sdf::build_file(library, request, kit)), text.substr(body)) << sdf_folder;

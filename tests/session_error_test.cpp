@@ -8,9 +8,10 @@
 #include <unistd.h>
 
 #include "characterise/deck.h"
+#include "files/files.h"
 #include "spice/session.h"
 
-using vetrace::characterise::read_text;
+using vetrace::files::read_text;
 using vetrace::characterise::split_lines;
 using vetrace::spice::Session;
 using vetrace::spice::SpiceError;

@@ -10,6 +10,7 @@
 #include <unistd.h>
 
 #include "characterise/deck.h"
+#include "files/files.h"
 #include "characterise/measure.h"
 #include "spice/session.h"
 
@@ -19,7 +20,7 @@ using vetrace::characterise::EdgeThresholds;
 using vetrace::characterise::Rails;
 using vetrace::characterise::Waveform;
 using vetrace::characterise::measure_edge;
-using vetrace::characterise::read_text;
+using vetrace::files::read_text;
 using vetrace::characterise::split_lines;
 using vetrace::spice::Session;
 using vetrace::spice::SpiceError;

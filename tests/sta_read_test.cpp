@@ -11,13 +11,13 @@
 #include <string>
 #include <vector>
 
-#include "report/files.h"
+#include "files/files.h"
 #include "sdf/sdf.h"
-#include "sta/read_command.h"
+#include "commands/read_sta.h"
 #include "sta/read_all.h"
 
 namespace fs = std::filesystem;
-using vetrace::report::write_whole_file;
+using vetrace::files::write_whole_file;
 using vetrace::sta::AnnotatedArc;
 using vetrace::sta::ReadResult;
 using vetrace::sta::ReadSet;

@@ -7,7 +7,8 @@
 #include <string>
 
 #include "characterise/deck.h"
-#include "characterise/pad.h"
+#include "files/files.h"
+#include "pad/pad.h"
 #include "liberty/reader.h"
 #include "sta/timed_path.h"
 #include "test_text.h"
@@ -26,7 +27,7 @@ const std::string mode_when =
 void report(const std::string& message) { std::cout << "[timed_path] " << message << std::endl; }
 
 std::string captured() {
-  return vetrace::characterise::read_text(std::string(VETRACE_TEST_DIR) + "/cases/timed_path/opensta.txt");
+  return vetrace::files::read_text(std::string(VETRACE_TEST_DIR) + "/cases/timed_path/opensta.txt");
 }
 
 vetrace::liberty::Group sample_library() {

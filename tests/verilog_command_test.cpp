@@ -9,7 +9,7 @@
 #include <string>
 #include <vector>
 
-#include "verilog/specify_command.h"
+#include "commands/specify.h"
 #include "verilog_test_support.h"
 
 namespace fs = std::filesystem;

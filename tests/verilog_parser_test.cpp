@@ -20,7 +20,7 @@
 #include "verilog/path_model.h"
 #include "verilog/per_state.h"
 #include "verilog/reader.h"
-#include "verilog/specify_command.h"
+#include "commands/specify.h"
 #include "verilog_test_support.h"
 
 namespace fs = std::filesystem;

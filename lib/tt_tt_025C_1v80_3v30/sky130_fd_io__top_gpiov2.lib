@@ -1,4 +1,5 @@
 /* Written by vetrace characterise from its own ngspice runs: sky130_fd_io__top_gpiov2, corner tt_tt_025C_1v80_3v30, modes push_pull, grid ci, the arc types that pass the kit-median gate */
+/* Description: pads/sky130_fd_io__top_gpiov2.toml */
 library (sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30) {
   technology (cmos);
   delay_model : table_lookup;

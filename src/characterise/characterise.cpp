@@ -1,5 +1,6 @@
 // Characterisation runs
 #include "characterise/characterise.h"
+#include "files/files.h"
 
 #include <algorithm>
 #include <cmath>
@@ -38,6 +39,12 @@ std::string static_sources(const Setup& setup) {
     out << "v" << pin.node << " " << pin.node << " 0 " << format_number(level_volts(setup.corner, pin.level)) << "\n";
   }
   return out.str();
+}
+
+// Put the solver's option line under the title, where any deck accepts it
+std::vector<std::string> with_solver(const Setup& setup, std::vector<std::string> lines) {
+  if (!setup.solver.empty() && !lines.empty()) lines.insert(lines.begin() + 1, setup.solver);
+  return lines;
 }
 
 }  // namespace
@@ -125,22 +132,6 @@ constexpr double step_ns = 0.1;
 void add(std::vector<Point>& points, double time, double value) { points.push_back({time, value}); }
 
 }  // namespace
-
-std::string arc_name(ArcKind arc) {
-  switch (arc) {
-    case ArcKind::data: return "data";
-    case ArcKind::enable: return "enable";
-    case ArcKind::disable: return "disable";
-  }
-  throw std::runtime_error("unknown arc");
-}
-
-ArcKind parse_arc(const std::string& name) {
-  if (name == "data") return ArcKind::data;
-  if (name == "enable") return ArcKind::enable;
-  if (name == "disable") return ArcKind::disable;
-  throw std::runtime_error("unknown arc " + name + " (data, enable or disable)");
-}
 
 double lightest_load(double pad_capacitance) {
   return std::round((pad_capacitance + 0.01) * 1e5) / 1e5;
@@ -262,14 +253,14 @@ std::vector<std::string> data_deck(const Setup& setup, const Stimulus& first) {
   fields["pulse_width"] = format_number(timing.pulse_width) + "n";
   fields["period"] = format_number(timing.period) + "n";
   fields["external_load"] = format_number(first.external_load) + "p";
-  std::string path = setup.project_root + "/decks/data_to_pad.sp";
-  return split_lines(fill_template(read_text(path), fields, "decks/data_to_pad.sp"));
+  std::string name = pad::arc_spec(setup.mode, ArcKind::data).deck;
+  return with_solver(setup, split_lines(fill_template(files::read_text(setup.project_root + "/" + name), fields, name)));
 }
 
 std::vector<std::string> arc_deck(const Setup& setup, ArcKind arc, const Stimulus& first) {
   if (arc == ArcKind::data) return data_deck(setup, first);
   auto fields = common_fields(setup);
-  std::string name = arc == ArcKind::enable ? "decks/enable.sp" : "decks/disable.sp";
+  std::string name = pad::arc_spec(setup.mode, arc).deck;
   SwitchTiming timing = arc == ArcKind::enable ? enable_timing(setup, first) : disable_timing(setup, first);
   fields["oe_n_pwl"] = pwl_points(timing.oe_n);
   if (arc == ArcKind::enable) {
@@ -284,7 +275,8 @@ std::vector<std::string> arc_deck(const Setup& setup, ArcKind arc, const Stimulu
     fields["pull_up_resistance"] = format_number(setup.pull_up_ohm);
     fields["pull_down_resistance"] = format_number(setup.pull_down_ohm);
   }
-  return split_lines(fill_template(read_text(setup.project_root + "/" + name), fields, name));
+  std::string text = files::read_text(setup.project_root + "/" + name);
+  return with_solver(setup, split_lines(fill_template(text, fields, name)));
 }
 
 std::vector<std::string> pins_deck(const Setup& setup) {
@@ -296,7 +288,7 @@ std::vector<std::string> pins_deck(const Setup& setup) {
   fields["ramp_stop"] = "12n";
   fields["source_resistance"] = "1m";
   std::string path = setup.project_root + "/decks/pin_cap.sp";
-  return split_lines(fill_template(read_text(path), fields, "decks/pin_cap.sp"));
+  return with_solver(setup, split_lines(fill_template(files::read_text(path), fields, "decks/pin_cap.sp")));
 }
 
 CapacitanceResult run_pins(const Setup& setup, const std::string& folder) {

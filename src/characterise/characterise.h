@@ -6,17 +6,30 @@
 #include <vector>
 
 #include "characterise/measure.h"
-#include "characterise/pad.h"
+#include "pad/pad.h"
 #include "characterise/pins.h"
 #include "spice/session.h"
 
 namespace vetrace::characterise {
 
-// The PAD arcs of a mode, each with its own deck
-enum class ArcKind { data, enable, disable };
+// The pad's description, as the runs read it
+using pad::ArcKind;
+using pad::arc_name;
+using pad::parse_arc;
+using pad::Corner;
+using pad::Grid;
+using pad::Mode;
+using pad::Pad;
+using pad::StaticPin;
+using pad::find_corner;
+using pad::find_grid;
+using pad::find_pad;
+using pad::kit_liberty_path;
+using pad::kit_spice_path;
+using pad::level_volts;
+using pad::models_path;
+using pad::pdk_root;
 
-std::string arc_name(ArcKind arc);
-ArcKind parse_arc(const std::string& name);
 
 // Everything a run needs that is fixed before the stimuli start
 struct Setup {
@@ -34,6 +47,7 @@ struct Setup {
   double pad_capacitance = 0;  // pF
   int first_stimulus = 0;      // a benchmark runs a slice of each list
   int stimulus_count = -1;     // all when negative
+  std::string solver;          // ngspice option line of the linear solver, empty for ngspice's default
   std::vector<ArcKind> arcs = {ArcKind::data, ArcKind::enable, ArcKind::disable};
 };
 

@@ -34,7 +34,7 @@ Setup make_setup(const Options& options) {
     }
   }
   if (!found) throw std::runtime_error("pad " + options.pad + " has no mode " + options.mode);
-  setup.grid = find_grid(options.grid);
+  setup.grid = find_grid(setup.pad, options.grid);
   setup.project_root = fs::current_path().string();
   if (!fs::exists(setup.project_root + "/decks/data_to_pad.sp")) {
     throw std::runtime_error("run vetrace from the project's root (decks/ not found)");

@@ -14,8 +14,8 @@
 
 #include "characterise/deck.h"
 #include "characterise/measure.h"
-#include "characterise/pad.h"
-#include "report/files.h"
+#include "pad/pad.h"
+#include "files/files.h"
 #include "report/kit_median.h"
 #include "spice/session.h"
 
@@ -23,7 +23,7 @@ namespace vetrace::check {
 
 namespace fs = std::filesystem;
 using characterise::format_number;
-using report::trimmed;
+using files::trimmed;
 
 namespace {
 

@@ -19,7 +19,7 @@
 #include <sstream>
 
 #include "liberty/table.h"
-#include "report/files.h"
+#include "files/files.h"
 
 namespace vetrace::check {
 
@@ -58,11 +58,11 @@ bool is_measurement(const std::string& token) {
 
 // Reads "name = value" with optional "targ= t trig= t"; false if the line has any other shape
 bool read_result_line(const std::vector<std::string>& tokens, double& value) {
-  if (tokens.size() < 3 || tokens[1] != "=" || !report::read_number(tokens[2], value)) return false;
+  if (tokens.size() < 3 || tokens[1] != "=" || !files::read_number(tokens[2], value)) return false;
   if ((tokens.size() - 3) % 2 != 0) return false;
   for (size_t i = 3; i < tokens.size(); i += 2) {
     double ignored = 0;
-    if ((tokens[i] != "targ=" && tokens[i] != "trig=") || !report::read_number(tokens[i + 1], ignored)) return false;
+    if ((tokens[i] != "targ=" && tokens[i] != "trig=") || !files::read_number(tokens[i + 1], ignored)) return false;
   }
   return true;
 }
@@ -184,7 +184,7 @@ HandMeasurements parse_hand_output(const std::string& text, const std::string& s
   std::map<std::string, double> values;
 
   for (const std::string& line : lines_of(text)) {
-    std::vector<std::string> tokens = report::words_of(line);
+    std::vector<std::string> tokens = files::words_of(line);
     if (tokens.empty()) continue;
 
     // Stop at any error that ngspice reports
@@ -362,7 +362,7 @@ HandMeasurements run_hand_deck(const std::string& project_root, const std::strin
   if (!pdk_root || !*pdk_root) throw HandError("PDK_ROOT is not set");
   fs::path models = fs::path(pdk_root) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice";
   if (!fs::is_regular_file(models)) throw HandError("models " + models.string() + " are missing");
-  std::string ngspice = report::find_on_path("ngspice");
+  std::string ngspice = files::find_on_path("ngspice");
   if (ngspice.empty()) throw HandError("ngspice is not on PATH");
 
   // Copy the deck and write its models file beside it

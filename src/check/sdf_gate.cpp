@@ -10,11 +10,11 @@
 #include <set>
 #include <sstream>
 
-#include "characterise/commands.h"
+#include "characterise/arcs.h"
 #include "characterise/deck.h"
 #include "check/direct.h"
-#include "report/files.h"
-#include "sdf/command.h"
+#include "files/files.h"
+#include "sdf/pad_sdf.h"
 #include "spice/session.h"
 
 namespace fs = std::filesystem;
@@ -22,7 +22,7 @@ namespace fs = std::filesystem;
 namespace vetrace::check {
 
 using characterise::format_number;
-using report::trimmed;
+using files::trimmed;
 
 namespace {
 
@@ -116,8 +116,26 @@ std::vector<std::string> arc_mode_failures(const liberty::Group& library, const 
     const std::string* sdf_cond = timing->find_simple("sdf_cond");
     const std::string* type = timing->find_simple("timing_type");
     std::string arc = timing->where() + (type ? *type : std::string("untyped")) + " arc";
-    if (!when || !sdf_cond) {
-      failures.push_back("FAILED: " + arc + " has no " + (when ? "sdf_cond" : "when") + ", so no mode");
+    if (!when) {
+      failures.push_back("FAILED: " + arc + " has no when, so no mode");
+      continue;
+    }
+
+    // allow no sdf_cond only on an arc of a mode that no kit path covers
+    if (!sdf_cond) {
+      std::vector<std::string> by_when;
+      try {
+        by_when = holding_modes(liberty::when_literals(*when), modes, false);
+      } catch (const liberty::ParseError& error) {
+        failures.push_back("FAILED: " + arc + ": " + error.what());
+        continue;
+      }
+      bool uncovered = false;
+      for (const auto& mode : modes) {
+        if (by_when.size() != 1 || mode.name != by_when.front()) continue;
+        for (const auto& spec : mode.arcs) uncovered = uncovered || (type && spec.timing_type == *type && !spec.no_path.empty());
+      }
+      if (!uncovered) failures.push_back("FAILED: " + arc + " has no sdf_cond, but a kit path covers its mode");
       continue;
     }
 
@@ -282,7 +300,7 @@ int command_check_sdf(const characterise::Options& options) {
       pass = pass && row.pass;
     }
   }
-  report::write_whole_file(folder + "/sdf.tsv", tsv.str());
+  files::write_whole_file(folder + "/sdf.tsv", tsv.str());
   std::cout << "check-sdf: " << (pass ? "pass" : "FAIL") << "\n";
   return pass ? 0 : 1;
 }

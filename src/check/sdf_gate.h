@@ -39,7 +39,8 @@ std::set<std::string> sdf_cond_literals(const std::string& condition);
 ValueMode mode_of_value(const sdf::SlotValue& value, const std::vector<characterise::Mode>& modes);
 
 // Every PAD arc of the cell whose when and sdf_cond do not name the same one mode, as "FAILED: " lines. The mode
-// of an sdf_cond is the one whose switch_sdf_cond it holds in full.
+// of an sdf_cond is the one whose switch_sdf_cond it holds in full. An arc without sdf_cond passes only when its
+// when names one mode whose arc of the same timing_type no kit path covers.
 std::vector<std::string> arc_mode_failures(const liberty::Group& library, const std::string& cell,
                                            const std::vector<characterise::Mode>& modes);
 

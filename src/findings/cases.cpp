@@ -1,5 +1,6 @@
 // Rule cases and vetrace rules
 #include "findings/cases.h"
+#include "files/files.h"
 
 #include <algorithm>
 #include <filesystem>
@@ -56,7 +57,7 @@ CaseResult run_case(const std::string& folder, const std::string& name) {
   fs::path base = fs::path(folder) / name;
   CaseResult result;
   result.name = name;
-  result.expected = parse_expected(characterise::read_text(base.string() + ".expected"), base.string() + ".expected");
+  result.expected = parse_expected(files::read_text(base.string() + ".expected"), base.string() + ".expected");
 
   // Read the one module of the case
   verilog::Design design = verilog::read_files({base.string() + ".v"}, verilog::ReadOptions{});
@@ -77,7 +78,7 @@ CaseResult run_case(const std::string& folder, const std::string& name) {
   for (const liberty::Group& library : libraries) library_list.push_back(&library);
   std::vector<MeasuredArc> measured;
   if (fs::exists(base.string() + ".measured"))
-    measured = parse_measured(characterise::read_text(base.string() + ".measured"), base.string() + ".measured");
+    measured = parse_measured(files::read_text(base.string() + ".measured"), base.string() + ".measured");
 
   result.judgements = judge_module(view, measured, library_list, module.name);
   for (const Judgement& judgement : result.judgements)
@@ -97,7 +98,7 @@ std::string list_text(const std::set<std::pair<std::string, int>>& findings) {
 // Case names listed as miss:rules:NAME in the pending list
 std::set<std::string> listed_misses(const std::string& pending_path) {
   std::set<std::string> names;
-  std::istringstream lines(characterise::read_text(pending_path));
+  std::istringstream lines(files::read_text(pending_path));
   const std::string prefix = "miss:rules:";
   for (std::string line; std::getline(lines, line);) {
     if (line.compare(0, prefix.size(), prefix) != 0) continue;

@@ -13,7 +13,7 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "report/files.h"
+#include "files/files.h"
 
 namespace fs = std::filesystem;
 
@@ -144,7 +144,7 @@ std::string quoted_lines(const std::vector<std::string>& lines) {
   return text;
 }
 
-using report::lines_of;
+using files::lines_of;
 
 std::string data_text(const Histogram& histogram) {
   std::ostringstream data;
@@ -305,7 +305,7 @@ void plot_histogram(const Histogram& histogram, const std::string& png_path, con
   if (png_path.size() <= suffix.size() || png_path.compare(png_path.size() - suffix.size(), suffix.size(), suffix)) {
     throw std::runtime_error("histogram: the plot " + png_path + " does not end in .png");
   }
-  if (report::find_on_path("gnuplot").empty()) {
+  if (files::find_on_path("gnuplot").empty()) {
     throw std::runtime_error("histogram: gnuplot is not on PATH, so " + png_path + " cannot be plotted");
   }
 
@@ -324,12 +324,12 @@ void plot_histogram(const Histogram& histogram, const std::string& png_path, con
   fs::remove(png);
 
   // Write the data and the script
-  report::write_whole_file(data_path, data_text(histogram));
-  report::write_whole_file(script_path, script_text(histogram, fs::path(data_path).filename().string(),
+  files::write_whole_file(data_path, data_text(histogram));
+  files::write_whole_file(script_path, script_text(histogram, fs::path(data_path).filename().string(),
                                                     png.filename().string(), title));
 
   // Run gnuplot in the folder of the files
-  report::ProgramRun run = report::run_program(
+  files::ProgramRun run = files::run_program(
       "gnuplot", {"-e", "cd " + gnuplot_string(folder), fs::path(script_path).filename().string()}, log_path);
   if (run.exit_code != 0) {
     throw std::runtime_error("histogram: gnuplot failed (" + run.how + ") on " + script_path + ", see " + log_path +

@@ -33,7 +33,7 @@ Histogram make_histogram(const std::vector<ErrorSeries>& series, double bin_widt
 std::string histogram_table(const Histogram& histogram);
 
 // Writes png_path with gnuplot. The data goes beside it as <png without .png>.dat and the script as .gp, and
-// report::run_program runs gnuplot on the script with its log as .gnuplot.log. Throws std::runtime_error when the
+// files::run_program runs gnuplot on the script with its log as .gnuplot.log. Throws std::runtime_error when the
 // histogram does not match itself, png_path does not end in .png, gnuplot is not on PATH or exits nonzero, its log
 // holds a line with "warning" or "error" in any case, or the PNG is missing, empty or lacks the PNG signature after.
 void plot_histogram(const Histogram& histogram, const std::string& png_path, const std::string& title);

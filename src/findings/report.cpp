@@ -10,7 +10,7 @@
 #include <stdexcept>
 
 #include "findings/cases.h"
-#include "report/files.h"
+#include "files/files.h"
 #include "verilog/reader.h"
 
 namespace fs = std::filesystem;
@@ -31,7 +31,7 @@ std::string percent(double value) {
   return text.str();
 }
 
-using report::csv_row;
+using files::csv_row;
 
 std::string cell_text(std::string text) {
   for (std::size_t at = text.find('|'); at != std::string::npos; at = text.find('|', at + 2)) text.replace(at, 1, "\\|");
@@ -239,8 +239,8 @@ std::string write_pad_findings(const std::string& base, const std::string& cell,
 
   // Write the tables and the plot
   std::string png = base + "_histogram.png";
-  report::write_whole_file(base + ".csv", rows_csv(findings));
-  report::write_whole_file(base + "_findings.csv", judgements_csv(findings));
+  files::write_whole_file(base + ".csv", rows_csv(findings));
+  files::write_whole_file(base + "_findings.csv", judgements_csv(findings));
   progress << "report: plotting " << png << " with gnuplot" << std::endl;
   plot_histogram(histogram, png, "Error against the measurement, " + cell);
   return findings_markdown(findings, *module, histogram, fs::path(png).filename().string(), point_sdf);

@@ -174,6 +174,7 @@ std::string write_liberty(const CellDescription& cell) {
 
   // header
   out << "/* " << cell.comment << " */\n";
+  if (!cell.description.empty()) out << "/* Description: " << cell.description << " */\n";
   out << "library (" << cell.library_name << ") {\n";
   out << "  technology (cmos);\n";
   out << "  delay_model : table_lookup;\n";
@@ -281,7 +282,7 @@ std::string write_liberty(const CellDescription& cell) {
     out << "        timing_type : " << timing.timing_type << ";\n";
     out << "        timing_sense : " << timing.timing_sense << ";\n";
     out << "        when : \"" << timing.when << "\";\n";
-    out << "        sdf_cond : \"" << normalise_sdf_cond(timing.sdf_cond) << "\";\n";
+    if (!timing.sdf_cond.empty()) out << "        sdf_cond : \"" << normalise_sdf_cond(timing.sdf_cond) << "\";\n";
     for (const auto& [name, values] : tables_of(timing)) write_table(out, name, timing, *values);
     out << "      }\n";
   }

@@ -45,6 +45,7 @@ struct CellDescription {
   double max_input_transition = 0;
   std::vector<TimingTables> pad_timing;
   std::string comment;
+  std::string description;  // the pad description the run read, named on the second line
 };
 
 std::string write_liberty(const CellDescription& cell);

@@ -4,7 +4,7 @@
 #include <cctype>
 #include <cstddef>
 
-#include "report/files.h"
+#include "files/files.h"
 #include "verilog/reader.h"
 
 namespace vetrace::playback {
@@ -158,7 +158,7 @@ void cut_module(const std::string& kit_file, const std::string& module, const st
   // Write the timescale line, then the module
   std::string cut = "// " + module + " cut from the kit's sky130_fd_io.v with USE_POWER_PINS\n`timescale " +
                     parsed->timescale + "\n" + text + "\n";
-  report::write_whole_file(cut_path, cut);
+  files::write_whole_file(cut_path, cut);
 }
 
 }  // namespace vetrace::playback

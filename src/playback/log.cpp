@@ -10,7 +10,7 @@
 
 #include "playback/cut.h"
 #include "playback/mode.h"
-#include "report/files.h"
+#include "files/files.h"
 
 namespace vetrace::playback {
 
@@ -20,7 +20,7 @@ namespace {
 class LineReader {
  public:
   LineReader(const std::string& source_name, int number, const std::string& line)
-      : where_(source_name + ":" + std::to_string(number) + ": "), line_(line), words_(report::words_of(line)) {}
+      : where_(source_name + ":" + std::to_string(number) + ": "), line_(line), words_(files::words_of(line)) {}
 
   [[noreturn]] void reject(const std::string& why) const {
     throw PlaybackError(where_ + why + ": \"" + line_ + "\"");

@@ -10,8 +10,8 @@
 #include "liberty/reader.h"
 #include "playback/cut.h"
 #include "playback/slice.h"
-#include "report/files.h"
-#include "sdf/command.h"
+#include "files/files.h"
+#include "sdf/pad_sdf.h"
 #include "sdf/sdf.h"
 #include "verilog/reader.h"
 
@@ -35,7 +35,7 @@ std::string read_whole(const std::string& path) {
   return text.str();
 }
 
-using report::lines_of;
+using files::lines_of;
 
 // iverilog's warnings on the kit model that are expected; Icarus runs no timing checks
 bool expected_iverilog_line(const std::string& line) {
@@ -91,19 +91,19 @@ void play_mode(const PlaybackSetup& setup, const sdf::File& written, const liber
   result.measured = measured_delays(library, setup.cell, mode, written.reference);
   sdf::File slice = slice_for_mode(written, setup.cell, mode, ports);
   std::string slice_path = folder + "/slice.sdf";
-  report::write_whole_file(slice_path, sdf::write_text(slice));
+  files::write_whole_file(slice_path, sdf::write_text(slice));
   progress << prefix << "slice " << slice_path << " with " << slice.cells.front().paths.size()
            << " IOPATH entries" << std::endl;
 
   // Compile the cut with the testbench
   std::string testbench = folder + "/tb.v";
   std::string compiled = folder + "/tb.vvp";
-  report::write_whole_file(testbench, fill_testbench(template_text, mode, slice_path));
+  files::write_whole_file(testbench, fill_testbench(template_text, mode, slice_path));
   progress << prefix << "iverilog -gspecify -o " << compiled << " " << setup.cut_path << " " << testbench
            << std::endl;
   // iverilog reads its files as one stream. With the cut first, a testbench that leaves a module or an `ifdef open
   // is blamed on the testbench, where the other order blames it on the cut.
-  report::ProgramRun compile = report::run_program(
+  files::ProgramRun compile = files::run_program(
       "iverilog", {"-gspecify", "-o", compiled, setup.cut_path, testbench}, folder + "/iverilog.log");
   if (compile.exit_code > 0) {
     result.compile_failed = true;
@@ -122,7 +122,7 @@ void play_mode(const PlaybackSetup& setup, const sdf::File& written, const liber
   // Run it to the testbench's $finish, at a fixed simulated time, and read the log back
   progress << prefix << "vvp " << compiled << std::endl;
   std::string log_path = folder + "/vvp.log";
-  report::ProgramRun simulation = report::run_program("vvp", {compiled}, log_path);
+  files::ProgramRun simulation = files::run_program("vvp", {compiled}, log_path);
   if (simulation.exit_code != 0) {
     throw PlaybackError("vvp failed (" + simulation.how + "), see " + log_path + ":\n" +
                         unexpected_iverilog_lines(simulation.output, 10));

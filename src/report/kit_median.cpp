@@ -11,7 +11,7 @@
 #include <tuple>
 
 #include "liberty/table.h"
-#include "report/files.h"
+#include "files/files.h"
 
 namespace vetrace::report {
 
@@ -35,7 +35,7 @@ using ArcKey = std::tuple<std::string, std::string, std::string>;
 
 std::string simple_or(const Group& group, const std::string& name, const std::string& fallback) {
   const std::string* value = group.find_simple(name);
-  return value ? trimmed(*value) : fallback;
+  return value ? files::trimmed(*value) : fallback;
 }
 
 // Collect timing groups of pins, of pins inside buses, and of buses themselves
@@ -43,10 +43,10 @@ void collect_arcs(const Group& group, std::vector<Arc>& arcs) {
   for (const auto& child : group.children) {
     if (child.type == "pin") {
       for (const auto& name : child.args)
-        for (const Group* timing : child.children_of("timing")) arcs.push_back({trimmed(name), timing});
+        for (const Group* timing : child.children_of("timing")) arcs.push_back({files::trimmed(name), timing});
     } else if (child.type == "bus" || child.type == "bundle") {
       for (const auto& name : child.args)
-        for (const Group* timing : child.children_of("timing")) arcs.push_back({trimmed(name), timing});
+        for (const Group* timing : child.children_of("timing")) arcs.push_back({files::trimmed(name), timing});
       collect_arcs(child, arcs);
     }
   }
@@ -341,7 +341,7 @@ double pad_capacitance(const Group& library, const std::string& cell, const char
     throw std::runtime_error(pad->where() + which + " library: " + error.what());
   }
   if (!(capacitance > 0))
-    throw std::runtime_error(pad->where() + which + " library: pin PAD capacitance " + trimmed(*value) +
+    throw std::runtime_error(pad->where() + which + " library: pin PAD capacitance " + files::trimmed(*value) +
                              " is not positive");
   return capacitance;
 }

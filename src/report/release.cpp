@@ -4,7 +4,7 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "report/files.h"
+#include "files/files.h"
 
 namespace vetrace::report {
 
@@ -25,7 +25,7 @@ std::set<std::string> written_arc_types(const liberty::Group& library, const std
   std::set<std::string> types;
   for (const liberty::Group* timing : pad->children_of("timing")) {
     const std::string* type = timing->find_simple("timing_type");
-    types.insert(type ? trimmed(*type) : "combinational");
+    types.insert(type ? files::trimmed(*type) : "combinational");
   }
   return types;
 }

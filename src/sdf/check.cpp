@@ -51,10 +51,13 @@ SlotMatch match_slots(const File& file, const liberty::Group& library, const std
     const std::string* related = timing->find_simple("related_pin");
     const std::string* type = timing->find_simple("timing_type");
     const std::string* sdf_cond = timing->find_simple("sdf_cond");
-    if (!related || !type || !sdf_cond) {
-      match.failures.push_back("FAILED: " + timing->where() + "a PAD arc without related_pin, timing_type or sdf_cond");
+    if (!related || !type) {
+      match.failures.push_back("FAILED: " + timing->where() + "a PAD arc without related_pin or timing_type");
       continue;
     }
+
+    // an arc that no kit path covers has no sdf_cond and no slot
+    if (!sdf_cond) continue;
     arcs[{*related, liberty::normalise_sdf_cond(*sdf_cond), *type}] = timing;
   }
 

@@ -50,6 +50,9 @@ struct File {
   ReferencePoint reference;
   std::vector<Cell> cells;
 
+  // PAD arcs of the library that no kit path covers, left out of the file, not written by write_text
+  std::vector<std::string> without_path;
+
   // Smallest step of a written value, ns
   double resolution_ns() const;
 };

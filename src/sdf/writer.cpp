@@ -39,7 +39,7 @@ double table_value(const liberty::Group& library, const liberty::Group& timing, 
 
 }  // namespace
 
-File build_file(const liberty::Group& library, const WriteRequest& request, const KitPaths& kit) {
+File build_file(const liberty::Group& library, const WriteRequest& request, const pad::KitPaths& kit) {
   const liberty::Group* cell = library.find_child("cell", request.cell);
   if (!cell) throw std::runtime_error(library.where() + "no cell " + request.cell);
   const liberty::Group* pad = cell->find_child("pin", "PAD");
@@ -73,8 +73,17 @@ File build_file(const liberty::Group& library, const WriteRequest& request, cons
     const std::string* type = timing->find_simple("timing_type");
     const std::string* when = timing->find_simple("when");
     const std::string* sdf_cond = timing->find_simple("sdf_cond");
-    if (!related || !type || !when || !sdf_cond) {
-      throw std::runtime_error(timing->where() + "a PAD arc needs related_pin, timing_type, when and sdf_cond");
+    if (!related || !type || !when) {
+      throw std::runtime_error(timing->where() + "a PAD arc needs related_pin, timing_type and when");
+    }
+
+    // leave out an arc that no kit path covers, and refuse one that lost the kit's condition
+    if (!sdf_cond) {
+      if (kit.covers(*related, "PAD", *when)) {
+        throw std::runtime_error(timing->where() + "a PAD arc that a kit path covers needs sdf_cond");
+      }
+      file.without_path.push_back(*type + " from " + *related + " when \"" + *when + "\"");
+      continue;
     }
 
     // take COND from the kit's Verilog and hold the Liberty to it

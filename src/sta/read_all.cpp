@@ -16,14 +16,14 @@
 #include <sstream>
 #include <stdexcept>
 
-#include "report/files.h"
+#include "files/files.h"
 
 namespace vetrace::sta {
 
 namespace fs = std::filesystem;
-using report::lines_of;
-using report::starts_with;
-using report::trimmed;
+using files::lines_of;
+using files::starts_with;
+using files::trimmed;
 
 namespace {
 
@@ -449,7 +449,7 @@ ReadResult run_checked(const ReadSet& set, std::ostream& progress) {
     std::error_code error;
     if (!fs::is_regular_file(path, error)) missing.push_back("missing file " + path);
   }
-  std::string sta = report::find_on_path(set.sta_program);
+  std::string sta = files::find_on_path(set.sta_program);
   if (sta.empty()) missing.push_back(set.sta_program + " is not on PATH");
   if (!missing.empty()) return refused(missing, progress);
 
@@ -460,11 +460,11 @@ ReadResult run_checked(const ReadSet& set, std::ostream& progress) {
     std::string inputs = "# OpenSTA read check inputs, written by vetrace\n";
     inputs += "set liberty_files " + tcl_list(set.liberty_files) + "\n";
     inputs += "set sdf_files " + tcl_list(set.sdf_files) + "\n";
-    report::write_whole_file((folder / inputs_file).string(), inputs);
+    files::write_whole_file((folder / inputs_file).string(), inputs);
     std::string run = "# OpenSTA read check, written by vetrace\n";
     run += "source " + tcl_quoted(folder / inputs_file) + "\n";
     run += "source " + tcl_quoted(root / read_all_script) + "\n";
-    report::write_whole_file(run_script.string(), run);
+    files::write_whole_file(run_script.string(), run);
   } catch (const std::exception& error) {
     return refused({error.what()}, progress);
   }

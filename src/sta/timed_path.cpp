@@ -12,10 +12,10 @@
 #include "characterise/characterise.h"
 #include "characterise/deck.h"
 #include "characterise/measure.h"
-#include "characterise/pad.h"
+#include "pad/pad.h"
 #include "check/direct.h"
 #include "liberty/table.h"
-#include "report/files.h"
+#include "files/files.h"
 #include "spice/session.h"
 
 namespace vetrace::sta {
@@ -52,8 +52,8 @@ Stage read_stage(const std::vector<std::string>& tokens, const std::string& pin,
   Stage stage;
   if (tokens.size() != 7 || tokens[5] != pin) return stage;
   double time = 0;
-  if (!report::read_number(tokens[0], stage.capacitance) || !report::read_number(tokens[1], stage.slew) ||
-      !report::read_number(tokens[2], stage.delay) || !report::read_number(tokens[3], time) ||
+  if (!files::read_number(tokens[0], stage.capacitance) || !files::read_number(tokens[1], stage.slew) ||
+      !files::read_number(tokens[2], stage.delay) || !files::read_number(tokens[3], time) ||
       (tokens[4] != "^" && tokens[4] != "v"))
     throw std::runtime_error(at_line(line) + "the stage of " + pin + " does not read as CAP SLEW DELAY TIME EDGE");
   stage.edge = tokens[4];
@@ -165,7 +165,7 @@ std::vector<SpiceDelays> run_spice(const characterise::Setup& setup, const liber
   fields["period"] = format_number(4 * first_window) + "n";
   fields["board_load"] = format_number(board_loads_pf.front()) + "p";
   std::string deck = characterise::fill_template(
-      characterise::read_text(setup.project_root + "/" + timed_path_deck), fields, timed_path_deck);
+      files::read_text(setup.project_root + "/" + timed_path_deck), fields, timed_path_deck);
 
   spice::Session session(folder + "/session.log", false);
   session.load(characterise::split_lines(deck));
@@ -210,7 +210,7 @@ std::vector<SpiceDelays> run_spice(const characterise::Setup& setup, const liber
 // Runs sta on the timed path and reads its report
 std::vector<StaSection> run_sta(const std::string& project_root, const std::string& buffer_liberty,
                                 const std::string& liberty_file, const std::string& folder) {
-  if (report::find_on_path("sta").empty()) throw std::runtime_error("sta is not on PATH");
+  if (files::find_on_path("sta").empty()) throw std::runtime_error("sta is not on PATH");
   fs::path script = fs::path(project_root) / timed_path_script;
   for (const std::string& path : {buffer_liberty, liberty_file, script.string(),
                                   (fs::path(project_root) / "sta/timed_path.v").string()})
@@ -226,12 +226,12 @@ std::vector<StaSection> run_sta(const std::string& project_root, const std::stri
   text += "set input_transition " + number_text(input_transition_ns) + "\n";
   text += "source {" + fs::absolute(script).string() + "}\n";
   std::string run_script = fs::absolute(fs::path(folder) / "run.tcl").string();
-  report::write_whole_file(run_script, text);
+  files::write_whole_file(run_script, text);
 
   // run it and read the log
   std::string log_path = folder + "/timed_path.txt";
   std::cout << "timed-path: sta -no_init -no_splash -exit run.tcl, log in " << log_path << "\n" << std::flush;
-  report::ProgramRun sta = report::run_program("sta", {"-no_init", "-no_splash", "-exit", run_script}, log_path);
+  files::ProgramRun sta = files::run_program("sta", {"-no_init", "-no_splash", "-exit", run_script}, log_path);
   if (sta.exit_code != 0) throw std::runtime_error("sta ended with " + sta.how + ", log in " + log_path);
   return read_timed_path_report(sta.output);
 }
@@ -243,7 +243,7 @@ std::vector<StaSection> read_timed_path_report(const std::string& text) {
   std::vector<StaSection> sections;
   StaSection current;
   bool in_section = false, arrival = false, buffer = false, pad = false, done = false;
-  std::vector<std::string> lines = report::lines_of(text);
+  std::vector<std::string> lines = files::lines_of(text);
   for (std::size_t index = 0; index < lines.size(); ++index) {
     const std::string& line = lines[index];
     int number = static_cast<int>(index + 1);
@@ -255,7 +255,7 @@ std::vector<StaSection> read_timed_path_report(const std::string& text) {
     // open a section at its marker
     if (line.compare(0, marker.size(), marker) == 0) {
       if (done) throw std::runtime_error(at_line(number) + "a line after " + marker + "done");
-      auto tokens = report::words_of(line.substr(marker.size()));
+      auto tokens = files::words_of(line.substr(marker.size()));
       if (tokens.empty() || tokens[0] != "section") {
         if (tokens.size() == 1 && tokens[0] == "done") {
           if (in_section) close_section(current, arrival, buffer, pad, sections);
@@ -268,7 +268,7 @@ std::vector<StaSection> read_timed_path_report(const std::string& text) {
       current = StaSection();
       current.line = number;
       if (tokens.size() != 3 || (tokens[1] != "rise" && tokens[1] != "fall") ||
-          !report::read_number(tokens[2], current.board_load_pf))
+          !files::read_number(tokens[2], current.board_load_pf))
         throw std::runtime_error(at_line(number) + "garbled section marker: " + line);
       current.edge = tokens[1];
       for (const StaSection& earlier : sections)
@@ -281,7 +281,7 @@ std::vector<StaSection> read_timed_path_report(const std::string& text) {
     if (!in_section) continue;
 
     // read the stages and the first arrival of the section
-    auto tokens = report::words_of(line);
+    auto tokens = files::words_of(line);
     Stage stage = read_stage(tokens, "buffer/X", number);
     if (stage.found) {
       current.buffer_delay_ns = stage.delay;
@@ -297,7 +297,7 @@ std::vector<StaSection> read_timed_path_report(const std::string& text) {
     }
     if (!arrival && tokens.size() == 4 && tokens[1] == "data" && tokens[2] == "arrival" && tokens[3] == "time") {
       // the arrival of the path comes before the slack's negated copy of it
-      if (!report::read_number(tokens[0], current.arrival_ns) || !(current.arrival_ns > 0) || !pad)
+      if (!files::read_number(tokens[0], current.arrival_ns) || !(current.arrival_ns > 0) || !pad)
         throw std::runtime_error(at_line(number) + "the first data arrival time is not a positive number after "
                                  "the stage gpiov2/PAD: " + line);
       arrival = true;
@@ -433,7 +433,7 @@ int command_timed_path(const characterise::Options& options) {
       pass = pass && path_pass && hand_pass && edge_pass;
     }
   }
-  report::write_whole_file(folder + "/timed_path.tsv", tsv.str());
+  files::write_whole_file(folder + "/timed_path.tsv", tsv.str());
   std::cout << "timed-path: " << (pass ? "PASS" : "FAIL") << ", rows in " << folder << "/timed_path.tsv\n";
   return pass ? 0 : 1;
 }

@@ -9,7 +9,7 @@
 #include <stdexcept>
 
 #include "liberty/reader.h"
-#include "report/files.h"
+#include "files/files.h"
 #include "report/kit_median.h"
 
 namespace vetrace::sta {
@@ -46,7 +46,7 @@ TotalLoadResult refused(TotalLoadResult result, const std::vector<std::string>& 
 std::vector<NetCapacitance> total_output_net_capacitances(const std::string& text) {
   static const std::regex pattern(R"(\s*\|?\s*total_output_net_capacitance = ([0-9]+(\.([0-9]+))?)\s*)");
   std::vector<NetCapacitance> values;
-  std::vector<std::string> lines = report::lines_of(text);
+  std::vector<std::string> lines = files::lines_of(text);
   for (std::size_t index = 0; index < lines.size(); ++index) {
     if (lines[index].find(capacitance_name) == std::string::npos) continue;
 
@@ -76,7 +76,7 @@ TotalLoadResult check_total_load(const std::string& text, double expected_pf) {
   // Find the markers and any warning or error
   const std::string section = std::string(total_load_marker) + "section report_dcalc";
   const std::string done = std::string(total_load_marker) + "done";
-  std::vector<std::string> lines = report::lines_of(text);
+  std::vector<std::string> lines = files::lines_of(text);
   int section_line = 0;
   int done_line = 0;
   for (std::size_t index = 0; index < lines.size(); ++index) {
@@ -137,7 +137,7 @@ TotalLoadResult run_total_load(const TotalLoadRun& run, std::ostream& progress) 
     std::error_code error;
     if (!fs::is_regular_file(path, error)) missing.push_back("missing file " + path);
   }
-  if (report::find_on_path(run.sta_program).empty()) missing.push_back(run.sta_program + " is not on PATH");
+  if (files::find_on_path(run.sta_program).empty()) missing.push_back(run.sta_program + " is not on PATH");
   if (!missing.empty()) return refused(result, missing, progress);
 
   try {
@@ -156,12 +156,12 @@ TotalLoadResult run_total_load(const TotalLoadRun& run, std::ostream& progress) 
     text += "set pad_load " + number_text(run.pad_load_pf) + "\n";
     text += "set out_transition " + number_text(run.out_transition_ns) + "\n";
     text += "source " + braced(script.string()) + "\n";
-    report::write_whole_file(run_script.string(), text);
+    files::write_whole_file(run_script.string(), text);
     result.log_path = (folder / "total_load.log").string();
     progress << "opensta: sta -no_init -no_splash -exit " << run_script.filename().string() << ", log in "
              << result.log_path << std::endl;
-    report::ProgramRun sta =
-        report::run_program(run.sta_program, {"-no_init", "-no_splash", "-exit", run_script.string()}, result.log_path);
+    files::ProgramRun sta =
+        files::run_program(run.sta_program, {"-no_init", "-no_splash", "-exit", run_script.string()}, result.log_path);
 
     // Judge the log, after any failure of the run itself
     double expected = result.expected_pf;

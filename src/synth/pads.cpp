@@ -12,14 +12,14 @@
 #include <stdexcept>
 
 #include "characterise/deck.h"
-#include "report/files.h"
+#include "files/files.h"
 
 namespace fs = std::filesystem;
 
 namespace vetrace::synth {
 
-using report::starts_with;
-using report::trimmed;
+using files::starts_with;
+using files::trimmed;
 
 namespace {
 
@@ -227,7 +227,7 @@ class StatReader {
       return;
     }
 
-    std::vector<std::string> words = report::words_of(text);
+    std::vector<std::string> words = files::words_of(text);
     switch (step_) {
       case Step::outside:
         return;
@@ -307,7 +307,7 @@ void report_end(const SynthResult& result, std::ostream& progress) {
 }
 
 // Why env or Yosys ended badly, "" after exit 0
-std::string exit_problem(const report::ProgramRun& ran, const fs::path& folder) {
+std::string exit_problem(const files::ProgramRun& ran, const fs::path& folder) {
   if (ran.exit_code == 0) return "";
   if (ran.exit_code == 125) return "env could not enter " + folder.string() + " (" + ran.how + ")";
   if (ran.exit_code == 126 || ran.exit_code == 127) return "env could not start yosys (" + ran.how + ")";
@@ -396,7 +396,7 @@ SynthResult check_yosys_log(const std::string& log_text, const std::vector<std::
   if (log_text.empty()) failures.push_back("the Yosys log is empty");
   if (cells.empty()) failures.push_back("no cell is expected, and a check that expects nothing never passes");
 
-  std::vector<std::string> lines = report::lines_of(log_text);
+  std::vector<std::string> lines = files::lines_of(log_text);
   std::vector<bool> reached(sections().size(), false);
   int section = -1;
   auto stat_marker = std::find(sections().begin(), sections().end(), "stat");
@@ -453,9 +453,9 @@ SynthResult run_pads_synthesis(const SynthRun& run, std::ostream& progress) {
     // Inputs and programs first
     if (!fs::is_regular_file(run.library)) throw std::runtime_error("no library file " + run.library);
     if (!fs::is_regular_file(script)) throw std::runtime_error("no Yosys script " + script.string());
-    std::string yosys = report::find_on_path(run.yosys_program);
+    std::string yosys = files::find_on_path(run.yosys_program);
     if (yosys.empty()) throw std::runtime_error(run.yosys_program + " is not on PATH or not executable");
-    if (report::find_on_path("env").empty()) throw std::runtime_error("env is not on PATH");
+    if (files::find_on_path("env").empty()) throw std::runtime_error("env is not on PATH");
 
     // Design from vetrace's own reading of the library
     liberty::Group library = liberty::parse_file(run.library);
@@ -466,13 +466,13 @@ SynthResult run_pads_synthesis(const SynthRun& run, std::ostream& progress) {
 
     // Run folder holds the design, the library copy and nothing stale
     fs::create_directories(folder);
-    report::write_whole_file((folder / design_file).string(), design);
+    files::write_whole_file((folder / design_file).string(), design);
     fs::copy_file(run.library, folder / library_file, fs::copy_options::overwrite_existing);
     fs::remove(folder / log_file);
 
     // TMPDIR short, since abc can hang on a long one when TERM is unset
     progress << "synth: running " << yosys << " -s " << script.string() << " -l " << log_file << std::endl;
-    report::ProgramRun ran = report::run_program(
+    files::ProgramRun ran = files::run_program(
         "env", {"-C", folder.string(), "TMPDIR=/tmp", yosys, "-s", script.string(), "-l", log_file},
         (folder / console_file).string());
     std::string problem = exit_problem(ran, folder);
@@ -483,14 +483,14 @@ SynthResult run_pads_synthesis(const SynthRun& run, std::ostream& progress) {
       result.failures.push_back("yosys wrote no " + (folder / log_file).string());
     } else {
       result.log_path = (folder / log_file).string();
-      std::string log_text = characterise::read_text((folder / log_file).string());
+      std::string log_text = files::read_text((folder / log_file).string());
       SynthResult judged = check_yosys_log(log_text, cells);
       result.failures.insert(result.failures.end(), judged.failures.begin(), judged.failures.end());
 
       // Console complaints that the log does not hold, such as those of env
-      std::vector<std::string> logged = report::lines_of(log_text);
+      std::vector<std::string> logged = files::lines_of(log_text);
       std::set<std::string> known(logged.begin(), logged.end());
-      std::vector<std::string> console = report::lines_of(ran.output);
+      std::vector<std::string> console = files::lines_of(ran.output);
       for (std::size_t k = 0; k < console.size(); ++k) {
         if (holds_problem_word(console[k]) && !known.count(console[k]))
           result.failures.push_back("console of yosys, " + numbered(k + 1, console[k]));
@@ -498,7 +498,7 @@ SynthResult run_pads_synthesis(const SynthRun& run, std::ostream& progress) {
     }
     // Without a log, the console's first lines say why
     if (result.log_path.empty()) {
-      std::vector<std::string> console = report::lines_of(ran.output);
+      std::vector<std::string> console = files::lines_of(ran.output);
       for (std::size_t k = 0; k < console.size() && k < quoted_console_lines; ++k)
         result.failures.push_back("console of yosys, " + numbered(k + 1, console[k]));
       if (console.size() > quoted_console_lines)

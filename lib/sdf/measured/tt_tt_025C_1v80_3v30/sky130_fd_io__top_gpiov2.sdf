@@ -1,5 +1,6 @@
-// Sample: copy of build/sdf/measured/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.sdf of the clean-clone CI run on 1f16e87
+// Sample: copy of build/sdf/measured/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.sdf of a development run of the tree of this commit on 6 workers, which the CI stage 'written files against the committed samples' holds equal to each clean-clone run
 // SDF written by vetrace sdf from build/measured/tt_tt_025C_1v80_3v30/sky130_fd_io__top_gpiov2.lib
+// Description: pads/sky130_fd_io__top_gpiov2.toml
 (DELAYFILE
   (SDFVERSION "3.0")
   (DESIGN "pad_ring")
