@@ -335,32 +335,32 @@ TEST(SolverVerdict, UnusableListsOrTimesFail) {
 // Solver in the session log
 
 TEST(SolverLog, EachAnalysisNamesItsSolver) {
-  auto klu = solvers_in_log(case_path("klu_session.log"));
-  auto sparse = solvers_in_log(case_path("default_session.log"));
+  auto klu = solvers_in_log(case_path("klu_session.txt"));
+  auto sparse = solvers_in_log(case_path("default_session.txt"));
   ASSERT_EQ(klu.size(), 4u);
   ASSERT_EQ(sparse.size(), 4u);
   EXPECT_EQ(klu.front(), "KLU");
   EXPECT_EQ(sparse.front(), "SPARSE 1.3");
-  EXPECT_EQ(require_solver(case_path("klu_session.log"), klu_name, 4), "KLU");
-  EXPECT_EQ(require_solver(case_path("default_session.log"), "", 4), "SPARSE 1.3");
+  EXPECT_EQ(require_solver(case_path("klu_session.txt"), klu_name, 4), "KLU");
+  EXPECT_EQ(require_solver(case_path("default_session.txt"), "", 4), "SPARSE 1.3");
   report("4 KLU and 4 SPARSE 1.3 analyses read");
 }
 
 TEST(SolverLog, WrongCountOrSolverIsRefused) {
   // one analysis more or fewer than the stimuli
-  EXPECT_THROW(require_solver(case_path("klu_session.log"), klu_name, 3), std::runtime_error);
-  EXPECT_THROW(require_solver(case_path("klu_session.log"), klu_name, 5), std::runtime_error);
+  EXPECT_THROW(require_solver(case_path("klu_session.txt"), klu_name, 3), std::runtime_error);
+  EXPECT_THROW(require_solver(case_path("klu_session.txt"), klu_name, 5), std::runtime_error);
 
   // the other solver, and one analysis of four on the other solver
-  EXPECT_THROW(require_solver(case_path("klu_session.log"), "", 4), std::runtime_error);
-  EXPECT_THROW(require_solver(case_path("default_session.log"), klu_name, 4), std::runtime_error);
-  EXPECT_THROW(require_solver(case_path("mixed_session.log"), klu_name, 4), std::runtime_error);
-  EXPECT_THROW(require_solver(case_path("mixed_session.log"), "", 4), std::runtime_error);
+  EXPECT_THROW(require_solver(case_path("klu_session.txt"), "", 4), std::runtime_error);
+  EXPECT_THROW(require_solver(case_path("default_session.txt"), klu_name, 4), std::runtime_error);
+  EXPECT_THROW(require_solver(case_path("mixed_session.txt"), klu_name, 4), std::runtime_error);
+  EXPECT_THROW(require_solver(case_path("mixed_session.txt"), "", 4), std::runtime_error);
 
   // no analysis, a garbled solver line and no log
-  EXPECT_THROW(require_solver(case_path("no_analysis_session.log"), klu_name, 4), std::runtime_error);
-  EXPECT_THROW(solvers_in_log(case_path("garbled_session.log")), std::runtime_error);
-  EXPECT_THROW(solvers_in_log(case_path("no_such_session.log")), std::runtime_error);
+  EXPECT_THROW(require_solver(case_path("no_analysis_session.txt"), klu_name, 4), std::runtime_error);
+  EXPECT_THROW(solvers_in_log(case_path("garbled_session.txt")), std::runtime_error);
+  EXPECT_THROW(solvers_in_log(case_path("no_such_session.txt")), std::runtime_error);
   report("wrong counts, solvers, a garbled line and a missing log refused");
 }
 

@@ -17,6 +17,7 @@
 #include "test_pad.h"
 #include "characterise/characterise.h"
 #include "pad/pad.h"
+#include "test_text.h"
 
 using vetrace::characterise::ArcKind;
 using vetrace::characterise::Corner;
@@ -43,20 +44,12 @@ using vetrace::characterise::stimulus_list;
 
 namespace fs = std::filesystem;
 
+using vetrace::testing::error_of;
+
 namespace {
 
 void report(const std::string& message) { std::cout << "[characterise] " << message << std::endl; }
 
-// Message of the runtime_error a call throws, or "" if it throws none
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return "";
-}
 
 // Result line without its newline, as merge_results reads it
 std::string stored_line(const DataResult& result) {

@@ -17,6 +17,7 @@
 #include "files/files.h"
 #include "characterise/deck.h"
 #include "pad/pad.h"
+#include "test_text.h"
 
 using RunSetup = vetrace::characterise::Setup;
 using vetrace::characterise::MeasureError;
@@ -33,22 +34,14 @@ using vetrace::files::read_text;
 using vetrace::characterise::split_lines;
 using vetrace::characterise::stimulus_list;
 
+using vetrace::testing::error_of;
+
 namespace {
 
 void report(const std::string& message) { std::cout << "[deck] " << message << std::endl; }
 
 std::string deck_path(const std::string& name) { return std::string(VETRACE_TEST_DIR) + "/../decks/" + name; }
 
-// Message of the runtime_error a call throws, or "" if it throws none
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return "";
-}
 
 std::string lower(std::string text) {
   std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });

@@ -12,6 +12,7 @@
 
 #include "check/direct.h"
 #include "liberty/reader.h"
+#include "test_text.h"
 
 using vetrace::check::Comparison;
 using vetrace::check::HandVerdict;
@@ -24,6 +25,8 @@ using vetrace::check::written_pad_capacitance;
 using vetrace::liberty::Group;
 using vetrace::liberty::parse_file;
 using vetrace::liberty::parse_text;
+
+using vetrace::testing::error_of;
 
 namespace {
 
@@ -52,16 +55,6 @@ std::string replace_once(std::string text, const std::string& from, const std::s
   return text.replace(at, from.size(), to);
 }
 
-// Message of the error a call throws, or "" if it throws none
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return "";
-}
 
 // The cell_rise value that tells the case's arcs apart
 std::string arc_mark(const Group& timing) {

@@ -15,6 +15,7 @@
 #include <vector>
 
 #include "findings/histogram.h"
+#include "test_text.h"
 
 namespace fs = std::filesystem;
 using vetrace::findings::ErrorSeries;
@@ -22,6 +23,8 @@ using vetrace::findings::Histogram;
 using vetrace::findings::histogram_table;
 using vetrace::findings::make_histogram;
 using vetrace::findings::plot_histogram;
+
+using vetrace::testing::error_of;
 
 namespace {
 
@@ -62,16 +65,6 @@ class PathOnly {
   std::optional<std::string> saved_;
 };
 
-// Message of the runtime_error a call throws, or "" if it throws none
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return "";
-}
 
 std::string text_of(const fs::path& path) {
   std::ifstream in(path, std::ios::binary);

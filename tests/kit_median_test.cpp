@@ -12,6 +12,7 @@
 
 #include "liberty/reader.h"
 #include "report/kit_median.h"
+#include "test_text.h"
 
 using vetrace::liberty::Group;
 using vetrace::liberty::parse_file;
@@ -27,6 +28,8 @@ using vetrace::report::kit_median;
 using vetrace::report::median;
 using vetrace::report::median_gate;
 
+using vetrace::testing::error_of;
+
 namespace {
 
 std::string case_path(const std::string& name) { return std::string(VETRACE_TEST_DIR) + "/cases/" + name; }
@@ -40,16 +43,6 @@ std::string kit_path() {
          "/sky130A/libs.ref/sky130_fd_io/lib/sky130_fd_io__top_gpiov2_tt_tt_025C_1v80_3v30.lib";
 }
 
-// Message of the runtime_error a call throws, or "" if it throws none
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return "";
-}
 
 std::string file_text(const std::string& path) {
   std::ifstream in(path);

@@ -11,23 +11,16 @@
 #include "pad/kit_views.h"
 #include "pad/port_map.h"
 #include "verilog/reader.h"
+#include "test_text.h"
 
 using namespace vetrace::pad;
+
+using vetrace::testing::error_of;
 
 namespace {
 
 void report(const std::string& message) { std::cout << "[port map] " << message << std::endl; }
 
-// Message of the runtime_error a call throws, "" when it throws none
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return "";
-}
 
 bool kit_present() {
   const char* root = std::getenv("PDK_ROOT");

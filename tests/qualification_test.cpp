@@ -21,6 +21,8 @@
 namespace fs = std::filesystem;
 using namespace vetrace::pad;
 
+using vetrace::testing::error_of;
+
 namespace {
 
 const std::string fixture = std::string(VETRACE_TEST_DIR) + "/cases/kit";
@@ -28,15 +30,6 @@ const std::string hand = "sky130_fd_io__top_fixture_hand";
 
 void report(const std::string& message) { std::cout << "[kit] " << message << std::endl; }
 
-template <typename Call>
-std::string error_of(Call call) {
-  try {
-    call();
-  } catch (const std::runtime_error& error) {
-    return error.what();
-  }
-  return "";
-}
 
 const CellRow& row_of(const KitReading& reading, const std::string& cell) {
   for (const CellRow& row : reading.cells)

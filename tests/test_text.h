@@ -24,4 +24,15 @@ inline std::string read_case_text(const std::string& path) {
   return text.str();
 }
 
+// Message of the runtime_error a call throws, "" when it throws none
+template <typename Call>
+std::string error_of(Call call) {
+  try {
+    call();
+  } catch (const std::runtime_error& error) {
+    return error.what();
+  }
+  return "";
+}
+
 }  // namespace vetrace::testing

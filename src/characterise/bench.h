@@ -12,10 +12,6 @@ namespace vetrace::characterise {
 std::vector<DataResult> read_slice(const std::string& results_path, int expected_stimuli);
 void require_slice_ok(const std::string& results_path, int expected_stimuli);
 
-// Deck line that selects KLU, and the name ngspice reports for it
-inline const std::string klu_option = ".options klu";
-inline const std::string klu_name = "KLU";
-
 // Solver named by each "Using ... as Direct Linear Solver" line of a session log, in order
 std::vector<std::string> solvers_in_log(const std::string& log_path);
 
