@@ -142,7 +142,7 @@ run on a library with DM as plain pins, and C43, C44 and C46 come from reasoning
 library and the contents file. Rows C47 to C58 come from the pad descriptions, the qualification table and the
 floors of doc/layout.rst. C48 was seen in an OpenSTA read of a sio_macro arc written in Verilog names, C49 in the
 first derivation of gpiov2's data arc, C55 in the first reading of sio_macro's and pwrdetv2's kit Liberty, and C57
-in five runs of ``vetrace bench-solvers``. The others come from reasoning over the change.
+in runs of ``vetrace bench-solvers`` and a CI sample written with KLU. The others come from reasoning over the change.
 
 .. list-table::
    :header-rows: 1
@@ -490,11 +490,13 @@ in five runs of ``vetrace bench-solvers``. The others come from reasoning over t
      - Qualification.AssignmentToPadNotSeen, which shows none found for an assignment of z to PAD
    * - C57
      - KLU's time is lower in one run by less than repeated sessions of one solver differ, so a single comparison
-       adopts it by chance.
+       adopts it by chance. Four data-arc stimuli agree within 0.1 percent, while the enable arc and a heavy data
+       point differ by up to 0.578 percent.
      - medium
-     - ``vetrace bench-solvers`` runs two sessions of each solver and adopts KLU only when every KLU session is
-       faster than every default session and every value agrees within 0.1 percent.
-     - SolverVerdict.OverlappingSessionsKeepTheDefault
+     - ``vetrace bench-solvers`` runs two sessions of each solver, adopts KLU only when every KLU session is
+       faster than every default session and every value agrees within 0.1 percent, and takes the arc to run. The
+       enable arc failed the rule, so the default solver stays.
+     - SolverVerdict.OverlappingSessionsKeepTheDefault; the bench runs of reports/ci_sample.rst
    * - C58
      - doc/pads.rst goes stale after a kit or code change.
      - medium

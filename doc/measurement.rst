@@ -355,8 +355,9 @@ Each session loads the models and netlist once and changes the OUT source and th
 ``vetrace bench`` times the first stimuli of the list once in one session and once in a fresh process each. It
 refuses the figure when any stimulus of either way failed.
 
-Every session takes ngspice's KLU solver, from the line ``.options klu`` under each deck's title.
-``vetrace bench-solvers`` decides this. It runs the same stimuli in four sessions, default, KLU, KLU, default, and
-reads which solver each analysis used from the session log. KLU stays only when every measured delay and slew is
-within 0.1 percent of the default's and every KLU session is faster than every default session, since a single pair
-of sessions differs by more than the gain on a busy machine. reports/ci_sample.rst gives the run.
+Every session takes ngspice's default linear solver. ``vetrace bench-solvers [--arc A]`` compares it with KLU
+(the deck line ``.options klu``) on the first stimuli of one arc. It runs four sessions, default, KLU, KLU,
+default, and reads which solver each analysis used from the session log. It says to adopt KLU only when every
+measured delay and slew is within 0.1 percent of the default's and every KLU session is faster than every default
+session, since a single pair of sessions differs by more than the gain on a busy machine. The data arc passed and
+the enable arc did not, so the default stays (reports/ci_sample.rst).

@@ -55,7 +55,8 @@ const char* usage = R"(usage: vetrace COMMAND [options]
   playback       the measured SDF on that cut in Icarus, every mode's enable, disable and data edges against
                  the measured library
   bench          one session against a fresh ngspice process per stimulus
-  bench-solvers  ngspice's default solver against KLU, two sessions each, on the same data-arc stimuli
+  bench-solvers  ngspice's default solver against KLU, two sessions each, on the first stimuli of one arc
+                 (--arc, default data)
   specify        paths, timing checks, per-state delays and structural findings of Verilog specify blocks
                  (vetrace specify [FILE...] [-D NAME[=BODY]] [-I DIR] [--output DIR] [--counts] [--repeat N]; with no FILE,
                  the kit's sky130_fd_io.v with USE_POWER_PINS defined)

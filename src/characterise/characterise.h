@@ -31,9 +31,8 @@ using pad::models_path;
 using pad::pdk_root;
 
 
-// Deck line that selects KLU, and the name ngspice reports for it. Every characterisation session takes KLU, since
-// vetrace bench-solvers found every value within 0.1 percent of ngspice's default solver and every KLU session
-// faster (reports/ci_sample.rst).
+// Deck line that selects KLU, and the name ngspice reports for it. The characterisation keeps ngspice's default
+// solver, since KLU moved enable-arc values of the CI sample by up to 0.58 percent (reports/ci_sample.rst).
 inline const std::string klu_option = ".options klu";
 inline const std::string klu_name = "KLU";
 

@@ -53,7 +53,6 @@ Setup make_setup(const Options& options) {
   setup.pull_up_ohm = thresholds.pullup_res_ohm;
   setup.pull_down_ohm = thresholds.pulldn_res_ohm;
   setup.pad_capacitance = options.pad_capacitance;
-  setup.solver = klu_option;
 
   // arcs in the order given
   setup.arcs.clear();

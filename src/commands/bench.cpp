@@ -22,16 +22,17 @@ namespace {
 
 const std::string bench_root = "build/runs/bench";
 
-// Setup of the data arc at the given PAD capacitance
+// Setup of one arc, the data arc unless --arc names another, at the given PAD capacitance
 Setup bench_setup(const Options& options) {
   auto setup = make_setup(options);
+  setup.arcs.assign(1, parse_arc(options.arc.empty() ? "data" : options.arc));
   if (options.pad_capacitance <= 0) throw std::runtime_error("bench needs --pad-capacitance");
   if (options.stimuli < 1) throw std::runtime_error("bench needs --stimuli of at least 1");
   setup.pad_capacitance = options.pad_capacitance;
   return setup;
 }
 
-std::string slice_results(const std::string& folder) { return folder + "/w0/" + results_file(ArcKind::data); }
+std::string slice_results(const std::string& folder, ArcKind arc) { return folder + "/w0/" + results_file(arc); }
 
 // Wall time, and the processor time of the child alone, which other work on the machine barely moves
 struct SliceTime {
@@ -51,7 +52,7 @@ SliceTime run_slice(const Setup& setup, int first, int count, const std::string&
       slice.run_root = folder;
       slice.first_stimulus = first;
       slice.stimulus_count = count;
-      slice.arcs.assign(1, ArcKind::data);
+      slice.arcs.assign(1, setup.arcs.front());
       run_worker(slice, 0, 1);
       _exit(0);
     } catch (const std::exception& error) {
@@ -69,7 +70,7 @@ SliceTime run_slice(const Setup& setup, int first, int count, const std::string&
                    1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 
   // refuse a slice whose stimuli did not all measure
-  require_slice_ok(slice_results(folder), count);
+  require_slice_ok(slice_results(folder, setup.arcs.front()), count);
   return time;
 }
 
@@ -128,7 +129,7 @@ int command_bench_solvers(const Options& options) {
     if (!is_klu) default_name = name;
 
     // read the values back and hold each repeat to its solver's first session
-    auto measured = measured_values(read_slice(slice_results(folder), count));
+    auto measured = measured_values(read_slice(slice_results(folder, plain.arcs.front()), count));
     std::vector<double> values;
     for (size_t k = 0; k < measured.size(); k++) {
       if (!names.empty() && measured[k].stimulus != names[k].stimulus) {

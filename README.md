@@ -95,7 +95,7 @@ These commands of `build/vetrace` serve special cases.
 | `playback` | the measured SDF on that cut in Icarus, each mode's six PAD edges against the measured library, runs in build/playback/CORNER/ |
 | `library --workers N` | every mode of the pad (SLOW = 0 and 1) on the full grid into build/library, outside CI |
 | `bench` | one session timed against a fresh ngspice process per stimulus |
-| `bench-solvers [--stimuli N]` | ngspice's default solver against KLU on the same data-arc stimuli, two sessions each, every value and time in build/runs/bench/solvers.tsv with the verdict |
+| `bench-solvers [--arc A] [--stimuli N]` | ngspice's default solver against KLU on the first stimuli of one arc (data unless named), two sessions each, every value and time in build/runs/bench/solvers.tsv with the verdict |
 | `kit [--check]` | the qualification table doc/pads.rst from the kit under `$PDK_ROOT`; with `--check` nothing is written and a page that differs from a fresh reading fails |
 | `specify [FILE...] [-D NAME[=BODY]] [-I DIR] [--output DIR] [--counts] [--repeat N]` | paths, timing checks, per-state delays and structural findings of each specify block, CSV in build/specify; with no FILE the kit's sky130_fd_io.v with USE_POWER_PINS defined; exit 2 and no file written when a file cannot be read in full |
 
