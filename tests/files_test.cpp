@@ -81,3 +81,8 @@ TEST(TextHelpers, LinesWordsNumbersAndTrim) {
   EXPECT_FALSE(vetrace::files::read_number("", value));
   EXPECT_FALSE(vetrace::files::read_number("1e999", value));
 }
+
+TEST(TextHelpers, LowerCaseTouchesLettersOnly) {
+  EXPECT_EQ(vetrace::files::lower_case("DM0[2] OE_N<0> Vdd"), "dm0[2] oe_n<0> vdd");
+  EXPECT_EQ(vetrace::files::lower_case(""), "");
+}

@@ -13,6 +13,7 @@
 #include "liberty/reader.h"
 #include "report/kit_median.h"
 #include "test_text.h"
+#include "files/files.h"
 
 using vetrace::liberty::Group;
 using vetrace::liberty::parse_file;
@@ -44,13 +45,6 @@ std::string kit_path() {
 }
 
 
-std::string file_text(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw std::runtime_error("cannot read " + path);
-  std::ostringstream text;
-  text << in.rdbuf();
-  return text.str();
-}
 
 // Text with every `from` replaced by `to`
 std::string replaced(std::string text, const std::string& from, const std::string& to) {
@@ -504,7 +498,7 @@ TEST(KitMedian, GatedMedianUnchangedByBoardLoad) {
 
 TEST(KitMedian, BoardLoadShiftFollowsCapacitanceSign) {
   Group kit = parse_file(case_path("median_board_kit.lib"));
-  std::string text = file_text(case_path("median_board_written.lib"));
+  std::string text = vetrace::files::read_text(case_path("median_board_written.lib"));
 
   // Written 1.7 pF against the kit's 1.2 reads the kit 0.5 pF lower. At (0.35, 4.0) the rows give
   // 2 + 0.2 * 4 = 2.8 and 3 + 0.2 * 6 = 4.2, and a quarter of the way between is 2.8 + 0.25 * 1.4 = 3.15
@@ -551,7 +545,7 @@ TEST(KitMedian, BoardLoadPointOutsideKitRangeIsListed) {
 TEST(KitMedian, MissingPadCapacitanceFails) {
   Group kit = parse_file(case_path("median_board_kit.lib"));
   Group written = parse_file(case_path("median_board_written.lib"));
-  std::string text = file_text(case_path("median_board_written.lib"));
+  std::string text = vetrace::files::read_text(case_path("median_board_written.lib"));
 
   // Without a capacitance on either side
   Group bare = pad_library("small", timing(written_mode, 2.2));
@@ -702,7 +696,7 @@ TEST(KitMedian, ScalarZeroKitDelayFails) {
 }
 
 TEST(KitMedian, KitWithoutDisableArcFails) {
-  std::string kit_text = file_text(case_path("median_tristate_kit.lib"));
+  std::string kit_text = vetrace::files::read_text(case_path("median_tristate_kit.lib"));
   Group written = parse_file(case_path("median_tristate_over.lib"));
 
   // Both kit disable arcs renamed to a timing type the written arc does not have
@@ -722,7 +716,7 @@ TEST(KitMedian, KitWithoutDisableArcFails) {
 
 TEST(KitMedian, GarbledWrittenDisableTableFails) {
   Group kit = parse_file(case_path("median_tristate_kit.lib"));
-  std::string text = file_text(case_path("median_tristate_over.lib"));
+  std::string text = vetrace::files::read_text(case_path("median_tristate_over.lib"));
   const std::string good = "values(\"2.576, 3.07623, 1.548\");";
   ASSERT_NE(text.find(good), std::string::npos);
 
@@ -823,7 +817,7 @@ TEST(KitMedian, ArcTypeWithoutComparedPointFails) {
 
 TEST(KitMedian, DisableUnshiftedAtEqualBoardLoad) {
   Group kit = parse_file(case_path("median_tristate_kit.lib"));
-  std::string text = file_text(case_path("median_tristate_over.lib"));
+  std::string text = vetrace::files::read_text(case_path("median_tristate_over.lib"));
   Group written = parse_text(replaced(text, "capacitance : 1.2;", "capacitance : 1.3;"), "heavier");
   MedianResult gated = kit_median(written, kit, "small_pad");
   BoardLoadResult board = board_load_median(written, kit, "small_pad");

@@ -32,11 +32,6 @@ constexpr double nano = 1e-9;
 // Share of the swing for the hand RC figure
 constexpr double hand_moved_pct = 1;
 
-std::string lower(std::string text) {
-  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
-
 std::string fixed(double value, int digits) {
   std::ostringstream text;
   text << std::fixed << std::setprecision(digits) << value;
@@ -294,7 +289,7 @@ std::vector<std::string> add_pad_capacitors(const std::vector<std::string>& deck
   if (!std::isfinite(added_pf) || added_pf < 0) throw StudyError("the added capacitance must be zero or positive");
 
   // find the .end line; anything after it ngspice does not read
-  auto is_end = [](const std::string& line) { return lower(trimmed(line)) == ".end"; };
+  auto is_end = [](const std::string& line) { return files::lower_case(trimmed(line)) == ".end"; };
   auto end = std::find_if(deck.begin(), deck.end(), is_end);
   if (end == deck.end()) throw StudyError("the deck has no .end line to add the PAD capacitors before");
   if (added_pf == 0) return deck;

@@ -24,6 +24,9 @@ std::string trimmed(const std::string& text);
 
 bool starts_with(const std::string& text, const std::string& prefix);
 
+// Text in lower case, ASCII letters only
+std::string lower_case(std::string text);
+
 // Words of a line, split at blanks
 std::vector<std::string> words_of(const std::string& line);
 

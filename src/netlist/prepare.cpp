@@ -1,5 +1,6 @@
 // Kit netlist preparation
 #include "netlist/prepare.h"
+#include "files/files.h"
 
 #include <unistd.h>
 
@@ -47,12 +48,6 @@ struct Kit {
   std::map<std::string, Subcircuit> subcircuits;
 };
 
-std::string lower(std::string text) {
-  std::transform(text.begin(), text.end(), text.begin(),
-                 [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
-  return text;
-}
-
 char first_visible(const std::string& text) {
   auto position = text.find_first_not_of(" \t");
   return position == std::string::npos ? '\0' : text[position];
@@ -86,7 +81,7 @@ std::vector<Token> words_of(const std::string& text, std::size_t line) {
 
 bool starts_with_word(const std::string& text, const std::string& keyword) {
   auto words = words_of(text, 0);
-  return !words.empty() && lower(words.front().text) == keyword;
+  return !words.empty() && files::lower_case(words.front().text) == keyword;
 }
 
 std::string location(const Kit& kit, int number) {
@@ -157,13 +152,13 @@ Kit read_kit(const std::string& path) {
     if (starts_with_word(text, ".ends")) {
       if (!inside) throw PrepareError(".ENDS without .SUBCKT at " + location(kit, number));
       auto words = words_of(text, 0);
-      if (words.size() > 1 && lower(words[1].text) != lower(open.name)) {
+      if (words.size() > 1 && files::lower_case(words[1].text) != files::lower_case(open.name)) {
         throw PrepareError(".ENDS " + words[1].text + " closes " + open.name + " at " +
                            location(kit, number));
       }
       open.lines.push_back({text, number});
       split_statements(kit, open);
-      std::string key = lower(open.name);
+      std::string key = files::lower_case(open.name);
       if (kit.subcircuits.count(key)) {
         throw PrepareError("subcircuit " + open.name + " defined twice, again at " +
                            location(kit, open.lines.front().number));
@@ -191,7 +186,7 @@ std::size_t model_index(const Kit& kit, const Subcircuit& subcircuit, const Stat
   std::size_t first_parameter = tokens.size();
   for (std::size_t index = 1; index < tokens.size(); ++index) {
     const std::string& word = tokens[index].text;
-    if (lower(word) == "params:") {
+    if (files::lower_case(word) == "params:") {
       first_parameter = index;
       break;
     }
@@ -223,9 +218,9 @@ Applied apply(const Kit& kit, Subcircuit& subcircuit, const Substitution& substi
   std::vector<Statement*> matches;
   for (auto& statement : subcircuit.statements) {
     if (!is_instance(statement)) continue;
-    if (lower(statement.tokens.front().text) != lower(substitution.instance)) continue;
+    if (files::lower_case(statement.tokens.front().text) != files::lower_case(substitution.instance)) continue;
     const Token& model = statement.tokens[model_index(kit, subcircuit, statement)];
-    if (lower(model.text) == lower(substitution.from_model)) matches.push_back(&statement);
+    if (files::lower_case(model.text) == files::lower_case(substitution.from_model)) matches.push_back(&statement);
   }
   if (matches.size() != 1) {
     throw PrepareError("substitution " + substitution.from_model + " -> " +
@@ -253,7 +248,7 @@ void collect(const Kit& kit, const std::string& key, std::map<std::string, int>&
   for (const auto& statement : subcircuit.statements) {
     if (!is_instance(statement)) continue;
     const std::string& model = statement.tokens[model_index(kit, subcircuit, statement)].text;
-    std::string child = lower(model);
+    std::string child = files::lower_case(model);
 
     if (kit.subcircuits.count(child)) {
       if (state[child] == 1) {
@@ -284,7 +279,7 @@ std::string one_line(std::string text) {
 Prepared prepare(const std::string& kit_spice_path, const std::string& top,
                  const std::vector<Substitution>& substitutions) {
   Kit kit = read_kit(kit_spice_path);
-  std::string top_key = lower(top);
+  std::string top_key = files::lower_case(top);
   if (!kit.subcircuits.count(top_key)) {
     throw PrepareError("top cell " + top + " is not a subcircuit of " + kit.file_name);
   }
@@ -292,7 +287,7 @@ Prepared prepare(const std::string& kit_spice_path, const std::string& top,
   // Apply the substitutions
   Prepared prepared;
   for (const auto& substitution : substitutions) {
-    auto found = kit.subcircuits.find(lower(substitution.subckt));
+    auto found = kit.subcircuits.find(files::lower_case(substitution.subckt));
     if (found == kit.subcircuits.end()) {
       throw PrepareError("substitution names subcircuit " + substitution.subckt +
                          ", which is not in " + kit.file_name);
@@ -307,7 +302,7 @@ Prepared prepare(const std::string& kit_spice_path, const std::string& top,
 
   // Refuse substitutions outside the kept cells
   for (const auto& substitution : substitutions) {
-    if (state[lower(substitution.subckt)] != 2) {
+    if (state[files::lower_case(substitution.subckt)] != 2) {
       throw PrepareError("substitution names subcircuit " + substitution.subckt +
                          ", which " + top + " does not instantiate");
     }

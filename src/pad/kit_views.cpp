@@ -13,11 +13,6 @@ namespace vetrace::pad {
 
 namespace {
 
-std::string lower(std::string text) {
-  for (char& letter : text) letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
-  return text;
-}
-
 bool identifier_start(char letter) { return std::isalpha(static_cast<unsigned char>(letter)) || letter == '_'; }
 
 bool identifier_letter(char letter) {
@@ -95,7 +90,7 @@ std::vector<Subcircuit> parse_subcircuits(const std::string& text, const std::st
   bool open = false;
   for (const Statement& statement : statements_of(text, name)) {
     std::vector<std::string> words = files::words_of(statement.text);
-    std::string keyword = lower(words.front());
+    std::string keyword = files::lower_case(words.front());
     std::string where = name + ":" + std::to_string(statement.line) + ": ";
 
     // Open a subcircuit
@@ -110,7 +105,7 @@ std::vector<Subcircuit> parse_subcircuits(const std::string& text, const std::st
 
       // Take ports up to the first parameter
       for (std::size_t k = 2; k < words.size(); ++k) {
-        if (words[k].find('=') != std::string::npos || lower(words[k]) == "params:") break;
+        if (words[k].find('=') != std::string::npos || files::lower_case(words[k]) == "params:") break;
         subcircuit.ports.push_back(words[k]);
       }
       found.push_back(subcircuit);
@@ -171,7 +166,7 @@ LibertyPins liberty_pins(const liberty::Group& library, const std::string& cell)
 }
 
 std::string folded_name(const std::string& name) {
-  std::string folded = lower(name);
+  std::string folded = files::lower_case(name);
   if (!folded.empty() && folded.back() == '>') {
     std::size_t open = folded.rfind('<');
     if (open != std::string::npos) {

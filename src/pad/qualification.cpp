@@ -25,11 +25,6 @@ namespace {
 const std::set<std::string> three_state_primitives = {"bufif0", "bufif1", "notif0", "notif1", "nmos",
                                                        "pmos",   "rnmos",  "rpmos",  "cmos",   "rcmos"};
 
-std::string lower(std::string text) {
-  for (char& letter : text) letter = static_cast<char>(std::tolower(static_cast<unsigned char>(letter)));
-  return text;
-}
-
 bool top_level(const std::string& name) {
   return files::starts_with(name, "sky130_fd_io__top_") || files::starts_with(name, "sky130_ef_io__");
 }
@@ -59,7 +54,7 @@ std::vector<std::string> folder_files(const std::string& folder, const std::stri
 
 bool any_named(const std::vector<verilog::PathTerm>& terms, const std::string& name) {
   for (const verilog::PathTerm& term : terms)
-    if (lower(term.name) == name) return true;
+    if (files::lower_case(term.name) == name) return true;
   return false;
 }
 
@@ -91,14 +86,14 @@ std::string pad_drive(const std::vector<const verilog::Module*>& definitions) {
   for (const verilog::Module* definition : definitions)
     for (const verilog::Driver& driver : definition->drivers)
       if (driver.kind == verilog::Driver::Kind::Gate && three_state_primitives.count(driver.primitive) &&
-          !driver.outputs.empty() && lower(driver.outputs.front()) == "pad")
+          !driver.outputs.empty() && files::lower_case(driver.outputs.front()) == "pad")
         return "three-state gate";
   return "none found";
 }
 
 std::set<std::string> port_names(const verilog::Module& module) {
   std::set<std::string> names;
-  for (const verilog::Port& port : module.ports) names.insert(lower(port.name));
+  for (const verilog::Port& port : module.ports) names.insert(files::lower_case(port.name));
   return names;
 }
 
@@ -428,7 +423,7 @@ std::string render_port_map(const CellRow& row) {
       ++same;
       continue;
     }
-    if (lower(port.verilog) == lower(port.spice) && lower(port.spice) == lower(port.liberty)) {
+    if (files::lower_case(port.verilog) == files::lower_case(port.spice) && files::lower_case(port.spice) == files::lower_case(port.liberty)) {
       ++case_only;
       continue;
     }

@@ -57,11 +57,6 @@ struct Port {
   std::string range;      // "[2:0] ", "" for one bit
 };
 
-std::string lower(std::string text) {
-  for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-  return text;
-}
-
 // A count of at most nine digits, so it cannot overflow
 bool parse_count(const std::string& digits, int& value) {
   if (digits.empty() || digits.size() > 9) return false;
@@ -171,7 +166,7 @@ std::vector<Port> ports_of(const liberty::Group& cell, const liberty::Group& lib
     if (child.type == "bus") {
       if (child.args.size() != 1) throw std::runtime_error(child.where() + "a bus group takes one name");
       const std::string& name = child.args[0];
-      ports.push_back({name, prefix + lower(name), direction_of(child, name), bus_range(child, cell, library)});
+      ports.push_back({name, prefix + files::lower_case(name), direction_of(child, name), bus_range(child, cell, library)});
       continue;
     }
     if (child.type != "pin") continue;
@@ -183,13 +178,13 @@ std::vector<Port> ports_of(const liberty::Group& cell, const liberty::Group& lib
       std::string base;
       int bit = 0;
       if (!split_bit(pin, base, bit)) {
-        ports.push_back({pin, prefix + lower(pin), direction, ""});
+        ports.push_back({pin, prefix + files::lower_case(pin), direction, ""});
         continue;
       }
       auto known = bit_ports.find(base);
       if (known == bit_ports.end()) {
         bit_ports[base] = {ports.size(), bit, bit};
-        ports.push_back({base, prefix + lower(base), direction, ""});
+        ports.push_back({base, prefix + files::lower_case(base), direction, ""});
         continue;
       }
       Bits& bits = known->second;
