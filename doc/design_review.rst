@@ -502,3 +502,9 @@ in runs of ``vetrace bench-solvers`` and a CI sample written with KLU. The other
      - medium
      - CI runs ``vetrace kit --check``, and a unit test compares the committed page with a fresh rendering.
      - the pad qualification stage of CI, Qualification tests
+   * - C59
+     - The documents present the libraries as the pad's timing, and say Icarus plays the written SDF, which Icarus 13
+       rejects.
+     - medium
+     - They now say the schematic lacks junction and wiring capacitance, and that playback drops COND.
+     - none

@@ -8,8 +8,12 @@ Vetrace never simulates the kit's sky130_fd_io SPICE netlist as it stands.
 ``vetrace netlist --pad PAD`` reads that netlist from the kit named by ``PDK_ROOT``,
 keeps the pad's top cell and every subcircuit it instantiates, all the way
 down, and writes the result to ``build/netlist/PAD.sp``. Vetrace and signoff
-simulate that file and no other. If you point a deck at the kit netlist
-directly, you skip the substitutions below and the pad will not load.
+simulate that file and no other. No transistor of the kit's netlist carries
+source or drain areas or perimeters, and the netlist holds no wiring, so every
+figure measured on it leaves out the junction and wiring capacitance of the pad
+as laid out, in the pre-drivers as well as on PAD. If you point a deck at the
+kit netlist directly, you skip the substitutions below and the pad will not
+load.
 
 Devices stay out of the file. Their models come from the sky130 device
 library, which each deck includes at the corner it runs.

@@ -2,9 +2,10 @@ SDF, OpenSTA read and Icarus playback
 =====================================
 
 Vetrace writes one SDF for each pad and corner from the same tables as its Liberty. You read it in OpenSTA beside
-the Liberty, or annotate it onto the kit's own Verilog model in a simulator. Three gates check it. The SDF gate
-simulates every written value again, the OpenSTA read takes every Liberty and SDF with no warning, and the Icarus
-playback shows each PAD edge of the kit's model landing on the measured value.
+the Liberty, or annotate it onto the kit's own Verilog model in a simulator that reads a COND with bit selects, which
+Icarus 13 does not (see Icarus playback). Three gates check it. The SDF gate simulates every written value again, the
+OpenSTA read takes every Liberty and SDF with no warning, and the Icarus playback shows each PAD edge of the kit's
+model landing on the measured value.
 
 Files
 -----

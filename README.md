@@ -3,7 +3,9 @@
 Vetrace characterises the sky130_fd_io pads in ngspice and writes its own Liberty and SDF for them. It drives ngspice
 through libngspice, so the device models and the pad netlist are loaded once per corner and every stimulus of
 that corner runs in the same session. This release covers sky130_fd_io__top_gpiov2 at tt_tt_025C_1v80_3v30 in
-push-pull mode (DM = 110, SLOW = 0) on the CI grid. It writes three PAD arcs and the pin capacitances.
+push-pull mode (DM = 110, SLOW = 0) on the CI grid. It simulates the kit's schematic netlist, which carries no
+junction or wiring capacitance, so the written delays, slews and pin capacitances are lower than those of the pad
+as laid out. It writes three PAD arcs and the pin capacitances.
 
 | arc | related pin | timing_type | tables |
 | --- | --- | --- | --- |
@@ -22,8 +24,9 @@ It also writes the capacitance of PAD with the driver off and of OUT and OE_N, a
 1 kOhm pull to each rail with OE_N high. doc/measurement.rst gives the method of each arc.
 
 Beside each library it writes an SDF at a reference point, 0.01 ns input transition and 5 pF on the board. Every SDF
-value is simulated again, OpenSTA reads every Liberty and SDF with no warning, and Icarus plays the SDF back on the
-kit's own gpiov2 model. doc/sdf.rst describes the three.
+value is simulated again, OpenSTA reads every Liberty and SDF with no warning, and Icarus plays each mode's entries
+of the measured SDF, without their COND, back on the kit's own gpiov2 model, since Icarus 13 fails to read the
+written file. doc/sdf.rst describes the three.
 
 Every measured arc goes into the measured library. Only the arc types whose median error against the kit's Liberty
 is within the 25 percent limit go into the released library, which is the one OpenSTA, signoff and the functional
